@@ -1,4 +1,4 @@
-* cell_margins.sp  read SNM and write trip of one bitcell
+* bitcell read static noise margin and write trip
 * ------------------------------------------------------------------------------
 * cell_margins.sp  read SNM and write trip of one bitcell
 * ------------------------------------------------------------------------------

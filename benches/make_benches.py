@@ -227,7 +227,7 @@ def column_puf():
     lines += schedule.drivers()
     saved = " ".join(f"v(wl{i})" for i in range(16))
     lines += ["", f".save {saved} v(sae) v(q) v(vdd) v(xcol.bl) v(xcol.blb)",
-              "+ v(xcol.xsense.nbl) v(xcol.xsense.nblb)", "",
+              "+ v(xcol.xsense.sense_bl) v(xcol.xsense.sense_blb)", "",
               ".control",
               f"tran 10p {schedule.stop_ns():g}n",
               "meas tran vsup find v(vdd) at=1n",
@@ -240,9 +240,9 @@ def column_puf():
         lines += [f"meas tran wl_{n} when v(wl{first})=$&half rise=1 {td}",
                   f"meas tran sae_{n} when v(sae)=$&half rise=1 {td}",
                   f"meas tran dv_{n} find v(xcol.bl,xcol.blb) at=$&sae_{n}",
-                  f"meas tran latch_{n} find v(xcol.xsense.nbl,xcol.xsense.nblb) at=$&sae_{n}",
-                  f"meas tran nbl_{n} find v(xcol.xsense.nbl) at=$&sae_{n}",
-                  f"meas tran nblb_{n} find v(xcol.xsense.nblb) at=$&sae_{n}",
+                  f"meas tran latch_{n} find v(xcol.xsense.sense_bl,xcol.xsense.sense_blb) at=$&sae_{n}",
+                  f"meas tran nbl_{n} find v(xcol.xsense.sense_bl) at=$&sae_{n}",
+                  f"meas tran nblb_{n} find v(xcol.xsense.sense_blb) at=$&sae_{n}",
                   f"meas tran q_{n} find v(q) at={rise(cycle) + SAMPLE_NS:g}n",
                   f"let delay_{n} = (sae_{n} - wl_{n}) * 1e9",
                   f"if delay_{n} > t_wl_sae",
