@@ -12,6 +12,8 @@ Vwlin  wl_in  0  PWL(0 {vdd})
 Xwlbuf wl_in vss vss vdd vdd wl sky130_fd_sc_hd__buf_2
 
 * ---- Bitlines ----------------------------------------------------------------
+* Rbl clamps bl to its source for the read SNM and is raised to a write
+* driver's on resistance (500 ohm) before the ramp.
 Vbl    bl_drive  0  PWL(0 {vdd} 2n {vdd} 52n 0)
 Rbl    bl_drive  bl  1m
 Cbl    bl        0   30f
@@ -21,6 +23,9 @@ Vblb   blb       0   {vdd}
 Xcell bl blb wl vdd vss bitcell
 
 * ---- Storage node forcing ----------------------------------------------------
+* The sources reach q and qb by their hierarchical names, so one instance (one
+* mismatch draw) gives both halves of the butterfly. Each resistor is switched
+* between 1 mohm to force its node and 1 Tohm to release it.
 Vforceq   force_q   0  0
 Rforceq   force_q   xcell.q   1e12
 Vforceqb  force_qb  0  0

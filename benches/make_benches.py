@@ -170,14 +170,14 @@ def column_read():
               "let t_one = (out_one - wl_one) * 1e9",
               "let t_zero = (out_zero - wl_zero) * 1e9",
               "let t_access = t_one",
-              "if t_zero > t_one",
+              "if t_zero gt t_one",
               "  let t_access = t_zero",
               "end",
               "let read_errors = 0",
-              "if q_one < half",
+              "if q_one lt half",
               "  let read_errors = read_errors + 1",
               "end",
-              "if q_zero > half",
+              "if q_zero gt half",
               "  let read_errors = read_errors + 1",
               "end",
               'echo "t_read1_ns = $&t_one"',
@@ -232,6 +232,8 @@ def column_puf():
               f"tran 10p {schedule.stop_ns():g}n",
               "meas tran vsup find v(vdd) at=1n",
               "let half = vsup / 2",
+              "let dbl = v(xcol.bl) - v(xcol.blb)",
+              "let dlatch = v(xcol.xsense.sense_bl) - v(xcol.xsense.sense_blb)",
               "let dv_ok = 0",
               "let t_wl_sae = 0"]
     for n, (cycle, challenge) in enumerate(zip(evaluations, challenges)):
@@ -239,21 +241,21 @@ def column_puf():
         td = f"td={change(cycle):g}n"
         lines += [f"meas tran wl_{n} when v(wl{first})=$&half rise=1 {td}",
                   f"meas tran sae_{n} when v(sae)=$&half rise=1 {td}",
-                  f"meas tran dv_{n} find v(xcol.bl,xcol.blb) at=$&sae_{n}",
-                  f"meas tran latch_{n} find v(xcol.xsense.sense_bl,xcol.xsense.sense_blb) at=$&sae_{n}",
+                  f"meas tran dv_{n} find dbl at=$&sae_{n}",
+                  f"meas tran latch_{n} find dlatch at=$&sae_{n}",
                   f"meas tran nbl_{n} find v(xcol.xsense.sense_bl) at=$&sae_{n}",
                   f"meas tran nblb_{n} find v(xcol.xsense.sense_blb) at=$&sae_{n}",
                   f"meas tran q_{n} find v(q) at={rise(cycle) + SAMPLE_NS:g}n",
                   f"let delay_{n} = (sae_{n} - wl_{n}) * 1e9",
-                  f"if delay_{n} > t_wl_sae",
+                  f"if delay_{n} gt t_wl_sae",
                   f"  let t_wl_sae = delay_{n}",
                   "end",
-                  f"if abs(dv_{n}) >= 0.04",
+                  f"if abs(dv_{n}) ge 0.04",
                   "  let dv_ok = dv_ok + 1",
                   "end",
                   f"let dv_mv_{n} = dv_{n} * 1000",
                   f"let latch_mv_{n} = latch_{n} * 1000",
-                  f"let bit_{n} = q_{n} > half",
+                  f"let bit_{n} = q_{n} gt half",
                   f'echo "dv_mv_{n} = $&dv_mv_{n}"',
                   f'echo "latch_mv_{n} = $&latch_mv_{n}"',
                   f'echo "latch_bl_v_{n} = $&nbl_{n}"',
@@ -362,7 +364,7 @@ def array():
         for j, bit in enumerate(bits):
             name = f"r{cycle}_{j}"
             lines.append(f"meas tran {name} find v(q{j}) {at}")
-            lines.append(f"if {name} {'<' if bit else '>'} half")
+            lines.append(f"if {name} {'lt' if bit else 'gt'} half")
             lines.append(f"  let {counters[kind]} = {counters[kind]} + 1")
             lines.append("end")
 
@@ -371,27 +373,28 @@ def array():
     for row in range(16):
         lines.append(f"meas tran wlmax_{row} max v(xdut.wl{row}) {window}")
         if row in active:
-            lines.append(f"if wlmax_{row} < high")
+            lines.append(f"if wlmax_{row} lt high")
         else:
-            lines.append(f"if wlmax_{row} > low")
+            lines.append(f"if wlmax_{row} gt low")
         lines += ["  let puf_faults = puf_faults + 1", "end"]
 
     # outputs at a rail and against the sign of BL-BLB at sae
     lines.append(f"meas tran t_sae when v(xdut.sae)=$&half rise=1 td={change(evaluation):g}n")
     lines.append("let response = 0")
     for j in range(16):
-        lines += [f"meas tran dv_{j} find v(xdut.xcol{j}.bl,xdut.xcol{j}.blb) at=$&t_sae",
+        lines += [f"let dbl_{j} = v(xdut.xcol{j}.bl) - v(xdut.xcol{j}.blb)",
+                  f"meas tran dv_{j} find dbl_{j} at=$&t_sae",
                   f"meas tran out_{j} find v(q{j}) at={rise(evaluation) + SAMPLE_NS:g}n",
-                  f"if (out_{j} > low) and (out_{j} < high)",
+                  f"if (out_{j} gt low) and (out_{j} lt high)",
                   "  let puf_faults = puf_faults + 1",
                   "end",
-                  f"if (dv_{j} >= 0.1) and (out_{j} < half)",
+                  f"if (dv_{j} ge 0.1) and (out_{j} lt half)",
                   "  let puf_faults = puf_faults + 1",
                   "end",
-                  f"if (dv_{j} <= -0.1) and (out_{j} > half)",
+                  f"if (dv_{j} le -0.1) and (out_{j} gt half)",
                   "  let puf_faults = puf_faults + 1",
                   "end",
-                  f"if out_{j} > half",
+                  f"if out_{j} gt half",
                   f"  let response = response + {1 << j}",
                   "end"]
 

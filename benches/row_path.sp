@@ -1,7 +1,6 @@
-* row_path.sp  row decoder, wordline drivers and control timing
-
+row path: decoder, wordline drivers and control timing
 * ------------------------------------------------------------------------------
-* row_path.sp  row path and control timing at one corner
+* row_path.sp  row path and control timing bench
 * ------------------------------------------------------------------------------
 
 .param vdd=1.8
@@ -111,13 +110,15 @@ meas tran wlen_rise trig v(wlen) val=$&low rise=1 td=25n targ v(wlen) val=$&high
 
 * write, cycle 2
 meas tran pulse_end trig v(clk) val=$&half rise=1 td=45n targ v(pchb) val=$&half fall=1 td=45n
-meas tran wen_up find when v(wen)=$&half rise=1 td=45n
-meas tran wen_down find when v(wen)=$&half fall=1 td=45n
-meas tran wl_up find when v(wl5)=$&half rise=1 td=45n
-meas tran wl_down find when v(wl5)=$&half fall=1 td=45n
+meas tran wen_up when v(wen)=$&half rise=1 td=45n
+meas tran wen_down when v(wen)=$&half fall=1 td=45n
+meas tran wl_up when v(wl5)=$&half rise=1 td=45n
+meas tran wl_down when v(wl5)=$&half fall=1 td=45n
 meas tran wl_pchb trig v(wl5) val=$&half fall=1 td=45n targ v(pchb) val=$&half fall=1 td=45n
 meas tran wen_rise trig v(wen) val=$&low rise=1 td=45n targ v(wen) val=$&high rise=1 td=45n
-let t_w = min(vector(wen_down, wl_down)) - max(vector(wen_up, wl_up))
+let last_rise = wen_up * (wen_up ge wl_up) + wl_up * (wen_up lt wl_up)
+let first_fall = wen_down * (wen_down le wl_down) + wl_down * (wen_down gt wl_down)
+let t_w = first_fall - last_rise
 
 * evaluation, cycle 4
 meas tran t_wl_sae_eval trig v(wl5) val=$&half rise=1 td=85n targ v(sae) val=$&half rise=1 td=85n

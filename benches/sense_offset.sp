@@ -70,7 +70,8 @@ alterparam vdiff_mv = 50
 reset
 tran 10p 5.5n
 let half = 0.5 * v(vdd)[0]
-meas tran t_resolve trig v(sae) val=$&half rise=1 targ v(q) val=$&half rise=1
+let split = v(q) - v(qb)
+meas tran t_resolve trig v(sae) val=$&half rise=1 targ split val=$&half rise=1
 let t_resolve_ps = t_resolve * 1e12
 echo "t_resolve_ps = $&t_resolve_ps"
 .endc

@@ -1,35 +1,35 @@
-# ==============================================================================
-# hamming.py  Hamming distance of 16-bit responses
-# ==============================================================================
+# ------------------------------------------------------------------------------
+# hamming.py  Hamming distances of 16-bit responses
+# ------------------------------------------------------------------------------
 
-from itertools import combinations
+import itertools
 
-BITS = 16
+WIDTH = 16
 
 
-def _word(response):
+def _as_int(response):
     if isinstance(response, int):
-        if not 0 <= response < 1 << BITS:
-            raise ValueError(f"response {response} is not a {BITS}-bit word")
+        if response < 0 or response >= 1 << WIDTH:
+            raise ValueError(f"response {response} does not fit in {WIDTH} bits")
         return response
-    bits = list(response)
-    if len(bits) != BITS or any(b not in (0, 1) for b in bits):
-        raise ValueError(f"a response is {BITS} bits of 0 or 1")
-    return sum(b << j for j, b in enumerate(bits))
+    bits = [int(b) for b in response]
+    if len(bits) != WIDTH or any(b not in (0, 1) for b in bits):
+        raise ValueError(f"a response is {WIDTH} bits of 0 or 1, got {bits}")
+    return sum(b << index for index, b in enumerate(bits))
 
 
-def distance(first, second):
-    return bin(_word(first) ^ _word(second)).count("1")
+def distance(a, b):
+    return bin(_as_int(a) ^ _as_int(b)).count("1")
 
 
-def fraction(first, second):
-    return distance(first, second) / BITS
+def fraction(a, b):
+    return distance(a, b) / WIDTH
 
 
 def mean_between(responses):
-    """Mean distance over every pair of instances, as a share of 16 bits."""
-    words = [_word(r) for r in responses]
-    if len(words) < 2:
-        raise ValueError("need at least two instances")
-    pairs = list(combinations(words, 2))
+    """Mean fractional distance over every pair of instances."""
+    values = [_as_int(r) for r in responses]
+    if len(values) < 2:
+        raise ValueError("at least two responses are needed")
+    pairs = list(itertools.combinations(values, 2))
     return sum(fraction(a, b) for a, b in pairs) / len(pairs)

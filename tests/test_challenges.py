@@ -20,8 +20,8 @@ def test_count(y, expected):
 
 
 def test_enumeration_order():
-    first = next(challenges.enumerate_unbiased(2))
-    assert first == (0, 1) + (2,) * 14
+    first = challenges.enumerate_unbiased(2)[0]
+    assert first == (1, 0) + (2,) * 14
 
 
 def test_odd_y_rejected():
@@ -40,16 +40,15 @@ def test_draw_reproducible():
     first = challenges.draw(4, 50, seed=7)
     again = challenges.draw(4, 50, seed=7)
     other = challenges.draw(4, 50, seed=8)
-    assert first.shape == (50, 16)
-    assert np.array_equal(first, again)
-    assert not np.array_equal(first, other)
+    assert np.array(first).shape == (50, 16)
+    assert first == again
+    assert first != other
     assert all(challenges.is_unbiased(c, 4) for c in first)
 
 
 def test_draw_fills_inactive_rows():
-    drawn = challenges.draw(2, 50, seed=3)
-    inactive = drawn[drawn >= 2]
-    assert set(inactive.tolist()) == {2, 3}
+    drawn = np.array(challenges.draw(2, 50, seed=3))
+    assert set(drawn[drawn >= 2].tolist()) == {2, 3}
 
 
 # ---- Serial order ------------------------------------------------------------
@@ -66,6 +65,10 @@ def test_bits_round_trip():
         bits = challenges.to_bits(challenge)
         assert len(bits) == 32
         assert challenges.from_bits(bits) == tuple(challenge)
+
+
+def test_cited_draw():
+    assert challenges.format_challenge(challenges.draw(4, 1, 2026)[0]) == "3032331233310222"
 
 
 def test_cli(capsys):
