@@ -1,0 +1,100 @@
+=====================================
+sutra-bitline: design review findings
+=====================================
+
+1 Findings of the plan review
+=============================
+
+The design review of the plan found the eight faults below. The table gives
+the fix in the design and the test or run that covers each, with its status
+in the current first cut. Figures are from the schematic, in the sign-off
+run named in the README's table of results.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - #
+     - fix in the design
+     - test or run
+     - status
+   * - R1
+     - The sense amplifier's isolation is a PMOS with an NMOS beside it on
+       each side, driven by sae and its complement, into the latch's own
+       nodes (``cells/sense_amp.spice``).
+     - column_puf prints the latch-node difference and both levels at sae;
+       the array bench counts as a PUF fault any output against the sign of
+       BL-BLB where it is 100 mV or more (rows puf_eval_tt, puf_eval).
+     - Built and run at every corner in the sign-off run.
+   * - R2
+     - Every access is a self-timed pulse from the rising edge of clk
+       (``cells/control.spice``); at ss the pulse ends 4.9 ns after the
+       rising edge, 5.1 ns before the falling edge, and precharge restarts
+       at its end.
+     - array bench: the inputs change on the falling edge, row 15 is written
+       and row 0 read next, and evaluation follows the last write-and-load
+       at once (rows checkerboard, puf_eval).
+     - Built and run at every corner in the sign-off run.
+   * - R3
+     - The sequencer launches every macro-side output on the falling edge.
+     - array bench driven by the sequencer's RTL; flow slack rows.
+     - Not built: the sequencer is on the pending list with this rule.
+   * - R4
+     - The model has a linear phase down to the cells' trip point and a
+       regenerative phase, clipped to the swing.
+     - model bench agreement with column_puf decisions; row model_access.
+     - Not built: the model is on the pending list with this rule.
+   * - R5
+     - Corner sf (fast NMOS, slow PMOS) runs hot for read stability and fs
+       runs cold for write margin.
+     - cell_margins and array at all five corners; crossing runs at sf 0 C
+       and fs 85 C outside CI.
+     - Corner runs in the sign-off run; the crossing runs are on the pending
+       list.
+   * - R6
+     - Pull-down 1.1/0.15 against access 0.55/0.15, a ratio of 2, with no
+       minimum-area device in the read path (``cells/bitcell.spice``).
+     - read_snm goals at every corner, 200 samples.
+     - Run at every corner in the sign-off run.
+   * - R7
+     - Per-run budgets; the decks let the solver choose its steps and use
+       KLU, and the one planted fault aims at access_time.
+     - ``.ci/run`` prints its wall time; the README gives each bench's run
+       time.
+     - Measured; see the README.
+   * - R8
+     - PUF figures are labelled schematic until the column is drawn.
+     - column_puf output labels; column.toml when the column is drawn.
+     - The column is not drawn yet and is on the pending list.
+
+2 Cases from the second review
+==============================
+
+Both cases below hold for the plan and were taken into the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - case
+     - handling
+   * - 1
+     - A cell holding 0 discharges BL through its left access and pull-down
+       devices, and a cell holding 1 discharges BLB through the right pair,
+       whose mismatch is independent. A model with one read current per cell
+       would make the response to a challenge and to its complement exact
+       inverses, which the transistors do not.
+     - The model must take two read currents per cell and stored value (512
+       per die) and select them by the row's data, and its bench must fail
+       below a set agreement with the column_puf decisions. The model is not
+       built; the rule stands in its pending entry.
+   * - 2
+     - The order of the two challenge bits of a row was not defined, so a
+       tester and the sequencer could read the values 1 and 2 the other way
+       round and turn an unbiased challenge into two 0s against twelve 1s.
+     - The wordline-off bit (the high bit of c) is shifted in first, then the
+       fill bit, row 0 first. ``bitline/challenges.py`` (``to_bits`` and
+       ``from_bits``) uses this order and its test checks it bit by bit. The
+       sequencer RTL and the datasheet are not built; the rule stands in their
+       pending entries.
