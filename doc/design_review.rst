@@ -28,9 +28,9 @@ run named in the README's table of results.
      - Built and run at every corner in the sign-off run.
    * - R2
      - Every access is a self-timed pulse from the rising edge of clk
-       (``cells/control.spice``); at ss the pulse ends 4.9 ns after the
-       rising edge, 5.1 ns before the falling edge, and precharge restarts
-       at its end.
+       (``cells/control.spice``), and precharge restarts at its end. In
+       ``row_path`` at ss (schematic) the pulse ends 4.9 ns after the rising
+       edge, 5.1 ns before the falling edge.
      - array bench: the inputs change on the falling edge, row 15 is written
        and row 0 read next, and evaluation follows the last write-and-load
        at once (rows checkerboard, puf_eval).
@@ -49,8 +49,12 @@ run named in the README's table of results.
        runs cold for write margin.
      - cell_margins and array at all five corners; crossing runs at sf 0 C
        and fs 85 C outside CI.
-     - Corner runs in the sign-off run; the crossing runs are on the pending
-       list.
+     - Corner runs in the sign-off run. The crossing runs were made with
+       ``signoff sim signoff/bitline.toml cell_margins --corner sf --at
+       temp=0`` and ``--corner fs --at temp=85`` (schematic, 200 samples).
+       Mean minus four sigma: read SNM 255.5 mV at sf 0 C against 230.4 mV
+       at sf 85 C, write trip 383.6 mV at fs 85 C against 378.8 mV at fs
+       0 C, so the locked temperatures are the worse ones.
    * - R6
      - Pull-down 1.1/0.15 against access 0.55/0.15, a ratio of 2, with no
        minimum-area device in the read path (``cells/bitcell.spice``).
@@ -61,7 +65,9 @@ run named in the README's table of results.
        KLU, and the one planted fault aims at access_time.
      - ``.ci/run`` prints its wall time; the README gives each bench's run
        time.
-     - Measured; see the README.
+     - The whole sign-off took 23 minutes on 8 cores. The array bench
+       (12 to 14 minutes a run) and column_puf (57 s a run) are over their
+       budgets; see the README.
    * - R8
      - PUF figures are labelled schematic until the column is drawn.
      - column_puf output labels; column.toml when the column is drawn.
