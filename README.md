@@ -62,9 +62,10 @@ first (`bitline/challenges.py`).
 
 ## 3 Results
 
-The table below gives every row of the specification, its figure and the run that made it. All runs are of
-the schematic (no layout is extracted yet), in the run of `signoff run signoff/bitline.toml` of 2026-12-22, which ended SIGNOFF OPEN with only
-the rows of unbuilt parts open.
+The table below gives every row of the specification, its figure and the bench that made it. All figures
+are from the schematic (no layout is extracted yet) in one run of `signoff run signoff/bitline.toml` on
+2026-12-22, which ended SIGNOFF OPEN with only the rows of unbuilt parts open. access_time and the PUF rows
+are set on the extracted column and stand on the schematic column until it is drawn.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
