@@ -7,8 +7,8 @@ sutra-bitline: design review findings
 
 The design review of the plan found the eight faults below. The table gives
 the fix in the design and the test or run that covers each, with its status
-in the current first cut. Figures are from the schematic, in the sign-off
-run named in the README's table of results.
+in the current first cut. Every figure is from the schematic, and each names
+the run that made it.
 
 .. list-table::
    :header-rows: 1
@@ -29,7 +29,7 @@ run named in the README's table of results.
    * - R2
      - Every access is a self-timed pulse from the rising edge of clk
        (``cells/control.spice``), and precharge restarts at its end. In
-       ``row_path`` at ss (schematic) the pulse ends 4.9 ns after the rising
+       ``make row_path CORNER=ss`` (schematic) the pulse ends 4.9 ns after the rising
        edge, 5.1 ns before the falling edge.
      - array bench: the inputs change on the falling edge, row 15 is written
        and row 0 read next, and evaluation follows the last write-and-load
@@ -65,9 +65,9 @@ run named in the README's table of results.
        KLU, and the one planted fault aims at access_time.
      - ``.ci/run`` prints its wall time; the README gives each bench's run
        time.
-     - The whole sign-off took 23 minutes on 8 cores. The array bench
-       (12 to 14 minutes a run) and column_puf (57 s a run) are over their
-       budgets; see the README.
+     - In the sign-off run of 2026-12-22 the whole sign-off took 23
+       minutes on 8 cores. The array bench (12 to 14 minutes a run) and
+       column_puf (57 s a run) are over their budgets; see the README.
    * - R8
      - PUF figures are labelled schematic until the column is drawn.
      - column_puf output labels; column.toml when the column is drawn.

@@ -5,9 +5,10 @@ Note: bitline differential judged on a nominal run
 Failure
 =======
 
-An early ``column_puf`` run at tt without mismatch gave a bitline difference
-of 8 to 11 mV at sae in all four evaluations, and the row puf_differential
-was listed as missed.
+An early ``column_puf`` run at tt without mismatch (``signoff sim
+signoff/bitline.toml column_puf --corner tt --samples 0``, schematic) gave a
+bitline difference of 8 to 11 mV at sae in all four evaluations, and the row
+puf_differential was listed as missed.
 
 Cause
 =====
@@ -15,8 +16,9 @@ Cause
 Without mismatch the two cells on each bitline are equal, so the contention
 stays balanced and the cells do not regenerate. The row is judged over 20
 mismatch samples. With mismatch the active cells form one latch, which
-resolves within about 0.6 ns of the wordline; in the first sample at tt the
-differences at sae were 0.76 to 0.99 V.
+resolves within about 0.6 ns of the wordline. In the sign-off run of
+2026-12-22 (schematic) the first sample at tt gave differences of 0.99 to
+1.02 V at sae, and the row reads 0.975 to 1.0 over the five corners.
 
 Fix
 ===

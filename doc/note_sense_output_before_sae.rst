@@ -8,8 +8,9 @@ Failure
 In ``column_read`` at ss (schematic column, ``signoff sim signoff/bitline.toml
 column_read --corner ss``) the access time, wordline 50% to sense output 50%,
 was 0.52 to 0.54 ns at 0 and 85 C, although sae rises 1.59 ns after the
-wordline at that corner (``row_path`` at ss). A planted slow sense tap, which
-moves sae by about 5 ns, left the figure at 0.53 ns.
+wordline at that corner (``signoff sim signoff/bitline.toml row_path --corner
+ss``, schematic). The same ``column_read`` run on a copy with the planted slow
+sense tap, which moves sae by about 5 ns, gave 0.53 to 0.54 ns.
 
 Cause
 =====
@@ -26,5 +27,6 @@ Fix
 
 The outputs are NOR gates of each latch node with the complement of sae, so
 both stay low until sae and then follow the latch. The same ss run gives
-1.81 to 1.86 ns, inside the budget of 2.5 ns, and the planted slow sense tap
-now moves it to 6.3 to 6.7 ns.
+1.81 to 1.86 ns (schematic), inside the budget of 2.5 ns. In the faults check
+of the sign-off run of 2026-12-22 the planted slow sense tap moves it to 6.29
+to 6.70 ns (schematic).

@@ -5,9 +5,11 @@ Note: benches too slow for the CI limit
 Failure
 =======
 
-The first full sign-off run in CI did not finish within its two hours. One
-``column_puf`` sample took 12.5 minutes against a budget of 30 s, and one
-``array`` run was unfinished after 13 CPU minutes against 10.
+The first full sign-off run in CI did not finish within its two hours. In
+``signoff sim signoff/bitline.toml column_puf --corner tt`` (schematic, eight
+samples at once on 8 cores) one sample took 12.5 minutes against a budget of
+30 s, and in ``signoff sim signoff/bitline.toml array --corner tt`` the run was
+unfinished after 13 CPU minutes against 10.
 
 Cause
 =====
@@ -23,7 +25,14 @@ Fix
 
 The decks now give a step of 0.1 ns (``column_read``) or 0.25 ns
 (``column_puf``, ``array``), and the error control of the solver sets the
-steps at the edges. On one ``column_puf`` sample at tt the four bitline
-differences at sae moved by less than 15 mV between steps of 0.1, 0.25 and
-0.5 ns. The configuration selects KLU for every simulation; the same 150 ns
-of the array bench then took 61 s.
+steps at the edges. With the deck of the first ``column_puf`` sample at tt
+run directly in ngspice (schematic), the four bitline differences at sae moved
+by less than 15 mV between steps of 0.1, 0.25 and 0.5 ns. The configuration
+selects KLU for every simulation. The first 150 ns of the array deck at tt,
+run directly in ngspice, took 61 s with KLU, where the default solver had not
+finished after eight CPU minutes.
+
+In the sign-off run of 2026-12-22 an ``array`` run still takes 12 to 14
+minutes and a ``column_puf`` sample 57 s, over their budgets of 10 minutes and
+30 s, and the whole sign-off takes 23 minutes on 8 cores. The array bench's
+time-out is set to 30 minutes.

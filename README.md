@@ -43,10 +43,10 @@ The blocks are one subcircuit a file in `cells/`.
 ## 2 Operation
 
 A cycle is 20 ns at 50 MHz, and the inputs change on the falling edge of clk. In each mode the access
-starts on the rising edge. A read (re) or an evaluation (eval) raises the wordlines, fires sae about 1 ns
-later at tt and lowers the wordlines with it; a write (we) holds the wordline and the write drivers to the
-end of the pulse. The pulse ends at most 4.9 ns after the rising edge at ss, and precharge restarts at its
-end. The sense result is held in the column's output latch until the next read or evaluation.
+starts on the rising edge. A read (re) or an evaluation (eval) raises the wordlines, fires sae 0.9 to 1.1 ns
+later at tt (column_puf in the sign-off run, schematic) and lowers the wordlines with it; a write (we) holds the wordline and the write drivers to the
+end of the pulse. The pulse ends 4.9 ns after the rising edge at ss (`make row_path CORNER=ss`, schematic),
+and precharge restarts at its end. The sense result is held in the column's output latch until the next read or evaluation.
 
 The accumulators are cleared by acc_rstb and set on a rising edge where their row is selected with
 acc_load. A write with acc_load both writes a row and marks it. During eval every marked row's wordline
@@ -95,10 +95,10 @@ from the same run.
 | sf, 85 C | 230.4 mV | 597.5 mV |
 | fs, 0 C | 342.7 mV | 378.8 mV |
 
-With the sense tap of the control block planted too slow (`tests/faults/slow_sense_tap.patch`), the same
-access_time run gives 6.3 to 6.7 ns at ss, and the sign-off reports the row as failed.
-In the array bench the read power is 0.198 to 0.348 mW over the other corners (ff the highest), where the
-specification sets no limit.
+With the sense tap of the control block planted too slow (`tests/faults/slow_sense_tap.patch`), the
+faults check of the same sign-off run gives an access time of 6.29 to 6.70 ns at ss (schematic) and reports
+the row as failed. In the array bench of that run the read power is 0.198 to 0.348 mW over the other
+corners (ff the highest, schematic), where the specification sets no limit.
 
 ## 4 Set-up
 
