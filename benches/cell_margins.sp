@@ -53,6 +53,7 @@ alter rforceqb = 1e12
 alter rbl = 500
 tran 20p 54n
 wrdata wtrip.txt v(bl) v(xcell.q) v(xcell.qb)
+rusage time
 .endc
 
 .end

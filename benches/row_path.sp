@@ -187,6 +187,7 @@ echo "t_wlen_rise_ns = $&t_wlen_rise_ns"
 echo "t_wen_rise_ns = $&t_wen_rise_ns"
 echo "row_errors = $&row_errors"
 echo "ctl_errors = $&ctl_errors"
+rusage time
 .endc
 
 .end

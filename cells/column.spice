@@ -24,28 +24,6 @@ Xcell13 bl blb wl13 vdd vss bitcell
 Xcell14 bl blb wl14 vdd vss bitcell
 Xcell15 bl blb wl15 vdd vss bitcell
 
-* ---- Estimated wire loads ------------------------------------------------------
-* Bitline: 0.35 fF per cell pitch plus 2 fF at each end, lumped since no
-* resistance is estimated. Wordline: 0.5 fF for its run across this column.
-Cbl    bl  vss 9.6f
-Cblb   blb vss 9.6f
-Cwl0   wl0  vss 0.5f
-Cwl1   wl1  vss 0.5f
-Cwl2   wl2  vss 0.5f
-Cwl3   wl3  vss 0.5f
-Cwl4   wl4  vss 0.5f
-Cwl5   wl5  vss 0.5f
-Cwl6   wl6  vss 0.5f
-Cwl7   wl7  vss 0.5f
-Cwl8   wl8  vss 0.5f
-Cwl9   wl9  vss 0.5f
-Cwl10  wl10 vss 0.5f
-Cwl11  wl11 vss 0.5f
-Cwl12  wl12 vss 0.5f
-Cwl13  wl13 vss 0.5f
-Cwl14  wl14 vss 0.5f
-Cwl15  wl15 vss 0.5f
-
 * ---- Periphery -----------------------------------------------------------------
 Xpre   bl blb pchb vdd precharge
 Xwrite d wen bl blb vdd vss write_driver

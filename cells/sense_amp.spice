@@ -42,4 +42,11 @@ XMPQB  qb   sense_bl  qb_s vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=
 XMNQB  qb   sense_bl  vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XMNQBS qb   sae_b     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* inner node reset, 0.42/0.15: clears q_s and qb_s while sae is low
+* Left floating, these nodes kept the last decision, and the charged side's
+* output PMOS then loaded its latch node in the next evaluation. Placed last
+* so that the mismatch draws of the devices above stay the same.
+XMNQSR  q_s  sae_b     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNQBSR qb_s sae_b     vss  vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 .ends sense_amp

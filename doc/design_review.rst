@@ -6,9 +6,9 @@ sutra-bitline: design review findings
 =============================
 
 The design review of the plan found the eight faults below. The table gives
-the fix in the design and the test or run that covers each, with its status
-in the current first cut. Every figure is from the schematic, and each names
-the run that made it.
+the fix in the design and the test or run that covers each, with its status.
+Each figure names the run that made it and says whether it comes from the
+schematic or the extracted column.
 
 .. list-table::
    :header-rows: 1
@@ -61,17 +61,19 @@ the run that made it.
      - read_snm goals at every corner, 200 samples.
      - Run at every corner in the sign-off run.
    * - R7
-     - Per-run budgets; the decks let the solver choose its steps and use
-       KLU, and the one planted fault aims at access_time.
-     - ``.ci/run`` prints its wall time; the README gives each bench's run
-       time.
-     - In the sign-off run of 2026-12-22 the whole sign-off took 23
-       minutes on 8 cores. The array bench (12 to 14 minutes a run) and
-       column_puf (57 s a run) are over their budgets; see the README.
+     - Per-run budgets; the decks use KLU, and each planted fault aims at a
+       row with few runs (access_time, and cap_symmetry of the drawn column).
+     - ``.ci/run`` prints the CPU and wall time of every bench.
+     - See R9.
    * - R8
-     - PUF figures are labelled schematic until the column is drawn.
-     - column_puf output labels; column.toml when the column is drawn.
-     - The column is not drawn yet and is on the pending list.
+     - column_read and column_puf run on the extracted column once it has
+       its layout key, and their figures are labelled so. The schematic
+       figures stay available from ``signoff sim --schematic``.
+     - ``signoff/column.toml`` with its locked limits; the column's layout key
+       in ``signoff/bitline.toml``.
+     - Built. signoff labels every figure of a bench that still holds
+       schematic blocks (control, wl_driver) "on the schematic", while the
+       column in it is the extracted one.
 
 2 Cases from the second review
 ==============================
@@ -104,3 +106,62 @@ Both cases below hold for the plan and were taken into the design.
        ``from_bits``) uses this order and its test checks it bit by bit. The
        sequencer RTL and the datasheet are not built; the rule stands in their
        pending entries.
+
+3 Findings of the review of the remaining plan
+==============================================
+
+The remaining plan and the first cut were reviewed once more, and the first
+cut was run on a clean clone. The six findings below were taken into the
+design. The records of runs outside CI are in the records document, each
+with its run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - #
+     - fix in the design
+     - test or run
+     - status
+   * - R9
+     - The array bench is split into array (checkerboard, power) and
+       array_puf (challenge, inactive rows, modes). The decks take large
+       steps where nothing moves, column_puf needs fewer cycles and holds a
+       wl_driver only for the rows that fire.
+     - ``.ci/run`` prints each bench's CPU and wall time; the note on
+       simulation time gives the ratios to the first cut, measured side by
+       side.
+     - Built. The ratios are array 0.61, array_puf 0.37 and column_puf 0.58,
+       against budgets of 0.5, 0.33 and 0.4, so the three budgets stand in
+       the list of open items. @@SIGNOFF_RATIO@@
+   * - R10
+     - Unresolved columns reach the model with their small difference.
+     - The model bench.
+     - Not built: the model is on the pending list.
+   * - R11
+     - The model takes every figure from one deck of its own.
+     - The model bench.
+     - Not built: the model is on the pending list.
+   * - R12
+     - The second circuit fault aims at a model figure.
+     - [[fault]] entries.
+     - Not built: the fault waits for the model.
+   * - R13
+     - The drawn column holds BL and BLB as one mirrored pair and the latch
+       pairs as cross-quads. ``signoff/column.toml`` holds the row
+       cap_symmetry on the extracted netlist, and a planted via stack on BLB
+       alone (``tests/faults/blb_via_stack.patch``) must fail it.
+     - ``signoff run signoff/column.toml``, rows cap_symmetry and
+       access_time_drawn; column_puf prints each response.
+     - Built. Extracted layout: C(BL) 14.976 fF against C(BLB) 14.986 fF
+       (0.07%), sense_bl 8.912 fF against sense_blb 8.914 fF (0.02%). The
+       planted via stack gives 7.15% and is caught. @@SHARE_OF_ONES@@
+   * - R14
+     - A breakpoint source holds the step near 25 ps through every
+       contention window. The floating inner nodes of the sense
+       amplifier's output gates, which carried the last decision into the
+       next evaluation, are cleared while sae is low.
+     - ``make convergence`` (column_puf and array_puf at tt and ss, every
+       step limit halved); ``make puf_conditions`` (20 dies at the four
+       supply and temperature corners); the note on the PUF history.
+     - Built. @@CONVERGENCE@@ @@BER@@

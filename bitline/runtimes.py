@@ -1,0 +1,90 @@
+# ------------------------------------------------------------------------------
+# runtimes.py  CPU and wall time of each bench of a sign-off run
+# ------------------------------------------------------------------------------
+"""Print the CPU and wall time of every bench under a signoff spec folder.
+
+    python3 -m bitline.runtimes build/signoff/bitline/spec
+
+Each run folder holds run.sp, written when the run starts, and run.log, whose
+last line is written when it ends. The CPU time is ngspice's own total
+analysis time, which every deck prints with `rusage time`.
+"""
+
+import re
+import sys
+from dataclasses import dataclass, field
+from pathlib import Path
+
+_ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
+
+
+@dataclass
+class Bench:
+    name: str
+    cpu: list = field(default_factory=list)
+    wall: list = field(default_factory=list)
+    starts: list = field(default_factory=list)
+    ends: list = field(default_factory=list)
+
+    @property
+    def span(self):
+        return max(self.ends) - min(self.starts)
+
+    def slowest(self):
+        """The run with the most CPU time, as (index, seconds)."""
+        index = max(range(len(self.cpu)), key=lambda k: self.cpu[k])
+        return index, self.cpu[index]
+
+
+def analysis_seconds(log):
+    """The last total analysis time that ngspice printed in a run log."""
+    seconds = None
+    for line in Path(log).read_text(errors="replace").splitlines():
+        match = _ANALYSIS.match(line)
+        if match:
+            try:
+                seconds = float(match.group(1))
+            except ValueError:
+                raise ValueError(f"{log}: garbled analysis time {match.group(1)!r}") from None
+    if seconds is None:
+        raise ValueError(f"{log}: no 'Total analysis time' line")
+    return seconds
+
+
+def collect(spec):
+    spec = Path(spec)
+    if not spec.is_dir():
+        raise FileNotFoundError(f"{spec}: no such folder")
+    benches = {}
+    for log in sorted(spec.glob("*/*/run.log")):
+        deck = log.with_name("run.sp")
+        if not deck.is_file():
+            raise FileNotFoundError(f"{deck}: no deck beside the log")
+        bench = benches.setdefault(log.parent.parent.name, Bench(log.parent.parent.name))
+        start, end = deck.stat().st_mtime, log.stat().st_mtime
+        bench.cpu.append(analysis_seconds(log))
+        bench.wall.append(end - start)
+        bench.starts.append(start)
+        bench.ends.append(end)
+    if not benches:
+        raise FileNotFoundError(f"{spec}: no run logs")
+    return benches
+
+
+def main(argv):
+    if len(argv) != 1:
+        print("usage: python3 -m bitline.runtimes SPEC_FOLDER", file=sys.stderr)
+        return 2
+    benches = collect(argv[0])
+    print(f"{'bench':14s} {'runs':>5s} {'CPU min':>8s} {'slowest run s':>14s} {'wall s':>7s}")
+    for name in sorted(benches):
+        bench = benches[name]
+        _, slowest = bench.slowest()
+        print(f"{name:14s} {len(bench.cpu):5d} {sum(bench.cpu) / 60:8.1f} {slowest:14.1f} {bench.span:7.0f}")
+    total = sum(sum(b.cpu) for b in benches.values())
+    print(f"{'all':14s} {sum(len(b.cpu) for b in benches.values()):5d} {total / 60:8.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

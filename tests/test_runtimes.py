@@ -1,0 +1,63 @@
+# ------------------------------------------------------------------------------
+# test_runtimes.py  bench CPU and wall times
+# ------------------------------------------------------------------------------
+
+import os
+
+import pytest
+
+from bitline.runtimes import Bench, analysis_seconds, collect
+
+
+def make_run(spec, bench, run, seconds, start, end, line=None):
+    folder = spec / bench / run
+    folder.mkdir(parents=True)
+    deck, log = folder / "run.sp", folder / "run.log"
+    deck.write_text("* deck\n")
+    text = line if line is not None else f"Total analysis time (seconds) = {seconds}\n"
+    log.write_text("Circuit: * deck\n" + text + "Note: done\n")
+    os.utime(deck, (start, start))
+    os.utime(log, (end, end))
+
+
+def test_known_times(tmp_path):
+    make_run(tmp_path, "column_puf", "tt_sample_1", 40.0, 1000, 1050)
+    make_run(tmp_path, "column_puf", "tt_sample_2", 90.0, 1010, 1110)
+    make_run(tmp_path, "array", "tt", 600.0, 1000, 1620)
+    benches = collect(tmp_path)
+    puf = benches["column_puf"]
+    assert sorted(puf.cpu) == [40.0, 90.0]
+    assert sorted(puf.wall) == [50.0, 100.0]
+    assert puf.span == 110.0
+    assert benches["array"].span == 620.0
+
+
+@pytest.mark.parametrize("cpu", [[30.0, 70.0], [70.0, 30.0]])
+def test_slowest_in_both_orders(cpu):
+    bench = Bench("b", cpu=cpu, wall=[1, 1], starts=[0, 0], ends=[1, 1])
+    index, seconds = bench.slowest()
+    assert seconds == 70.0
+    assert cpu[index] == 70.0
+
+
+def test_last_analysis_time_wins(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 1.5\nTotal analysis time (seconds) = 12.25\n")
+    assert analysis_seconds(log) == 12.25
+
+
+def test_missing_time_fails(tmp_path):
+    make_run(tmp_path, "array", "tt", 0, 0, 1, line="no time here\n")
+    with pytest.raises(ValueError, match="no 'Total analysis time'"):
+        collect(tmp_path)
+
+
+def test_garbled_time_fails(tmp_path):
+    make_run(tmp_path, "array", "tt", 0, 0, 1, line="Total analysis time (seconds) = 1.2.3\n")
+    with pytest.raises(ValueError, match="garbled"):
+        collect(tmp_path)
+
+
+def test_empty_folder_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        collect(tmp_path)
