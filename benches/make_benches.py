@@ -395,10 +395,12 @@ def macro():
 
 def read_checks(reads, counter):
     """Control lines comparing q with the expected word of every read."""
+    # compose makes a scalar of a single value, which cannot be indexed
+    values = reads if len(reads) > 1 else reads * 2
     return ["* reads: q sample time and the word expected",
-            "compose read_ns values " + " ".join(f"{rise(c) + SAMPLE_NS:g}" for c, _ in reads),
-            "compose read_word values " + " ".join(str(bits_word(b)) for _, b in reads),
-            "let n = 0",
+            "compose read_ns values " + " ".join(f"{rise(c) + SAMPLE_NS:g}" for c, _ in values),
+            "compose read_word values " + " ".join(str(bits_word(b)) for _, b in values),
+            f"let n = {len(values) - len(reads)}",
             "while n < length(read_ns)",
             "  let ts = read_ns[n] * 1e-9",
             "  let word = read_word[n]",

@@ -48,3 +48,8 @@ pair                        first net   second net  difference
 bl, blb                     14.976 fF   14.986 fF   0.07%
 sense_bl, sense_blb         8.912 fF    8.914 fF    0.02%
 ==========================  ==========  ==========  ============
+
+The lanes around the latch were later redrawn again, because equal totals
+still left the coupling to sae and sae_b unequal (Note: the latch nodes were
+balanced in total but not to sense enable). The metal2 pads described above
+are no longer drawn.

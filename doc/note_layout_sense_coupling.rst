@@ -23,7 +23,7 @@ tail                        0.890 fF     0.721 fF
 
 When sae rises and sae_b falls, sense_bl is pushed up and sense_blb down, so
 a balanced evaluation resolves to 1. The convergence runs of column_puf at the
-slow corner on the extracted column (Note: the sense path decides against
+slow corner on the extracted column (Note: the sense path decided against
 BL-BLB at the slow corner, section 1) gave 58 ones in 80 responses. The row
 cap_symmetry compares totals only and passed.
 
@@ -93,6 +93,7 @@ and 0.017% on the bitlines. The layout before the change gives 23.0%, and the
 planted via stack on blb gives 4.9% on the bitlines besides failing
 cap_symmetry (extracted layout, same commands).
 
-The evaluations of column_puf with mismatch were not run again on the
-changed layout, so the share of 1s at the slow corner is still to be
-measured.
+With the changed layout, ``signoff sim signoff/bitline.toml column_puf
+--corner ss`` (20 samples, extracted column) gave 45 ones in 80 responses,
+and 1 of the 65 evaluations with |BL - BLB| of 100 mV or more at sae was
+decided against its sign.

@@ -1,75 +1,67 @@
-===========================================================
-Note: the sense path decides against BL-BLB at the slow corner
-===========================================================
+==============================================================
+Note: the sense path decided against BL-BLB at the slow corner
+==============================================================
 
 1 Failure
 =========
 
-In the convergence runs of ``column_puf`` (``make convergence``, extracted
-column, 20 mismatch samples at tt and at ss), 8 of the 60 evaluations at ss
-whose |BL - BLB| at sae was 100 mV or more gave a response against the sign
-of BL - BLB, and 2 of 78 at tt. At ss 58 of the 80 responses were 1. The
-array_puf bench counts such an output as a PUF fault, but it runs without
-mismatch, where every column stays balanced, so no locked row sees it.
+In a first convergence run of ``column_puf`` (extracted column, 20 mismatch
+samples at tt and at ss, ``make convergence`` with the drawn column as first
+laid out), 8 of the 60 evaluations at ss whose |BL - BLB| at sae was 100 mV
+or more gave a response against the sign of BL - BLB, and 2 of 78 at tt. At
+ss 58 of the 80 responses were 1. The array_puf bench counts such an output
+as a PUF fault, but it runs without mismatch, so no locked row saw it.
 
-In sample 15 at ss, fourth evaluation (the same run, run again by hand with
-more nodes saved), the latch nodes were 0.758 V (sense_bl) and 0.883 V
-(sense_blb) when sae crossed half supply, so the latch should have sent
-sense_blb high and given 0. The table gives the nodes after that.
-
-.. list-table::
-   :header-rows: 1
-
-   * - time after sae
-     - wordline
-     - BL, BLB
-     - sense_bl, sense_blb
-     - saq, saqb
-   * - 0
-     - 1.62 V
-     - 0.548 V, 0.725 V
-     - 0.758 V, 0.883 V
-     - 0.00 V, 0.00 V
-   * - 0.2 ns
-     - 1.66 V
-     - 0.437 V, 0.733 V
-     - 0.674 V, 0.627 V
-     - 0.00 V, 0.00 V
-   * - 1.0 ns
-     - 0.00 V
-     - 0.276 V, 0.683 V
-     - 0.707 V, 0.573 V
-     - 0.90 V, 0.52 V
-   * - 1.8 ns
-     - 0.00 V
-     - 0.278 V, 0.681 V
-     - 1.087 V, 0.057 V
-     - 1.62 V, 0.14 V
+In sample 15 at ss, fourth evaluation, run again by hand with more nodes
+saved, the latch nodes were 0.758 V (sense_bl) and 0.883 V (sense_blb) when
+sae crossed half supply. 0.2 ns later they were 0.674 V and 0.627 V, and
+the latch resolved to 1 about 1.8 ns after sae.
 
 2 Cause
 =======
 
-Three effects add up, and all are in the sense amplifier's timing and
-output stage, not in the cells.
+Three runs of ``column_puf`` at ss with 20 samples separate the causes. The
+table gives the evaluations with |BL - BLB| of 100 mV or more at sae, those
+decided against its sign, and the share of 1s.
 
-* The isolation opens and the latch's head and tail switches close on the
-  same edge (sae), while the wordlines are still high for about 0.3 ns. In
-  the first 0.2 ns the latch nodes are pulled down through the tail while
-  they are still tied to bitlines that the cells keep moving, and the order
-  of the two nodes flipped.
-* The latch starts from the PUF common mode of about 0.65 V, where its NMOS
-  pair is barely on at ss and 0 C, so it took 1.8 ns to resolve.
-* Each output is a NOR of one latch node with sae_b, so both outputs rise
-  while both nodes are low, and the output latch sees set and reset at once
-  for most of the pulse.
+.. list-table::
+   :header-rows: 1
 
-3 Fix proposed, not built
-=========================
+   * - run
+     - 100 mV or more
+     - against the sign
+     - share of 1s
+   * - extracted column as first laid out
+     - 60
+     - 8
+     - 0.73
+   * - schematic column (``--schematic``)
+     - 72
+     - 0
+     - 0.39
+   * - extracted column, sae delayed by an L=0.5 inverter pair in control
+     - 64
+     - 5
+     - 0.70
 
-The latch must be isolated before it fires. The head and tail switches take
-a delayed copy of sae, two inverters after the isolation's own, and the
-outputs are gated by the same delayed enable and taken from the node that
-rises, so that neither output moves while both nodes sit at the common mode.
-The drawn column must follow. The fix is on the list of open items, and
-column_puf's share of 1s and the count of responses against the sign of
-BL - BLB at ss are the figures that must move.
+The schematic decides with the sign in every case, and delaying sae until
+the wordlines had fallen did not help, so the fault is in the drawn column.
+Its latch nodes had equal totals but sense_bl coupled 2.40 fF to sae and
+0.55 fF to sae_b, and sense_blb 0.35 fF and 2.60 fF. When the latch fires,
+sae rises and sae_b falls, which kicks sense_bl up and sense_blb down by a
+few hundred millivolts. The note on the latch coupling gives the layout
+detail.
+
+3 Fix
+=====
+
+The lanes beside the latch nodes were redrawn so that each node couples
+equally to sae, sae_b, head and tail (within 0.05 fF), and a row of the
+column's own configuration, cap_coupling, now holds every mirrored coupling
+of the bitline and latch pairs within 1% of the node's total. The control
+block was left as it was. With the redrawn column,
+``signoff sim signoff/bitline.toml column_puf --corner ss`` (20 samples,
+extracted column) gave 65 evaluations of 100 mV or more, 1 decided against
+the sign, and a share of 1s of 0.56. The remaining bias toward 1 comes from
+the drawn bitcell, whose wordline couples more to q than to qb. It stands in
+the list of open items.
