@@ -133,7 +133,7 @@ with its run.
        side.
      - Built. The ratios are array 0.61, array_puf 0.37 and column_puf 0.58,
        against budgets of 0.5, 0.33 and 0.4, so the three budgets stand in
-       the list of open items. @@SIGNOFF_RATIO@@
+       the list of open items. The whole sign-off of the clean-clone CI run took 263 CPU-minutes, about 0.77 of the first cut against 0.6.
    * - R10
      - Unresolved columns reach the model with their small difference.
      - The model bench.
@@ -153,9 +153,9 @@ with its run.
        alone (``tests/faults/blb_via_stack.patch``) must fail it.
      - ``signoff run signoff/column.toml``, rows cap_symmetry and
        access_time_drawn; column_puf prints each response.
-     - Built. Extracted layout: C(BL) 14.976 fF against C(BLB) 14.986 fF
-       (0.07%), sense_bl 8.912 fF against sense_blb 8.914 fF (0.02%). The
-       planted via stack gives 7.15% and is caught. @@SHARE_OF_ONES@@
+     - Built. Extracted layout, clean-clone CI run: C(BL) 15.11 fF against
+       C(BLB) 15.12 fF, sense_bl 8.94 fF against sense_blb 8.96 fF, the worse
+       0.13%. The planted via stack gives 7.10% in the same run and is caught. A second row of the project's own, cap_coupling, holds each latch node's coupling to every net equal to its mirror image (0.54%), after unequal coupling to sae and sae_b had biased the responses. In the clean-clone CI run the share of 1s in column_puf is 0.56 at every corner. The drawn bitcell still couples its wordline more to q than to qb, which stands in the list of open items.
    * - R14
      - A breakpoint source holds the step near 25 ps through every
        contention window. The floating inner nodes of the sense

@@ -8,8 +8,8 @@ wordlines at once, and the mismatch of the cells that fight on each bitline pair
 response bit. Every analog block is hand-written SPICE on the kit's `sky130_fd_pr__nfet_01v8` and
 `pfet_01v8`, and each accumulator is the kit's `sky130_fd_sc_hd__dfrtp_1` taken as transistors.
 
-This is a first cut on transistors. The column is not drawn yet, and the real-number model, the test-mode
-sequencer and the datasheet are not built. Every figure below comes from the schematic.
+The column is drawn in Magic (`layout/column.tcl`), and its extracted netlist replaces the schematic column
+in every bench. The real-number model, the test-mode sequencer and the datasheet are not built yet.
 
 ## 1 Block diagram
 
@@ -33,8 +33,8 @@ The blocks are one subcircuit a file in `cells/`.
 | bitcell | `cells/bitcell.spice` | access 0.55/0.15, pull-down 1.1/0.15, pull-up 0.42/0.3 |
 | precharge | `cells/precharge.spice` | two PMOS to vdd and one equalizing PMOS |
 | write_driver | `cells/write_driver.spice` | inverter pair on d, passed to BL and BLB while wen |
-| sense_amp | `cells/sense_amp.spice` | latch with PMOS and NMOS isolation, outputs gated by sae |
-| column | `cells/column.spice` | 16 cells, periphery, NOR output latch, estimated bitline load |
+| sense_amp | `cells/sense_amp.spice` | latch with PMOS and NMOS isolation, outputs gated by sae, output stacks cleared before sae |
+| column | `cells/column.spice` | 16 cells, periphery, NOR output latch; drawn in `layout/column.tcl` |
 | row_decoder | `cells/row_decoder.spice` | two 2-to-4 predecoders, NAND2 and inverter per row |
 | wl_driver | `cells/wl_driver.spice` | dfrtp_1 accumulator, D gate, row gate, wordline driver |
 | control | `cells/control.spice` | mode decode, delay chain, pchb, wlen, wen and sae pulses |
@@ -43,8 +43,7 @@ The blocks are one subcircuit a file in `cells/`.
 ## 2 Operation
 
 A cycle is 20 ns at 50 MHz, and the inputs change on the falling edge of clk. In each mode the access
-starts on the rising edge. A read (re) or an evaluation (eval) raises the wordlines, fires sae 0.9 to 1.1 ns
-later at tt (column_puf in the sign-off run, schematic) and lowers the wordlines with it; a write (we) holds the wordline and the write drivers to the
+starts on the rising edge. A read (re) or an evaluation (eval) raises the wordlines, fires sae 0.9 to 1.1 ns later at tt (column_puf in the sign-off run, extracted column) and lowers the wordlines with it; a write (we) holds the wordline and the write drivers to the
 end of the pulse. The pulse ends 4.9 ns after the rising edge at ss (`make row_path CORNER=ss`, schematic),
 and precharge restarts at its end. The sense result is held in the column's output latch until the next read or evaluation.
 
@@ -54,7 +53,7 @@ fires.
 
 The modes re, we and eval are meant to be used one at a time. Where two are high in one cycle the macro
 gives eval priority over we and we priority over re: re with we writes, eval with we evaluates and writes
-nothing. The array bench shows both cases on an inactive row.
+nothing. The array_puf bench shows both cases on an inactive row.
 
 Each row of a challenge takes a value c of 0 to 3. The high bit turns the row's wordline off at evaluation
 and the low bit is the row's fill value. In serial form the off bit comes first, then the fill bit, row 0
@@ -62,30 +61,33 @@ first (`bitline/challenges.py`).
 
 ## 3 Results
 
-The table below gives every row of the specification, its figure and the bench that made it. All figures
-are from the schematic (no layout is extracted yet) in one run of `signoff run signoff/bitline.toml` on
-2026-12-22, which ended SIGNOFF OPEN with only the rows of unbuilt parts open. access_time and the PUF rows
-are set on the extracted column and stand on the schematic column until it is drawn.
+The table below gives every row of the specification with its worst figure, from one run of `.ci/run` on a
+clean clone on @@RUN_DATE@@ (`signoff run signoff/bitline.toml`), which ended @@VERDICT@@. The column in
+every bench is the extracted layout, while control, wl_driver, row_decoder and the cell benches stay on their
+schematics, so signoff labels the figures of those benches "on the schematic". The cell margins and the
+sense offset come from the schematic cells alone.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
 | function_tt | 0 bits | 0 bits | tt | array |
-| puf_eval_tt | 0 faults | 0 faults | tt | array |
-| puf_eval | 0 faults | 0 faults | every corner | array |
+| puf_eval_tt | 0 faults | @@PUF_TT@@ | tt | array_puf |
+| puf_eval | 0 faults | @@PUF_ALL@@ | every corner | array_puf |
 | checkerboard | 0 bits | 0 bits | every corner | array |
-| access_time | at most 5 ns | 1.86 ns | ss, 85 C | column_read |
+| access_time | at most 5 ns | 2.08 ns | ss, 85 C | column_read |
 | read_snm goals (mean - 4 sigma) | at least 50 mV | 230.4 mV | sf | cell_margins, 200 samples a corner |
 | write_trip goals (mean - 4 sigma) | at least 200 mV | 378.8 mV | fs | cell_margins, 200 samples a corner |
-| puf_differential | at least 0.5125 | 0.975 | ss | column_puf, 20 samples a corner |
-| sense_enable_delay | at most 3 ns | 1.76 ns | ss, sample 16 | column_puf, 20 samples a corner |
-| read_power | at most 0.4 mW | 0.254 mW | tt | array |
-| sense_offset_sigma (stretch) | at most 10 mV | 6.89 mV | ff | sense_offset, 100 samples a corner |
+| puf_differential | at least 0.5125 | 0.90 | ss | column_puf, 20 samples a corner |
+| sense_enable_delay | at most 3 ns | 1.78 ns | ss, sample 7 | column_puf, 20 samples a corner |
+| read_power | at most 0.4 mW | 0.426 mW, missed | tt | array |
+| sense_offset_sigma (stretch) | at most 10 mV | 6.85 mV | ff | sense_offset, 100 samples a corner |
 | model_ber, model_access, hamming_between | | not measured | | the model is not built |
 | sequencer_bench, sequencer_cycles, sequencer_reset | | not measured | | the sequencer is not built |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | not measured | | the sequencer's flow is not built |
 
-The cell margins of each corner are given below, as mean minus four sigma of 200 mismatch samples at 1.62 V
-from the same run.
+read_power was met by the schematic column (0.254 mW) and is missed with the drawn one, whose wiring on sae
+(15.8 fF a column), sae_b (11.4 fF) and the bitlines (15.1 fF each) raised the read energy to 8.5 pJ a
+cycle. It stands in the list of open items. The cell margins of each corner are given below, as mean minus
+four sigma of 200 mismatch samples at 1.62 V from the same run (schematic cell).
 
 | corner | read SNM | write trip |
 |---|---|---|
@@ -95,45 +97,92 @@ from the same run.
 | sf, 85 C | 230.4 mV | 597.5 mV |
 | fs, 0 C | 342.7 mV | 378.8 mV |
 
-With the sense tap of the control block planted too slow (`tests/faults/slow_sense_tap.patch`), the
-faults check of the same sign-off run gives an access time of 6.29 to 6.70 ns at ss (schematic) and reports
-the row as failed. In the array bench of that run the read power is 0.198 to 0.348 mW over the other
-corners (ff the highest, schematic), where the specification sets no limit.
+In column_puf's 400 evaluations of the same run the share of 1s is 0.56 at every corner, and all 80
+evaluations at tt, ff and fs, 79 at sf and 72 at ss split the bitlines by 40 mV or more at sae. The drawn
+bitcell couples its wordline more to q than to qb, which leans a balanced evaluation toward 1. This stands
+in the list of open items. The planted slow sense tap (`tests/faults/slow_sense_tap.patch`) gives an
+access time of 6.10 to 6.44 ns at ss and fails access_time in the faults check of the same run.
 
-## 4 Set-up
+## 4 Drawn column
 
-The project needs ngspice, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy, SciPy and pytest, and the
-sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means
-that every failing item stands in `signoff/pending`.
+The column is drawn by `layout/column.tcl` from the kit's device generators: sixteen cells on a mirrored
+pitch, then precharge, write driver, sense amplifier and output latch on the same pitch. BL and BLB run as
+one mirrored pair on metal2 from the top cell to the sense amplifier's isolation, and both latch pairs are
+cross-quads. `make layout` writes `build/layout/column.gds` and refuses it on any Magic DRC error. The
+picture below is `doc/column_layout.png`.
+
+![drawn column](doc/column_layout.png)
+
+`signoff run signoff/column.toml` checks DRC with the kit's KLayout deck and Magic's full rules, LVS against
+`cells/column.spice`, and the project's own symmetry rows on the extracted netlist. The table gives the
+figures of the same CI run (extracted layout).
+
+| row | limit | figure |
+|---|---|---|
+| access_time_drawn | at most 5 ns | 2.08 ns at ss, 85 C (open, see section 8) |
+| cap_symmetry, own row | at most 1% | 0.13% (C(BL) 15.11 fF, C(BLB) 15.12 fF; sense_bl 8.94 fF, sense_blb 8.96 fF) |
+| cap_coupling, own row | at most 1% | 0.54% (latch pair, to head) |
+| area | | 450.5 um2 (4.82 um wide) |
+
+The row access_time_drawn is judged by signoff only where every block of its bench is drawn, and the read
+bench also holds control and wl_driver, which stay on their schematics. The same figure on the extracted
+column gates as access_time in `signoff/bitline.toml`, so the row stands open with a reason that starts
+with `tool:`.
+
+The planted via stack on BLB (`tests/faults/blb_via_stack.patch`) gives 7.10% on cap_symmetry and fails it in
+the same run.
+
+## 5 Set-up
+
+The project needs ngspice, Magic, netgen, KLayout, the SKY130 kit under `$PDK_ROOT`, Python 3 with NumPy,
+SciPy and pytest, and the sign-off command `signoff`. Only a run whose last line reads SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that every failing item stands in `signoff/pending`.
 
 ```
 python3 -m pip install numpy scipy pytest
-make test && signoff run signoff/bitline.toml
+make layout test && signoff run signoff/bitline.toml && signoff run signoff/column.toml
 ```
 
-The second line is the test command that CI runs (`.ci/run`). `make` simulates the whole macro at tt and
-prints its figures, and `make BENCH CORNER=ss` runs one bench at one corner.
+The second line is the test command that CI runs (`.ci/run`), which also prints the CPU and wall time of
+every bench and the list of open items. `make BENCH CORNER=ss` runs one bench at one corner.
 
-## 5 Benches
+## 6 Benches
 
-The benches are plain ngspice decks in `benches/`. The three cycle-driven decks (array, column_read,
-column_puf) are written by `benches/make_benches.py`, which takes their challenges from the project's own
-generator with the seed written in the deck. The table gives each bench's runs in the sign-off and the
-median wall time of one run in that sign-off, where up to eight runs shared the machine's 8 cores.
+The benches are plain ngspice decks in `benches/`. The four cycle-driven decks (array, array_puf,
+column_read, column_puf) are written by `benches/make_benches.py` and print their cycle table at the top.
+Every deck lets the solver's step grow to 2 ns where nothing moves, and a breakpoint source holds it near
+12 ps (at most 20 ps) from 0.4 ns to 3.4 ns after the rising clock edge of every evaluation and of every
+column_read access. Halving every step limit left each PUF decision with |BL - BLB| of 40 mV or more at sae
+unchanged (section 7). The table gives the runs of each bench in the sign-off and their CPU time in the CI
+run of section 3, where up to eight runs shared 8 cores.
 
-| bench | deck | runs | one run | budget |
+| bench | runs | CPU time | slowest run | `minutes` |
 |---|---|---|---|---|
-| array | `benches/array.sp` | 5 corners | 11.8 min (13.9 min at the slowest corner) | 10 min |
-| column_read | `benches/column_read.sp` | 2, plus 2 for the planted fault | 5 s | 1 min |
-| cell_margins | `benches/cell_margins.sp` | 5 corners x 200 samples | 0.5 s | 1 s |
-| column_puf | `benches/column_puf.sp` | 5 corners x 20 samples | 57 s (77 s at most) | 30 s |
-| sense_offset | `benches/sense_offset.sp` | 5 corners x 100 samples | 1.3 s | 2 s |
-| row_path | `benches/row_path.sp` | none in the sign-off (control and row timing, run by hand) | 110 s | |
+| array | 5 corners | 76.9 min | 981 s | 45 |
+| array_puf | 5 corners | 43.5 min | 583 s | 30 |
+| column_read | 2, plus 2 for the planted fault | 0.4 min | 14 s | 30 |
+| cell_margins | 5 corners x 200 samples | 11.9 min | 1.4 s | 30 |
+| column_puf | 5 corners x 20 samples | 129.3 min | 103 s | 30 |
+| sense_offset | 5 corners x 100 samples | 1.3 min | 1.0 s | 30 |
+| row_path | none in the sign-off (control and row timing, run by hand) | | | |
 
-The array and column_puf benches are over their budgets. The whole sign-off took 23 minutes on 8 cores.
+The sign-off of `signoff/bitline.toml` took 2,377 s of wall time and 263 CPU-minutes, and the whole CI run
+2,410 s.
 
-## 6 Open items
+The first cut's decks (commit da447c2) and the new ones were run side by side on one machine at tt. The
+ratios are array 0.61 against a budget of 0.5, array_puf 0.37 against 0.33 and column_puf 0.54 against
+0.4, and the whole sign-off is about 0.77 of the first cut's against 0.6, so these budgets are missed and
+stand in the list of open items. The note on simulation time gives
+the runs and the attempts.
 
-`signoff/pending` lists every row that is not met and every part not built yet. The design review's
-findings and their tests are in `doc/design_review.rst`, and each design failure met so far has a short note
-in `doc/`.
+## 7 Records outside CI
+
+Longer runs are make targets whose results are kept in `doc/records.rst`: `make convergence` (every step
+limit halved), `make crossings` (array and array_puf at ss 1.98 V 0 C and ff 1.62 V 85 C) and
+`make puf_conditions` (column_puf's 20 dies at tt over the four supply and temperature corners).
+
+## 8 Open items
+
+`signoff/pending` lists every row that is not met, every missed budget and every part not built yet. The
+design review's findings and the runs that cover them are in `doc/design_review.rst`, and each design
+failure met so far has a short note in `doc/`.
