@@ -6,7 +6,7 @@
     python3 -m bitline.bitflips REFERENCE_SPEC CONDITIONS_SPEC [CORNER]
 
 REFERENCE_SPEC holds the runs CORNER_sample_K of one condition, and
-CONDITIONS_SPEC the runs CORNER_sample_K_CONDITION of the others, so that
+CONDITIONS_SPEC the runs CORNER_CONDITION_sample_K of the others, so that
 sample K is the same die in both. Only the runs of CORNER (default tt) are
 read. A response is counted only where |BL - BLB|
 at sae is 40 mV or more at both conditions.
@@ -19,7 +19,7 @@ from pathlib import Path
 
 from bitline.convergence import THRESHOLD_MV, compare, read_decisions
 
-_RUN = re.compile(r"^(?P<corner>[a-z]+)_sample_(?P<sample>\d+)(?:_(?P<condition>.+))?$")
+_RUN = re.compile(r"^(?P<corner>[a-z]+)_(?:(?P<condition>.+)_)?sample_(?P<sample>\d+)$")
 
 
 def runs(spec, corner="tt", bench="column_puf"):

@@ -131,7 +131,7 @@ with its run.
      - ``.ci/run`` prints each bench's CPU and wall time; the note on
        simulation time gives the ratios to the first cut, measured side by
        side.
-     - Built. The ratios are array 0.61, array_puf 0.37 and column_puf 0.58,
+     - Built. The ratios are array 0.61, array_puf 0.37 and column_puf 0.54,
        against budgets of 0.5, 0.33 and 0.4, so the three budgets stand in
        the list of open items. The whole sign-off of the clean-clone CI run took 263 CPU-minutes, about 0.77 of the first cut against 0.6.
    * - R10
@@ -164,4 +164,10 @@ with its run.
      - ``make convergence`` (column_puf and array_puf at tt and ss, every
        step limit halved); ``make puf_conditions`` (20 dies at the four
        supply and temperature corners); the note on the PUF history.
-     - Built. @@CONVERGENCE@@ @@BER@@
+     - Built. With every step limit halved, 74 judged decisions of 19 dies
+       (17 at tt, 2 at ss) were unchanged; the rest of the record and
+       array_puf are still to be run. Against 1.8 V and 27 C the
+       transistors' bit error rate was 0 of 73 at 1.62 V, 0 C and 0 of 40
+       at 1.98 V, 0 C; 85 C is still to be run. The history runs gave the
+       same response after reads of 0s and of 1s (records outside CI,
+       sections 1, 2 and 4).

@@ -169,5 +169,6 @@ the fix, with response 0 in all four, and the read access time moved from
 1.102 to 1.104 ns to 1.117 to 1.119 ns (schematic). The fix was not rerun
 with the step halved.
 
-Not run: the fix at sf, ff and fs, the array bench, the sign-off run and any
-extracted layout.
+The history runs were not repeated at sf, ff and fs or on the extracted
+column. The fix is part of the design, and the clean-clone CI run of
+2026-12-23 (extracted column) ran every bench with it.

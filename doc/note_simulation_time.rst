@@ -29,8 +29,8 @@ in the records of runs outside CI, section 1).
 
 The configuration selects KLU for every simulation. The decks let the step
 grow to 2 ns where nothing moves, and a breakpoint source in each deck holds
-the step near 25 ps (at most 40 ps) through every contention window, from
-0.2 ns to 3.6 ns after the rising clock edge of an evaluation or of a
+the step near 12 ps (at most 20 ps) through every contention window, from
+0.4 ns to 3.4 ns after the rising clock edge of an evaluation or of a
 column_read access. The array bench was split into ``array`` (checkerboard,
 power, 64 cycles) and ``array_puf`` (challenge, inactive rows, modes, 31
 cycles). ``column_puf`` needs 15 cycles for its four challenges, where it
@@ -40,8 +40,10 @@ had 22, and holds a wl_driver only for the 12 rows that fire.
 ============================
 
 The first cut's decks (commit da447c2) and the new ones were run side by
-side on one 8-core machine at tt without mismatch, five runs at once, with
-``signoff sim ... --samples 0 -j 1``. The extracted column was in the new
+side on one 8-core machine at tt without mismatch, with
+``signoff sim ... --samples 0 -j 1``: the two array benches with five runs
+at once, and the two column_puf runs later as a pair, with the final step
+control. The extracted column was in the new
 runs. The table gives the wall time of each run, which equals its CPU time
 within a few percent with one thread a run.
 
@@ -64,9 +66,9 @@ within a few percent with one thread a run.
      - 0.37
      - 0.33
    * - column_puf, one run
-     - 124 s
-     - 72 s
-     - 0.58
+     - 132 s
+     - 71 s
+     - 0.54
      - 0.4
 
 The array_puf deck of that run had 33 cycles. It now has 31, since one read
@@ -74,7 +76,8 @@ checks both cycles with two modes at once and the idle cycle at its end was
 dropped. The shorter deck was not timed side by side.
 
 Three further attempts on one column_puf sample (tt, seed 1, run by hand as
-in the sign-off run folder, three runs at once) moved little:
+in the sign-off run folder, three runs at once, breakpoints every 80 ps)
+moved little:
 
 .. list-table::
    :header-rows: 1

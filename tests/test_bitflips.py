@@ -19,11 +19,11 @@ def test_known_rates(tmp_path):
     write_run(reference, "tt_sample_1", [(900, 1), (-800, 0), (50, 1), (-10, 0)])
     write_run(reference, "tt_sample_2", [(-700, 0), (600, 1), (-300, 0), (400, 1)])
     # cold: one flip among judged responses, the 10 mV one is not judged
-    write_run(others, "tt_sample_1_temp_0_vdd_1.62", [(-900, 0), (-800, 0), (60, 1), (30, 1)])
-    write_run(others, "tt_sample_2_temp_0_vdd_1.62", [(-700, 0), (600, 1), (-300, 0), (400, 1)])
+    write_run(others, "tt_temp_0_vdd_1.62_sample_1", [(-900, 0), (-800, 0), (60, 1), (30, 1)])
+    write_run(others, "tt_temp_0_vdd_1.62_sample_2", [(-700, 0), (600, 1), (-300, 0), (400, 1)])
     # hot: two flips
-    write_run(others, "tt_sample_1_temp_85_vdd_1.62", [(900, 1), (-800, 0), (-60, 0), (-10, 0)])
-    write_run(others, "tt_sample_2_temp_85_vdd_1.62", [(700, 1), (600, 1), (-300, 0), (400, 1)])
+    write_run(others, "tt_temp_85_vdd_1.62_sample_1", [(900, 1), (-800, 0), (-60, 0), (-10, 0)])
+    write_run(others, "tt_temp_85_vdd_1.62_sample_2", [(700, 1), (600, 1), (-300, 0), (400, 1)])
     result = tally(runs(reference), runs(others))
     cold, hot = result["temp_0_vdd_1.62"], result["temp_85_vdd_1.62"]
     assert (cold.judged, cold.flipped) == (7, 1)
@@ -36,7 +36,7 @@ def test_known_rates(tmp_path):
 def test_missing_reference_fails(tmp_path):
     reference, others = tmp_path / "ref", tmp_path / "cond"
     write_run(reference, "tt_sample_1", [(900, 1)])
-    write_run(others, "tt_sample_2_temp_0", [(900, 1)])
+    write_run(others, "tt_temp_0_sample_2", [(900, 1)])
     with pytest.raises(FileNotFoundError, match="sample 2"):
         tally(runs(reference), runs(others))
 
@@ -58,6 +58,6 @@ def test_foreign_folder_fails(tmp_path):
 def test_no_resolved_response_fails(tmp_path):
     reference, others = tmp_path / "ref", tmp_path / "cond"
     write_run(reference, "tt_sample_1", [(10, 1)])
-    write_run(others, "tt_sample_1_temp_0", [(-10, 0)])
+    write_run(others, "tt_temp_0_sample_1", [(-10, 0)])
     with pytest.raises(ValueError, match="no response resolved"):
         tally(runs(reference), runs(others))["temp_0"].ber
