@@ -133,7 +133,7 @@ with its run.
        side.
      - Built. The ratios are array 0.61, array_puf 0.37 and column_puf 0.54,
        against budgets of 0.5, 0.33 and 0.4, so the three budgets stand in
-       the list of open items. The whole sign-off of the clean-clone CI run took 263 CPU-minutes, about 0.77 of the first cut against 0.6.
+       the list of open items. The whole sign-off of the clean-clone CI run took 228 CPU-minutes, about 0.67 of the first cut against 0.6.
    * - R10
      - Unresolved columns reach the model with their small difference.
      - The model bench.

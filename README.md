@@ -62,7 +62,7 @@ first (`bitline/challenges.py`).
 ## 3 Results
 
 The table below gives every row of the specification with its worst figure, from one run of `.ci/run` on a
-clean clone on @@RUN_DATE@@ (`signoff run signoff/bitline.toml`), which ended @@VERDICT@@. The column in
+clean clone on 2026-12-23 (`signoff run signoff/bitline.toml`), which ended SIGNOFF OPEN, with every failing row in the list of open items. The column in
 every bench is the extracted layout, while control, wl_driver, row_decoder and the cell benches stay on their
 schematics, so signoff labels the figures of those benches "on the schematic". The cell margins and the
 sense offset come from the schematic cells alone.
@@ -70,8 +70,8 @@ sense offset come from the schematic cells alone.
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
 | function_tt | 0 bits | 0 bits | tt | array |
-| puf_eval_tt | 0 faults | @@PUF_TT@@ | tt | array_puf |
-| puf_eval | 0 faults | @@PUF_ALL@@ | every corner | array_puf |
+| puf_eval_tt | 0 faults | 0 faults | tt | array_puf |
+| puf_eval | 0 faults | 0 faults | every corner | array_puf |
 | checkerboard | 0 bits | 0 bits | every corner | array |
 | access_time | at most 5 ns | 2.08 ns | ss, 85 C | column_read |
 | read_snm goals (mean - 4 sigma) | at least 50 mV | 230.4 mV | sf | cell_margins, 200 samples a corner |
@@ -154,24 +154,24 @@ Every deck lets the solver's step grow to 2 ns where nothing moves, and a breakp
 12 ps (at most 20 ps) from 0.4 ns to 3.4 ns after the rising clock edge of every evaluation and of every
 column_read access. Halving every step limit left each PUF decision with |BL - BLB| of 40 mV or more at sae
 unchanged (section 7). The table gives the runs of each bench in the sign-off and their CPU time in the CI
-run of section 3, where up to eight runs shared 8 cores.
+run of section 3, where up to six runs shared 8 cores.
 
 | bench | runs | CPU time | slowest run | `minutes` |
 |---|---|---|---|---|
-| array | 5 corners | 76.9 min | 981 s | 45 |
-| array_puf | 5 corners | 43.5 min | 583 s | 30 |
-| column_read | 2, plus 2 for the planted fault | 0.4 min | 14 s | 30 |
-| cell_margins | 5 corners x 200 samples | 11.9 min | 1.4 s | 30 |
-| column_puf | 5 corners x 20 samples | 129.3 min | 103 s | 30 |
-| sense_offset | 5 corners x 100 samples | 1.3 min | 1.0 s | 30 |
+| array | 5 corners | 62.0 min | 791 s | 45 |
+| array_puf | 5 corners | 36.9 min | 481 s | 30 |
+| column_read | 2, plus 2 for the planted fault | 0.3 min | 8 s | 30 |
+| cell_margins | 5 corners x 200 samples | 8.9 min | 1.3 s | 30 |
+| column_puf | 5 corners x 20 samples | 118.1 min | 93 s | 30 |
+| sense_offset | 5 corners x 100 samples | 1.3 min | 0.3 s | 30 |
 | row_path | none in the sign-off (control and row timing, run by hand) | | | |
 
-The sign-off of `signoff/bitline.toml` took 2,377 s of wall time and 263 CPU-minutes, and the whole CI run
-2,410 s.
+The sign-off of `signoff/bitline.toml` took 2,708 s of wall time and 228 CPU-minutes, and the whole CI run
+2,730 s, with six runs at once because of memory.
 
 The first cut's decks (commit da447c2) and the new ones were run side by side on one machine at tt. The
 ratios are array 0.61 against a budget of 0.5, array_puf 0.37 against 0.33 and column_puf 0.54 against
-0.4, and the whole sign-off is about 0.77 of the first cut's against 0.6, so these budgets are missed and
+0.4, and the whole sign-off is about 0.67 of the first cut's against 0.6, so these budgets are missed and
 stand in the list of open items. The note on simulation time gives
 the runs and the attempts.
 
