@@ -14,15 +14,18 @@ CASES = Path(__file__).parent / "cases"
 ROOT = Path(__file__).parent.parent
 
 
+def assert_figures(result, expected):
+    for name, value in expected.items():
+        assert result[name] == pytest.approx(value, rel=1e-9), name
+
+
 def test_known_answer():
     result = figures(read_capacitance(CASES / "capsym_known.spice"))
-    assert result["c_bl_ff"] == pytest.approx(12.0, rel=1e-9)
-    assert result["c_blb_ff"] == pytest.approx(11.9, rel=1e-9)
-    assert result["c_sense_bl_ff"] == pytest.approx(4.98, rel=1e-9)
-    assert result["c_sense_blb_ff"] == pytest.approx(5.0, rel=1e-9)
-    assert result["bitline_mismatch_pct"] == pytest.approx(100 * 0.1 / 12.0, rel=1e-9)
-    assert result["latch_mismatch_pct"] == pytest.approx(100 * 0.02 / 5.0, rel=1e-9)
-    assert result["worst_mismatch_pct"] == pytest.approx(100 * 0.1 / 12.0, rel=1e-9)
+    assert_figures(result, {"c_bl_ff": 12.0, "c_blb_ff": 11.9,
+                            "c_sense_bl_ff": 4.98, "c_sense_blb_ff": 5.0,
+                            "bitline_mismatch_pct": 100 * 0.1 / 12.0,
+                            "latch_mismatch_pct": 100 * 0.02 / 5.0,
+                            "worst_mismatch_pct": 100 * 0.1 / 12.0})
 
 
 def test_worst_in_both_orders():
@@ -52,12 +55,10 @@ def test_mirror():
 
 def test_coupling_known_answer():
     result = coupling_figures("capsym_coupling.spice")
-    assert result["c_bl_ff"] == pytest.approx(11.1, rel=1e-9)
-    assert result["c_blb_ff"] == pytest.approx(11.3, rel=1e-9)
-    assert result["c_sense_bl_ff"] == pytest.approx(6.7, rel=1e-9)
-    assert result["c_sense_blb_ff"] == pytest.approx(6.6, rel=1e-9)
-    assert result["bitline_coupling_pct"] == pytest.approx(100 * 0.2 / 11.3, rel=1e-9)
-    assert result["latch_coupling_pct"] == pytest.approx(100 * 0.4 / 6.7, rel=1e-9)
+    assert_figures(result, {"c_bl_ff": 11.1, "c_blb_ff": 11.3,
+                            "c_sense_bl_ff": 6.7, "c_sense_blb_ff": 6.6,
+                            "bitline_coupling_pct": 100 * 0.2 / 11.3,
+                            "latch_coupling_pct": 100 * 0.4 / 6.7})
     assert result["worst_coupling_pct"] == result["latch_coupling_pct"]
 
 
