@@ -3,6 +3,7 @@
 # ==============================================================================
 
 PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
 MAGIC    ?= magic
 RCFILE   := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BUILD    := ../build/layout
