@@ -261,7 +261,9 @@ def puf_cycles(schedule, challenge, row_names, stored):
 
     Only the active rows are written, one a cycle, and only where they do not
     hold their fill value yet. The write driver cannot flip several cells at
-    once, and the inactive rows bear on the contention by leakage alone.
+    once, and the inactive rows bear on the contention by leakage alone. An
+    evaluation writes its outcome into every row that fired, so those rows
+    hold no known value afterwards and are written again when next active.
     """
     active = [i for i, c in enumerate(challenge) if c < 2]
     writes = [i for i in active if stored[i] != challenge[i]]
@@ -275,6 +277,8 @@ def puf_cycles(schedule, challenge, row_names, stored):
                      we=1, d=fill, **{row_names[row]: 1}, **reset)
         stored[row] = fill
     schedule.add(f"load {rows_text(active)}", acc_load=1, **{row_names[i]: 1 for i in active})
+    for row in active:
+        stored[row] = None
     return schedule.add(f"evaluate challenge {text}", TICK_EVAL_NS, eval=1)
 
 

@@ -198,6 +198,16 @@ vwire metal1 1.3 $y_gate 1.35
 hwire metal1 1.35 1.3 -0.875
 mcon -0.875 1.35
 
+# shield: a vdd strip between the cross-coupling tracks and the wordline, so
+# that the upper track (q) does not take more of the wordline than qb
+hwire metal1 2.6 -1.6 1.6
+vwire metal1 0.0 1.8 2.6
+
+# balance stub: qb's track lies below q's and gathers less field, so its rise
+# at x = -1.3 goes on to y = 1.48, which brings qb's total to q's (1.80 fF each
+# in the extracted cell, within 0.001 fF)
+vwire metal1 -1.3 0.95 1.48
+
 # rails, wordline, well and lanes
 line 0.0 0.30
 line $y_wl 0.23
