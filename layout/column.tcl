@@ -250,7 +250,7 @@ set lane_bl     2.125   ;# bl and blb, then saqb and saq
 set lane_vss    1.725
 set lane_ht     1.325   ;# head, then tail, then held and heldb
 set lane_sense  0.805   ;# sense_bl and sense_blb, then vdd, then q
-set lane_sae    0.4     ;# sae on both sides
+set lane_sae    0.43    ;# sae on both sides
 
 proc strip {y x1 x2} { hwire metal1 $y $x1 $x2 0.29 }
 proc lane {x y1 y2 {width 0.20}} { vwire metal2 $x $y1 $y2 $width }
@@ -655,14 +655,19 @@ foreach side {-1 1} {
     lane [expr {$side * $lane_vss}]   0.0 $y_ltn
     via1 [expr {$side * $lane_vss}]   0.0
     lane [expr {$side * $lane_sense}] $y_isop [expr {$y_ogp + 0.74}]
-    lane [expr {$side * $lane_sae}]   $y_sae [expr {$y_inn - 0.695}]
     lane [expr {$side * $lane_sense}] [expr {$y_ogp + 0.25}] [expr {$y_inp + 0.2}]
     lane [expr {$side * $lane_ht}]    [expr {$y_head - 0.25}] [expr {$y_lpb + 0.76}]
     lane [expr {$side * $lane_ht}]    [expr {$y_lnb - 0.76}] [expr {$y_tail + 0.25}]
     lane [expr {$side * $lane_ht}]    [expr {$y_ltp_g + 0.46}] [expr {$y_ltn - 0.5}]
 }
 lane 0.0 0.0 [expr {$y_head + 0.25}] 0.26
-lane 0.0 $y_saeb_h [expr {$y_inn - 0.25}]
+lane 0.0 $y_saeb_h [expr {$y_inn - 0.25}] 0.14
+
+# sae lanes at minimum width, 0.29 um from sae_b, which switches the other way.
+# The right lane ends with the latch node lanes it shields; the left one goes
+# on to the sae_b inverter.
+lane [expr {-$lane_sae}] $y_sae [expr {$y_inn - 0.695}] 0.14
+lane $lane_sae $y_sae [expr {$y_ogp + 0.74}] 0.14
 
 # vdd past the sense amplifier
 rect metal3 -0.15 [expr {$y_ogp + 0.1}] 0.15 [expr {$y_head + 0.25}]
