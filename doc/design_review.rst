@@ -155,19 +155,20 @@ with its run.
        access_time_drawn; column_puf prints each response.
      - Built. Extracted layout, clean-clone CI run: C(BL) 15.11 fF against
        C(BLB) 15.12 fF, sense_bl 8.94 fF against sense_blb 8.96 fF, the worse
-       0.13%. The planted via stack gives 7.10% in the same run and is caught. A second row of the project's own, cap_coupling, holds each latch node's coupling to every net equal to its mirror image (0.54%), after unequal coupling to sae and sae_b had biased the responses. In the clean-clone CI run the share of 1s in column_puf is 0.56 at every corner. The drawn bitcell still couples its wordline more to q than to qb, which stands in the list of open items.
+       0.13%. The planted via stack gives 7.10% in the same run and is caught. A second row of the project's own, cap_coupling, holds each latch node's coupling to every net equal to its mirror image (0.54%), after unequal coupling to sae and sae_b had biased the responses. The drawn bitcell coupled its wordline more to q than to qb and carried more capacitance on q, which gave +255 mV at sae in a nominal evaluation; a vdd strip under the wordline and a balance stub on qb made the two nodes equal within 0.001 fF, and nominal evaluations now give 2 to 12 mV (note on the bitcell symmetry).
    * - R14
-     - A breakpoint source holds the step near 25 ps through every
-       contention window. The floating inner nodes of the sense
+     - A breakpoint source holds the step near 12 ps (at most 20 ps)
+       through every contention window. The floating inner nodes of the sense
        amplifier's output gates, which carried the last decision into the
        next evaluation, are cleared while sae is low.
      - ``make convergence`` (column_puf and array_puf at tt and ss, every
        step limit halved); ``make puf_conditions`` (20 dies at the four
        supply and temperature corners); the note on the PUF history.
-     - Built. With every step limit halved, 74 judged decisions of 19 dies
-       (17 at tt, 2 at ss) were unchanged; the rest of the record and
-       array_puf are still to be run. Against 1.8 V and 27 C the
-       transistors' bit error rate was 0 of 73 at 1.62 V, 0 C and 0 of 40
-       at 1.98 V, 0 C; 85 C is still to be run. The history runs gave the
-       same response after reads of 0s and of 1s (records outside CI,
-       sections 1, 2 and 4).
+     - Built. With every step limit halved, none of 138 judged column_puf
+       decisions (20 dies at tt and 20 at ss) and none of 29 judged
+       array_puf decisions (one die with mismatch at tt and at ss) changed.
+       Against 1.8 V and 27 C the transistors' bit error rate of 20 dies
+       was at most 0.037 (3 of 80, 1.98 V, 0 C), with 0.138 of the
+       evaluations unresolved at 1.62 V, 0 C. After reads of 0s and of 1s
+       the split at sae moved by less than 0.1 mV on the extracted column
+       (records outside CI, sections 1, 2 and 4).

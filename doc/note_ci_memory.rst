@@ -1,6 +1,6 @@
-==============================================
+=============================================
 Note: sign-off runs killed for lack of memory
-==============================================
+=============================================
 
 1 Failure
 =========

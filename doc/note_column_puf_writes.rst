@@ -1,6 +1,6 @@
-=====================================================
+================================================
 Note: column_puf wrote several rows in one cycle
-=====================================================
+================================================
 
 1 Failure
 =========

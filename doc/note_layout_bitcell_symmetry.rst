@@ -1,6 +1,6 @@
-=====================================================
+======================================================
 Note: drawn bitcell favoured q over qb in every column
-=====================================================
+======================================================
 
 1 Failure
 =========

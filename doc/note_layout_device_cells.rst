@@ -1,6 +1,6 @@
-================================================
+===========================================
 Note: device cells and the cell being drawn
-================================================
+===========================================
 
 1 Failure
 =========

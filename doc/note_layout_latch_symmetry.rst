@@ -1,6 +1,6 @@
-=================================================
+===============================================
 Note: the latch nodes were 7.5% apart in wiring
-=================================================
+===============================================
 
 1 Failure
 =========

@@ -1,6 +1,6 @@
-=========================================================
+======================================================
 Note: spacing errors between periphery strips and rows
-=========================================================
+======================================================
 
 1 Failure
 =========

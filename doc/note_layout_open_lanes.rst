@@ -1,6 +1,6 @@
-==============================================
+=============================================
 Note: two lanes stopped short of their strips
-==============================================
+=============================================
 
 1 Failure
 =========

@@ -1,6 +1,6 @@
-=====================================================================
+====================================================================
 Note: the latch nodes were balanced in total but not to sense enable
-=====================================================================
+====================================================================
 
 1 Failure
 =========
@@ -95,5 +95,5 @@ cap_symmetry (extracted layout, same commands).
 
 With the changed layout, ``signoff sim signoff/bitline.toml column_puf
 --corner ss`` (20 samples, extracted column) gave 45 ones in 80 responses,
-and 1 of the 65 evaluations with |BL - BLB| of 100 mV or more at sae was
+and 1 of the 65 evaluations with \|BL - BLB\| of 100 mV or more at sae was
 decided against its sign.

@@ -1,6 +1,6 @@
-=======================================================
+==================================================
 Note: tap and well rules in the first drawn column
-=======================================================
+==================================================
 
 1 Failure
 =========

@@ -1,6 +1,6 @@
-==========================================================
+======================================================
 Note: a balanced PUF evaluation repeated the last read
-==========================================================
+======================================================
 
 1 Failure
 =========

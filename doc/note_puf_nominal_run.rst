@@ -1,6 +1,6 @@
-===================================================
+==================================================
 Note: bitline differential judged on a nominal run
-===================================================
+==================================================
 
 Failure
 =======

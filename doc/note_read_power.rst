@@ -1,6 +1,6 @@
-===============================================
+=====================================================
 Note: read power over its limit with the drawn column
-===============================================
+=====================================================
 
 1 Failure
 =========

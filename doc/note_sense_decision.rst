@@ -7,7 +7,7 @@ Note: the sense path decided against BL-BLB at the slow corner
 
 In a first convergence run of ``column_puf`` (extracted column, 20 mismatch
 samples at tt and at ss, ``make convergence`` with the drawn column as first
-laid out), 8 of the 60 evaluations at ss whose |BL - BLB| at sae was 100 mV
+laid out), 8 of the 60 evaluations at ss whose \|BL - BLB\| at sae was 100 mV
 or more gave a response against the sign of BL - BLB, and 2 of 78 at tt. At
 ss 58 of the 80 responses were 1. The array_puf bench counts such an output
 as a PUF fault, but it runs without mismatch, so no locked row saw it.
@@ -21,7 +21,7 @@ the latch resolved to 1 about 1.8 ns after sae.
 =======
 
 Three runs of ``column_puf`` at ss with 20 samples separate the causes. The
-table gives the evaluations with |BL - BLB| of 100 mV or more at sae, those
+table gives the evaluations with \|BL - BLB\| of 100 mV or more at sae, those
 decided against its sign, and the share of 1s.
 
 .. list-table::

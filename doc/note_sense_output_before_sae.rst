@@ -1,6 +1,6 @@
-================================================
+===============================================
 Note: the read output ran ahead of sense enable
-================================================
+===============================================
 
 Failure
 =======

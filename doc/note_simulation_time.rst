@@ -104,3 +104,43 @@ every device is solved and its effect on the decisions was not measured.
 
 The budgets of array, array_puf and column_puf are therefore missed, and
 stand in the list of open items with these figures.
+
+5 Second side-by-side run
+=========================
+
+On 2026-12-23, after the bitcell, the sae lanes and the accumulator clock
+were changed and column_puf gained its rewrite cycle, the first cut's
+array and column_puf and the present array, array_puf and column_puf were
+started together at tt with ``signoff sim ... --samples 0 -j 1``, while
+seven column_puf runs of the records outside CI shared the 8 cores.
+
+.. list-table::
+   :header-rows: 1
+
+   * - bench
+     - first cut, wall
+     - present, wall (CPU)
+     - ratio
+     - budget
+   * - array
+     - 1,642 s
+     - 1,258 s (1,205 s)
+     - 0.77
+     - 0.5
+   * - array_puf
+     - 1,642 s (the first cut's array)
+     - 770 s (718 s)
+     - 0.47
+     - 0.33
+   * - column_puf, one run
+     - 201 s
+     - 146 s (138 s)
+     - 0.73
+     - 0.4
+
+The load was not even: the record's runs ended while the first cut's array
+still ran, so its last six minutes had the machine nearly to itself, and
+these ratios lean against the present decks. They are given as measured
+and do not replace the quieter run of section 4; either way the three
+budgets are missed.
+

@@ -79,34 +79,62 @@ The spacing is therefore 50 ps, and the record below halves it to 25 ps.
 1.2 Record with every limit halved
 ----------------------------------
 
-``make convergence CHOSEN=build/signoff/bitline/spec`` writes the decks with
-every step limit halved (breakpoints every 25 ps, largest step 1 ns), runs
-column_puf and array_puf at tt and ss on the same dies and compares each
-decision with the sign-off run, judged where |BL - BLB| at sae is 40 mV or
-more in both. The run of 2026-12-23 was stopped before it finished, because
-it shared the machine with the clean-clone CI run and the machine ran out of
-memory. The halved runs that finished are 17 of the 20 dies at tt (samples 1
-to 7 and 11 to 20) and 2 of the 20 at ss (samples 1 and 2) of column_puf,
-compared with the CI run of the same commit (extracted column). The halved
-array_puf runs did not finish.
+The decks with every step limit halved (breakpoints every 25 ps, largest
+step 1 ns) are written by ``benches/make_benches.py --step-scale 0.5``, as
+``make convergence`` does. On 2026-12-23 the commands of that target were
+run with the present design (the drawn column with the symmetric bitcell
+and the narrowed sae lanes, gated accumulator clock): ``signoff sim
+signoff/bitline.toml column_puf array_puf --corner tt,ss --out
+build/records/chosen`` and the same benches of the halved decks into
+``build/records/halved_runs``, then ``python3 -m bitline.convergence
+build/records/halved_runs/spec build/records/chosen/spec``. A decision is
+judged where \|BL - BLB\| at sae is 40 mV or more in both runs.
+
+The sign-off's array_puf run has no mismatch, so its 16 columns are equal
+and split by 5 to 6 mV at tt and under 1 mV at ss: none is judged. Sample 1
+of array_puf with mismatch was therefore run by hand in both decks, from
+copies of the two run folders with ``MC_MM_SWITCH=1`` and tool note 2.16's
+``.spiceinit`` (``build/records/apmm``).
 
 .. list-table::
    :header-rows: 1
 
    * - runs compared
      - decisions
-     - judged (40 mV or more in both)
+     - judged
      - changed
      - largest shift of BL - BLB
-   * - column_puf, 17 dies at tt and 2 at ss
-     - 76
-     - 74
+   * - column_puf, 20 dies at tt
+     - 80
+     - 79
      - 0
-     - 86 mV (sample 12 at tt, -90 mV against -4 mV, not judged)
+     - 89.5 mV (sample 18, third evaluation, -308 against -397 mV)
+   * - column_puf, 20 dies at ss
+     - 80
+     - 59
+     - 0
+     - 109.1 mV (sample 2, first evaluation, -513 against -622 mV)
+   * - array_puf, no mismatch, tt and ss
+     - 32
+     - 0
+     - 0
+     - 0.4 mV
+   * - array_puf, sample 1 with mismatch, tt
+     - 16
+     - 15
+     - 0
+     - 45.7 mV (column 15, -36 against -81 mV)
+   * - array_puf, sample 1 with mismatch, ss
+     - 16
+     - 14
+     - 0
+     - 37.2 mV
 
-Every judged decision was unchanged, and 73 of the 76 differences moved by
-less than 20 mV. The rest of the record (3 dies at tt, 18 at ss, and
-array_puf at tt and ss) is still to be run.
+Every judged decision was unchanged, and so was every response word of
+array_puf (0x26A6 at tt and 0xA6A6 at ss with mismatch, 0xFFFF at tt and
+0x0000 at ss without). One column_puf decision under 40 mV changed: sample
+13 at tt, second evaluation, +68 mV and 1 with the chosen step against
++36 mV and 0 halved. Section 7 lists every decision.
 
 2 History of a balanced evaluation
 ==================================
@@ -115,18 +143,54 @@ One challenge was evaluated after reads of a row of 0s and after reads of a
 row of 1s, with d held at 0 and at 1, in a one-column deck run directly in
 ngspice at tt and ss without mismatch (schematic column, step at most 20 ps
 through every access). In the first cut the response followed the last
-read at tt (|BL - BLB| of 246 mV at sae, with the sign of the last read).
+read at tt (\|BL - BLB\| of 246 mV at sae, with the sign of the last read).
 The cause was the floating inner nodes of the sense amplifier's output
 gates. With the two reset devices that now clear them while sae is low, the
 same runs gave +0.7 mV after either history at tt and +0.02 mV at ss, with
 the same response after both. The note on the PUF history gives the runs.
 
+The same deck was run again on 2026-12-23 with the present extracted column
+(the drawn column with the symmetric bitcell and the narrowed sae lanes,
+taken from a column_read run folder) and the present control and
+wl_driver, with d held at 0 and at 1, two evaluations after reads of 0s and
+two after reads of 1s each:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner, d
+     - BL - BLB at sae after reads of 0s
+     - after reads of 1s
+     - responses
+   * - tt, d = 0
+     - +7.16, +7.15 mV
+     - +7.22, +7.21 mV
+     - 1, 1, 1, 1
+   * - tt, d = 1
+     - +7.25, +7.24 mV
+     - +7.31, +7.30 mV
+     - 1, 1, 1, 1
+   * - ss, d = 0
+     - +0.301, +0.301 mV
+     - +0.301, +0.301 mV
+     - 1, 1, 1, 1
+   * - ss, d = 1
+     - +0.302, +0.302 mV
+     - +0.302, +0.302 mV
+     - 1, 1, 1, 1
+
+The history moves the split by less than 0.1 mV. The deck's probes of the
+sense amplifier's inner nodes did not run on the extracted column, whose
+nodes carry other names, so only BL - BLB and the responses were read.
+
 3 Read margin at the low supply
 ===============================
 
 ``signoff sim signoff/bitline.toml column_read --corner tt,ss,ff,sf,fs --at
-vdd=1.62 --at temp=0,85`` read a 1 and a 0 from the far row of the extracted
-column. The table gives the access time and BL - BLB at sae.
+vdd=1.62 --at temp=0,85 --out build/records/read_margin`` read a 1 and a 0
+from the far row of the extracted column (run of 2026-12-23, the drawn
+column with the symmetric bitcell and the narrowed sae lanes). The table
+gives the access time and BL - BLB at sae.
 
 .. list-table::
    :header-rows: 1
@@ -136,88 +200,197 @@ column. The table gives the access time and BL - BLB at sae.
      - BL - BLB at sae reading 1, 0 C / 85 C
      - reading 0, 0 C / 85 C
    * - tt
-     - 1.72 / 1.69 ns
-     - +1320 / +1303 mV
-     - -1321 / -1305 mV
+     - 1.71 / 1.68 ns
+     - +1364 / +1353 mV
+     - -1324 / -1308 mV
    * - ss
-     - 2.07 / 2.08 ns
-     - +1372 / +1312 mV
-     - -1343 / -1315 mV
+     - 2.06 / 2.07 ns
+     - +1340 / +1316 mV
+     - -1342 / -1319 mV
    * - ff
-     - 1.46 / 1.44 ns
-     - +1349 / +1338 mV
-     - -1307 / -1297 mV
+     - 1.45 / 1.43 ns
+     - +1308 / +1341 mV
+     - -1310 / -1300 mV
    * - sf
-     - 1.86 / 1.77 ns
-     - +1348 / +1344 mV
-     - -1318 / -1301 mV
+     - 1.85 / 1.75 ns
+     - +1352 / +1347 mV
+     - -1320 / -1305 mV
    * - fs
-     - 1.63 / 1.65 ns
-     - +1369 / +1346 mV
-     - -1327 / -1302 mV
+     - 1.61 / 1.63 ns
+     - +1371 / +1303 mV
+     - -1329 / -1305 mV
 
 Every read returned the right value. The bitline splits by more than 1.3 V
 before sae at every corner, far above the 150 mV that the sense amplifier
-needs, because the sense tap is set by the slow corner.
+needs: the cell pulls its bitline down by about 1 V within 0.2 ns of the
+wordline, and the sense tap is set by the slow corner and by the PUF
+contention (note on read power, attempt 1).
 
 4 PUF responses over supply and temperature
 ===========================================
 
-``make puf_conditions REFERENCE=build/signoff/bitline/spec`` runs column_puf's
-20 dies at tt at 1.62 V and 1.98 V, 0 C and 85 C, and counts a response as an
-error where it differs from the same die at 1.8 V and 27 C in the sign-off
-run, judged only where |BL - BLB| at sae is 40 mV or more at both conditions
-(``bitline/bitflips.py``). The run of 2026-12-23 was stopped for the same
-reason as the convergence record. The table gives what finished (extracted
-column, four evaluations a die).
+The commands of ``make puf_conditions`` ran column_puf's 20 dies at tt at
+1.62 V and 1.98 V, 0 C and 85 C on 2026-12-23 (``signoff sim
+signoff/bitline.toml column_puf --corner tt --at vdd=1.62,1.98 --at
+temp=0,85 --out build/records/puf_corners``, present design, extracted
+column), and ``python3 -m bitline.bitflips build/records/chosen/spec
+build/records/puf_corners/spec`` compared each response with the same die
+at 1.8 V and 27 C in the tt run of section 1.2. The dies are the same
+because the deck is the same and only the supply and temperature change
+(tool note 1.13). A response counts as an error where it differs, judged
+only where \|BL - BLB\| at sae is 40 mV or more at both conditions; four
+evaluations a die.
 
 .. list-table::
    :header-rows: 1
 
    * - condition
-     - dies
      - judged
      - errors
      - bit error rate
      - unresolved (under 40 mV)
      - share of 1s
    * - 1.8 V, 27 C (reference)
-     - 20
      -
      -
      -
      - 0.000
-     - 0.562
+     - 0.487
    * - 1.62 V, 0 C
-     - 19
-     - 73
-     - 0
-     - 0.000
-     - 0.039
-     - 0.592
+     - 69
+     - 1
+     - 0.014
+     - 0.138
+     - 0.487
    * - 1.98 V, 0 C
-     - 10
-     - 40
-     - 0
+     - 80
+     - 3
+     - 0.037
      - 0.000
+     - 0.475
+   * - 1.62 V, 85 C
+     - 78
+     - 2
+     - 0.026
+     - 0.025
+     - 0.463
+   * - 1.98 V, 85 C
+     - 80
+     - 2
+     - 0.025
      - 0.000
-     - 0.650
+     - 0.512
 
-The conditions at 85 C and the remaining dies at 0 C are still to be run.
+The worst transistor bit error rate is 0.037 (3 of 80) at 1.98 V and 0 C.
+Low supply and cold leave the most evaluations unresolved (11 of 80 under
+40 mV). The earlier, partial record (first drawn bitcell, before the
+column_puf deck wrote every fired row again) had no error in 113 judged
+responses at 0 C; its dies entered later evaluations holding earlier
+outcomes, so the two records are not comparable.
 
 5 Crossings of the whole macro
 ==============================
 
-``make crossings`` runs array and array_puf at ss with 1.98 V and 0 C and at
-ff with 1.62 V and 85 C. It was started on 2026-12-23 and stopped before any
-run finished, for the same reason. An earlier run at ss, 1.98 V, 0 C with
-the first drawn column (before the latch lanes were redrawn) drew 0.470 mW
-in reads, where the specification sets no limit; its other figures were not
-kept. Both crossings are still to be run on the
-present column.
+The commands of ``make crossings`` ran array and array_puf at ss with
+1.98 V and 0 C and at ff with 1.62 V and 85 C on 2026-12-23 (present design,
+extracted column, ``build/records/crossing_ss`` and ``crossing_ff``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - checkerboard bit errors
+     - read power
+     - PUF faults
+     - mode errors
+     - response (no mismatch)
+     - CPU time, array / array_puf
+   * - ss, 1.98 V, 0 C
+     - 0
+     - 0.477 mW
+     - 0
+     - 0
+     - 0xFFFF
+     - 1,273 s / 638 s
+   * - ff, 1.62 V, 85 C
+     - 0
+     - 0.335 mW
+     - 0
+     - 0
+     - 0xFFFF
+     - 1,122 s / 709 s
+
+The specification sets read power at tt only (0.3965 mW there); at the
+high supply the same reads draw 0.477 mW. The CPU times were taken with
+eight to twelve runs sharing the 8-core machine and are not budget figures.
 
 6 Run time
 ==========
 
 The cost of each bench against the first cut, measured side by side, and
 the attempts to lower it are in the note on simulation time.
+
+7 Every decision of the convergence record
+==========================================
+
+The printed output of ``python3 -m bitline.convergence`` for the runs of
+section 1.2, halved runs first. Each entry is BL - BLB at sae in mV and the
+response bit, halved step / chosen step; array_puf lists its 16 columns.
+
+Sign-off decks (column_puf with 20 dies a corner, array_puf without mismatch):
+
+::
+
+    run                          decisions judged changed shift mV  dv_mv and bit, first / second
+    array_puf/ss                        16      0       0      0.0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0
+    array_puf/tt                        16      0       0      0.4  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1
+    column_puf/ss_sample_1               4      4       0     15.7  -765:0/-767:0  -228:0/-228:0  -86:0/-87:0  -183:0/-167:0
+    column_puf/ss_sample_10              4      3       0     11.6  -473:0/-485:0  -765:0/-765:0  778:1/778:1  20:1/19:1
+    column_puf/ss_sample_11              4      1       0      3.1  40:1/39:1  -34:0/-33:0  -40:0/-41:0  124:1/128:1
+    column_puf/ss_sample_12              4      3       0      6.6  -773:0/-773:0  11:1/4:1  -753:0/-753:0  -116:0/-112:0
+    column_puf/ss_sample_13              4      2       0      2.0  210:1/210:1  40:0/39:0  -1:0/-3:0  765:1/766:1
+    column_puf/ss_sample_14              4      4       0     38.8  -745:0/-745:0  90:1/87:1  -138:0/-132:0  -441:0/-402:0
+    column_puf/ss_sample_15              4      3       0     29.8  -33:1/-34:1  -58:1/-60:1  270:1/300:1  -748:0/-748:0
+    column_puf/ss_sample_16              4      4       0     57.8  -772:0/-772:0  -164:0/-173:0  276:1/334:1  243:1/261:1
+    column_puf/ss_sample_17              4      2       0      3.0  -69:0/-69:0  -6:0/-3:0  -767:0/-767:0  -28:0/-26:0
+    column_puf/ss_sample_18              4      2       0      4.2  -761:0/-760:0  -92:0/-93:0  34:1/33:1  8:0/3:0
+    column_puf/ss_sample_19              4      3       0     19.9  -85:0/-92:0  43:1/44:1  -29:1/-21:1  -359:0/-339:0
+    column_puf/ss_sample_2               4      4       0    109.1  -622:0/-513:0  793:1/793:1  809:1/810:1  58:0/63:0
+    column_puf/ss_sample_20              4      3       0     53.7  -750:0/-754:0  498:1/444:1  -18:1/-22:1  707:1/703:1
+    column_puf/ss_sample_3               4      3       0      3.0  -761:0/-761:0  -760:0/-763:0  -159:0/-161:0  21:0/20:0
+    column_puf/ss_sample_4               4      2       0      2.2  31:1/32:1  -157:0/-159:0  -30:1/-29:1  743:1/741:1
+    column_puf/ss_sample_5               4      4       0     16.1  98:1/115:1  -751:0/-751:0  53:1/52:1  -135:0/-140:0
+    column_puf/ss_sample_6               4      3       0     36.7  -64:0/-72:0  7:0/8:0  172:1/183:1  583:1/620:1
+    column_puf/ss_sample_7               4      3       0     16.9  573:1/572:1  -340:0/-357:0  -4:1/-2:1  769:1/770:1
+    column_puf/ss_sample_8               4      3       0      6.8  6:1/6:1  -201:0/-204:0  61:1/62:1  -544:0/-538:0
+    column_puf/ss_sample_9               4      3       0     20.5  588:1/609:1  -7:1/-8:1  225:1/232:1  117:1/116:1
+    column_puf/tt_sample_1               4      4       0      7.3  -936:0/-935:0  -917:0/-918:0  -673:0/-666:0  -921:0/-922:0
+    column_puf/tt_sample_10              4      4       0     20.0  -866:0/-846:0  -944:0/-945:0  938:1/938:1  843:1/855:1
+    column_puf/tt_sample_11              4      4       0     12.6  373:1/371:1  -491:0/-503:0  -620:0/-632:0  860:1/863:1
+    column_puf/tt_sample_12              4      4       0     28.6  -933:0/-933:0  878:1/876:1  -926:0/-926:0  -751:0/-722:0
+    column_puf/tt_sample_13              4      3       0     31.4  917:1/915:1  36:0/68:1  -764:0/-752:0  930:1/930:1
+    column_puf/tt_sample_14              4      4       0      4.4  -912:0/-913:0  875:1/879:1  -873:0/-878:0  -895:0/-895:0
+    column_puf/tt_sample_15              4      4       0     13.7  224:1/237:1  97:1/93:1  928:1/929:1  -918:0/-918:0
+    column_puf/tt_sample_16              4      4       0      2.1  -948:0/-948:0  -937:0/-939:0  909:1/910:1  924:1/926:1
+    column_puf/tt_sample_17              4      4       0     33.4  -822:0/-831:0  -537:0/-504:0  -933:0/-934:0  -851:0/-851:0
+    column_puf/tt_sample_18              4      4       0     89.5  -931:0/-932:0  -924:0/-924:0  -397:0/-308:0  874:1/874:1
+    column_puf/tt_sample_19              4      4       0     85.1  -885:0/-889:0  866:1/875:1  -329:0/-244:0  -928:0/-928:0
+    column_puf/tt_sample_2               4      4       0     88.0  -936:0/-936:0  945:1/945:1  972:1/971:1  302:1/215:1
+    column_puf/tt_sample_20              4      4       0      5.1  -959:0/-959:0  921:1/922:1  838:1/843:1  925:1/925:1
+    column_puf/tt_sample_3               4      4       0     50.7  -935:0/-935:0  -953:0/-953:0  -930:0/-931:0  102:1/51:1
+    column_puf/tt_sample_4               4      4       0     21.5  874:1/876:1  -878:0/-877:0  783:1/762:1  911:1/912:1
+    column_puf/tt_sample_5               4      4       0      3.6  877:1/876:1  -902:0/-902:0  834:1/838:1  -864:0/-863:0
+    column_puf/tt_sample_6               4      4       0     30.6  -860:0/-866:0  -238:0/-268:0  884:1/887:1  914:1/914:1
+    column_puf/tt_sample_7               4      4       0     32.9  944:1/945:1  -906:0/-906:0  527:1/560:1  959:1/958:1
+    column_puf/tt_sample_8               4      4       0      6.9  906:1/913:1  -906:0/-907:0  902:1/904:1  -930:0/-929:0
+    column_puf/tt_sample_9               4      4       0     74.0  947:1/947:1  444:1/370:1  930:1/930:1  881:1/884:1
+    changed decisions with |BL-BLB| of 40 mV or more: 0
+
+array_puf, sample 1 with mismatch, run by hand:
+
+::
+
+    run                          decisions judged changed shift mV  dv_mv and bit, first / second
+    array_puf/ss                        16     14       0     37.2  -129:0/-134:0  35:1/34:1  707:1/710:1  -73:0/-75:0  -762:0/-763:0  431:1/458:1  -792:0/-793:0  758:1/759:1  -189:0/-198:0  709:1/709:1  450:1/413:1  -740:0/-740:0  -52:0/-54:0  775:1/776:1  -767:0/-768:0  23:1/24:1
+    array_puf/tt                        16     15       0     45.7  -902:0/-902:0  427:1/428:1  927:1/928:1  -923:0/-924:0  -952:0/-953:0  943:1/944:1  -959:0/-960:0  938:1/938:1  -936:0/-937:0  923:1/925:1  910:1/912:1  -918:0/-918:0  -920:0/-921:0  941:1/942:1  -953:0/-953:0  -81:0/-36:0
+    changed decisions with |BL-BLB| of 40 mV or more: 0

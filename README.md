@@ -36,7 +36,7 @@ The blocks are one subcircuit a file in `cells/`.
 | sense_amp | `cells/sense_amp.spice` | latch with PMOS and NMOS isolation, outputs gated by sae, output stacks cleared before sae |
 | column | `cells/column.spice` | 16 cells, periphery, NOR output latch; drawn in `layout/column.tcl` |
 | row_decoder | `cells/row_decoder.spice` | two 2-to-4 predecoders, NAND2 and inverter per row |
-| wl_driver | `cells/wl_driver.spice` | dfrtp_1 accumulator, D gate, row gate, wordline driver |
+| wl_driver | `cells/wl_driver.spice` | dfrtp_1 accumulator clocked only with acc_load, D gate, row gate, wordline driver |
 | control | `cells/control.spice` | mode decode, delay chain, pchb, wlen, wen and sae pulses |
 | sram16x16 | `cells/sram16x16.spice` | top level |
 
@@ -48,7 +48,7 @@ end of the pulse. The pulse ends 4.9 ns after the rising edge at ss (`make row_p
 and precharge restarts at its end. The sense result is held in the column's output latch until the next read or evaluation.
 
 The accumulators are cleared by acc_rstb and set on a rising edge where their row is selected with
-acc_load. A write with acc_load both writes a row and marks it. During eval every marked row's wordline
+acc_load. Their clock is gated by acc_load, so they are clocked only in load cycles. A write with acc_load both writes a row and marks it. During eval every marked row's wordline
 fires.
 
 The modes re, we and eval are meant to be used one at a time. Where two are high in one cycle the macro
