@@ -133,7 +133,7 @@ with its run.
        side.
      - Built. The ratios are array 0.61, array_puf 0.37 and column_puf 0.54,
        against budgets of 0.5, 0.33 and 0.4, so the three budgets stand in
-       the list of open items. The whole sign-off of the clean-clone CI run took 228 CPU-minutes, about 0.67 of the first cut against 0.6.
+       the list of open items. The whole sign-off of the clean-clone CI run of 2026-12-23 took 243 CPU-minutes, about 0.71 of the first cut against 0.6.
    * - R10
      - Unresolved columns reach the model with their small difference.
      - The model bench.
@@ -153,9 +153,9 @@ with its run.
        alone (``tests/faults/blb_via_stack.patch``) must fail it.
      - ``signoff run signoff/column.toml``, rows cap_symmetry and
        access_time_drawn; column_puf prints each response.
-     - Built. Extracted layout, clean-clone CI run: C(BL) 15.11 fF against
-       C(BLB) 15.12 fF, sense_bl 8.94 fF against sense_blb 8.96 fF, the worse
-       0.13%. The planted via stack gives 7.10% in the same run and is caught. A second row of the project's own, cap_coupling, holds each latch node's coupling to every net equal to its mirror image (0.54%), after unequal coupling to sae and sae_b had biased the responses. The drawn bitcell coupled its wordline more to q than to qb and carried more capacitance on q, which gave +255 mV at sae in a nominal evaluation; a vdd strip under the wordline and a balance stub on qb made the two nodes equal within 0.001 fF, and nominal evaluations now give 2 to 12 mV (note on the bitcell symmetry).
+     - Built. Extracted layout, clean-clone CI run: C(BL) 15.34 fF against
+       C(BLB) 15.33 fF, sense_bl 8.908 fF against sense_blb 8.913 fF, the worse
+       0.06%. The planted via stack gives 6.90% in the same run and is caught. A second row of the project's own, cap_coupling, holds each latch node's coupling to every net equal to its mirror image (0.54%), after unequal coupling to sae and sae_b had biased the responses. The drawn bitcell coupled its wordline more to q than to qb and carried more capacitance on q, which gave +255 mV at sae in a nominal evaluation; a vdd strip under the wordline and a balance stub on qb made the two nodes equal within 0.001 fF, and nominal evaluations now give 2 to 12 mV (note on the bitcell symmetry).
    * - R14
      - A breakpoint source holds the step near 12 ps (at most 20 ps)
        through every contention window. The floating inner nodes of the sense

@@ -43,7 +43,7 @@ The blocks are one subcircuit a file in `cells/`.
 ## 2 Operation
 
 A cycle is 20 ns at 50 MHz, and the inputs change on the falling edge of clk. In each mode the access
-starts on the rising edge. A read (re) or an evaluation (eval) raises the wordlines, fires sae 0.9 to 1.1 ns later at tt (column_puf in the sign-off run, extracted column) and lowers the wordlines with it; a write (we) holds the wordline and the write drivers to the
+starts on the rising edge. A read (re) or an evaluation (eval) raises the wordlines, fires sae 0.93 to 1.11 ns later at tt (column_puf in the clean-clone CI run of section 3, extracted column) and lowers the wordlines with it; a write (we) holds the wordline and the write drivers to the
 end of the pulse. The pulse ends 4.9 ns after the rising edge at ss (`make row_path CORNER=ss`, schematic),
 and precharge restarts at its end. The sense result is held in the column's output latch until the next read or evaluation.
 
@@ -62,8 +62,9 @@ first (`bitline/challenges.py`).
 ## 3 Results
 
 The table below gives every row of the specification with its worst figure, from one run of `.ci/run` on a
-clean clone on 2026-12-23 (`signoff run signoff/bitline.toml`), which ended SIGNOFF OPEN, with every failing row in the list of open items. The column in
-every bench is the extracted layout, while control, wl_driver, row_decoder and the cell benches stay on their
+clean clone of commit 86c84aa on 2026-12-23 (`signoff run signoff/bitline.toml`; the CI run took 2,920 s and
+exited 0), which ended SIGNOFF OPEN, with every failing row in the list of open items. The column in every
+bench is the extracted layout, while control, wl_driver, row_decoder and the cell benches stay on their
 schematics, so signoff labels the figures of those benches "on the schematic". The cell margins and the
 sense offset come from the schematic cells alone.
 
@@ -73,21 +74,22 @@ sense offset come from the schematic cells alone.
 | puf_eval_tt | 0 faults | 0 faults | tt | array_puf |
 | puf_eval | 0 faults | 0 faults | every corner | array_puf |
 | checkerboard | 0 bits | 0 bits | every corner | array |
-| access_time | at most 5 ns | 2.08 ns | ss, 85 C | column_read |
+| access_time | at most 5 ns | 2.07 ns | ss, 85 C | column_read |
 | read_snm goals (mean - 4 sigma) | at least 50 mV | 230.4 mV | sf | cell_margins, 200 samples a corner |
 | write_trip goals (mean - 4 sigma) | at least 200 mV | 378.8 mV | fs | cell_margins, 200 samples a corner |
-| puf_differential | at least 0.5125 | 0.90 | ss | column_puf, 20 samples a corner |
+| puf_differential | at least 0.5125 | 0.75 | ss | column_puf, 20 samples a corner |
 | sense_enable_delay | at most 3 ns | 1.78 ns | ss, sample 7 | column_puf, 20 samples a corner |
-| read_power | at most 0.4 mW | 0.426 mW, missed | tt | array |
+| read_power | at most 0.4 mW | 0.3965 mW | tt | array |
 | sense_offset_sigma (stretch) | at most 10 mV | 6.85 mV | ff | sense_offset, 100 samples a corner |
 | model_ber, model_access, hamming_between | | not measured | | the model is not built |
 | sequencer_bench, sequencer_cycles, sequencer_reset | | not measured | | the sequencer is not built |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | | not measured | | the sequencer's flow is not built |
 
-read_power was met by the schematic column (0.254 mW) and is missed with the drawn one, whose wiring on sae
-(15.8 fF a column), sae_b (11.4 fF) and the bitlines (15.1 fF each) raised the read energy to 8.5 pJ a
-cycle. It stands in the list of open items. The cell margins of each corner are given below, as mean minus
-four sigma of 200 mismatch samples at 1.62 V from the same run (schematic cell).
+read_power is met with a margin of 0.9%. The drawn column's wiring had raised it from 0.254 mW (schematic
+column) to 0.426 mW; narrower, wider-spaced sae lanes and an accumulator clock gated by acc_load brought it
+back (note on read power, which also gives an attempt that saved nothing). The cell margins of each corner
+are given below, as mean minus four sigma of 200 mismatch samples at 1.62 V from the same run (schematic
+cell).
 
 | corner | read SNM | write trip |
 |---|---|---|
@@ -97,11 +99,13 @@ four sigma of 200 mismatch samples at 1.62 V from the same run (schematic cell).
 | sf, 85 C | 230.4 mV | 597.5 mV |
 | fs, 0 C | 342.7 mV | 378.8 mV |
 
-In column_puf's 400 evaluations of the same run the share of 1s is 0.56 at every corner, and all 80
-evaluations at tt, ff and fs, 79 at sf and 72 at ss split the bitlines by 40 mV or more at sae. The drawn
-bitcell couples its wordline more to q than to qb, which leans a balanced evaluation toward 1. This stands
-in the list of open items. The planted slow sense tap (`tests/faults/slow_sense_tap.patch`) gives an
-access time of 6.10 to 6.44 ns at ss and fails access_time in the faults check of the same run.
+In column_puf's evaluations of the same run (80 a corner) the share of 1s is 0.49 at tt, 0.46 at ss, 0.51
+at ff, 0.49 at sf and 0.43 at fs. All 80 evaluations at tt and ff, 79 at sf and fs and 60 at ss split the
+bitlines by 40 mV or more at sae; of those, two at ss were decided against the sign of BL - BLB, and none
+elsewhere. The drawn bitcell is balanced between q and qb (note on the bitcell symmetry): without mismatch
+the four evaluations give 2 to 12 mV at sae, where the first drawn cell gave about +255 mV. The planted
+slow sense tap (`tests/faults/slow_sense_tap.patch`) gives an access time of 6.38 to 6.62 ns at ss and
+fails access_time in the faults check of the same run.
 
 ## 4 Drawn column
 
@@ -119,8 +123,8 @@ figures of the same CI run (extracted layout).
 
 | row | limit | figure |
 |---|---|---|
-| access_time_drawn | at most 5 ns | 2.08 ns at ss, 85 C (open, see section 8) |
-| cap_symmetry, own row | at most 1% | 0.13% (C(BL) 15.11 fF, C(BLB) 15.12 fF; sense_bl 8.94 fF, sense_blb 8.96 fF) |
+| access_time_drawn | at most 5 ns | 2.07 ns at ss, 85 C (open, see section 8) |
+| cap_symmetry, own row | at most 1% | 0.06% (C(BL) 15.34 fF, C(BLB) 15.33 fF; sense_bl 8.908 fF, sense_blb 8.913 fF) |
 | cap_coupling, own row | at most 1% | 0.54% (latch pair, to head) |
 | area | | 450.5 um2 (4.82 um wide) |
 
@@ -129,7 +133,7 @@ bench also holds control and wl_driver, which stay on their schematics. The same
 column gates as access_time in `signoff/bitline.toml`, so the row stands open with a reason that starts
 with `tool:`.
 
-The planted via stack on BLB (`tests/faults/blb_via_stack.patch`) gives 7.10% on cap_symmetry and fails it in
+The planted via stack on BLB (`tests/faults/blb_via_stack.patch`) gives 6.90% on cap_symmetry and fails it in
 the same run.
 
 ## 5 Set-up
@@ -152,34 +156,44 @@ The benches are plain ngspice decks in `benches/`. The four cycle-driven decks (
 column_read, column_puf) are written by `benches/make_benches.py` and print their cycle table at the top.
 Every deck lets the solver's step grow to 2 ns where nothing moves, and a breakpoint source holds it near
 12 ps (at most 20 ps) from 0.4 ns to 3.4 ns after the rising clock edge of every evaluation and of every
-column_read access. Halving every step limit left each PUF decision with |BL - BLB| of 40 mV or more at sae
+column_read access. Halving every step limit left each PUF decision with \|BL - BLB\| of 40 mV or more at sae
 unchanged (section 7). The table gives the runs of each bench in the sign-off and their CPU time in the CI
 run of section 3, where up to six runs shared 8 cores.
 
 | bench | runs | CPU time | slowest run | `minutes` |
 |---|---|---|---|---|
-| array | 5 corners | 62.0 min | 791 s | 45 |
-| array_puf | 5 corners | 36.9 min | 481 s | 30 |
+| array | 5 corners | 64.6 min | 818 s | 45 |
+| array_puf | 5 corners | 34.8 min | 441 s | 30 |
 | column_read | 2, plus 2 for the planted fault | 0.3 min | 8 s | 30 |
-| cell_margins | 5 corners x 200 samples | 8.9 min | 1.3 s | 30 |
-| column_puf | 5 corners x 20 samples | 118.1 min | 93 s | 30 |
-| sense_offset | 5 corners x 100 samples | 1.3 min | 0.3 s | 30 |
+| cell_margins | 5 corners x 200 samples | 10.3 min | 1.7 s | 30 |
+| column_puf | 5 corners x 20 samples | 131.4 min | 110 s | 30 |
+| sense_offset | 5 corners x 100 samples | 1.4 min | 0.4 s | 30 |
 | row_path | none in the sign-off (control and row timing, run by hand) | | | |
 
-The sign-off of `signoff/bitline.toml` took 2,708 s of wall time and 228 CPU-minutes, and the whole CI run
-2,730 s, with six runs at once because of memory.
+The sign-off of `signoff/bitline.toml` took 2,900 s of wall time and 243 CPU-minutes, and the whole CI run
+2,920 s, with six runs at once because of memory.
 
 The first cut's decks (commit da447c2) and the new ones were run side by side on one machine at tt. The
 ratios are array 0.61 against a budget of 0.5, array_puf 0.37 against 0.33 and column_puf 0.54 against
-0.4, and the whole sign-off is about 0.67 of the first cut's against 0.6, so these budgets are missed and
-stand in the list of open items. The note on simulation time gives
+0.4 (an earlier commit; a second, unevenly loaded run on the present design gave 0.77, 0.47 and 0.73), and
+the whole sign-off is about 0.71 of the first cut's against 0.6, so these budgets are missed and stand in
+the list of open items. The note on simulation time gives
 the runs and the attempts.
 
 ## 7 Records outside CI
 
 Longer runs are make targets whose results are kept in `doc/records.rst`: `make convergence` (every step
 limit halved), `make crossings` (array and array_puf at ss 1.98 V 0 C and ff 1.62 V 85 C) and
-`make puf_conditions` (column_puf's 20 dies at tt over the four supply and temperature corners).
+`make puf_conditions` (column_puf's 20 dies at tt over the four supply and temperature corners). Their
+commands were run on 2026-12-23 on the present design (extracted column):
+
+- every step limit halved: none of 138 judged column_puf decisions (20 dies at tt and at ss) and none of
+  29 judged array_puf decisions (one die with mismatch at tt and at ss) changed;
+- transistor bit error rate of 20 dies against 1.8 V and 27 C: 0.014 at 1.62 V 0 C, 0.037 at 1.98 V 0 C,
+  0.026 at 1.62 V 85 C and 0.025 at 1.98 V 85 C, with 0.138 of the evaluations unresolved at 1.62 V 0 C and
+  a share of 1s of 0.46 to 0.51;
+- crossings: no bit error and no PUF fault at either; read power 0.477 mW at ss 1.98 V 0 C;
+- one challenge after reads of 0s and after reads of 1s: the split at sae moved by less than 0.1 mV.
 
 ## 8 Open items
 
