@@ -17,7 +17,8 @@ was redrawn (note on the bitcell symmetry) gave 0.4250 mW.
 
 A copy of that run's deck with a separate supply for each block (the same
 circuit, decoder, control, the 16 wl_drivers and the 16 columns each on
-their own 1.8 V source) gave, per cycle:
+their own 1.8 V source), run directly in ngspice without tool note 2.16's
+settings and stopped after the reads of the power window, gave per cycle:
 
 .. list-table::
    :header-rows: 1
