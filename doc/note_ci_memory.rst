@@ -26,3 +26,10 @@ already need about 22 GB.
 memory, at most one a core: six on this machine. The next clean-clone run
 (commit 5086b00) passed in 2,730 s with every run complete. Nothing else is
 run beside CI.
+
+A later batch of records outside CI on 2026-12-23 met the same limit from
+another side: six whole-macro runs (2.8 GB each) and four one-column history
+decks (about 1 GB each, the one-column decks with the extracted column are
+not small either) left 0.5 GB free, and the history decks were stopped and
+run again after the whole-macro runs had ended. Records are now started in
+phases so that at most six whole-macro runs share the machine.

@@ -111,7 +111,8 @@ stand in the list of open items with these figures.
 On 2026-12-23, after the bitcell, the sae lanes and the accumulator clock
 were changed and column_puf gained its rewrite cycle, the first cut's
 array and column_puf and the present array, array_puf and column_puf were
-started together at tt with ``signoff sim ... --samples 0 -j 1``, while
+started together at tt with ``signoff sim ... --samples 0 -j 1`` (the first
+cut on its schematic column, the present decks on the extracted column), while
 seven column_puf runs of the records outside CI shared the 8 cores.
 
 .. list-table::
