@@ -31,5 +31,5 @@ A later batch of records outside CI on 2026-12-23 met the same limit from
 another side: six whole-macro runs (2.8 GB each) and four one-column history
 decks (about 1 GB each, the one-column decks with the extracted column are
 not small either) left 0.5 GB free, and the history decks were stopped and
-run again after the whole-macro runs had ended. Records are now started in
-phases so that at most six whole-macro runs share the machine.
+run again after the whole-macro runs had ended. The rest of that batch ran in
+phases with at most six whole-macro runs at once.
