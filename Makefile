@@ -7,7 +7,7 @@ SIM     := signoff sim $(CONFIG)
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all test signoff benches layout convergence crossings puf_conditions array array_puf column_read column_puf cell_margins sense_offset row_path
+.PHONY: all test signoff benches layout cosim convergence crossings puf_conditions array array_puf column_read column_puf cell_margins sense_offset row_path model sequencer sequencer_flow
 
 # ---- Main job: the whole macro at typical ----------------------------------------
 all: array
@@ -18,15 +18,23 @@ benches:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout cosim
 	signoff run $(CONFIG)
 
 layout:
 	$(MAKE) -C layout
 
+# Icarus build of the sequencer harness that array_puf loads through d_cosim
+cosim:
+	$(MAKE) -C benches/cosim
+
+
 # ---- One bench at one corner ----------------------------------------------------
-array array_puf column_read column_puf cell_margins sense_offset row_path: layout
+array array_puf column_read column_puf cell_margins sense_offset row_path model: layout cosim
 	$(SIM) $@ --corner $(CORNER)
+
+sequencer sequencer_flow:
+	$(SIM) $@
 
 # ---- Records outside CI ------------------------------------------------------------
 # Each writes its runs under build/records and is summarised in doc/records.rst.
@@ -36,7 +44,7 @@ JOBS    ?= 3
 # PUF decisions with every step limit halved, at tt and ss. CHOSEN may name the
 # spec folder of a sign-off run, which holds the same dies with the chosen steps.
 CHOSEN ?= $(RECORDS)/chosen/spec
-convergence: layout
+convergence: layout cosim
 	mkdir -p $(RECORDS)/halved
 	$(PYTHON) benches/make_benches.py --step-scale 0.5 --out $(RECORDS)/halved
 	sed -e 's#"benches/\(column_puf\|array_puf\)\.sp"#"$(RECORDS)/halved/\1.sp"#' $(CONFIG) > $(RECORDS)/halved/halved.toml
@@ -45,7 +53,7 @@ convergence: layout
 	$(PYTHON) -m bitline.convergence $(RECORDS)/halved_runs/spec $(CHOSEN) | tee $(RECORDS)/convergence.txt
 
 # Whole macro at the crossings of the supply and temperature ranges
-crossings: layout
+crossings: layout cosim
 	$(SIM) array array_puf --corner ss --at vdd=1.98 --at temp=0 -j $(JOBS) --out $(RECORDS)/crossing_ss > $(RECORDS)/crossing_ss.log
 	$(SIM) array array_puf --corner ff --at vdd=1.62 --at temp=85 -j $(JOBS) --out $(RECORDS)/crossing_ff > $(RECORDS)/crossing_ff.log
 

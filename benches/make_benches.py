@@ -17,7 +17,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from bitline.challenges import draw  # noqa: E402
+from bitline.challenges import draw, format_challenge, to_bits  # noqa: E402
 
 # ---- Timing --------------------------------------------------------------------
 PERIOD_NS = 20.0
@@ -459,24 +459,104 @@ def array(scale):
     return lines
 
 
+# ---- Test-mode sequencer -------------------------------------------------------
+# Cycles of the sequencer's RTL, counted from the cycle in which the bench
+# pulses start. The deck judges the evaluation, tdo and done at these cycles,
+# so a sequencer with other timing fails the bench rather than passing it.
+COSIM_VVP = "$ROOT/build/cosim/array_puf.vvp"
+START_CYCLE = 3          # reset in cycle 0, then two cycles of reset synchronizer
+BRIDGE_DELAY = "1p"
+BRIDGE_EDGE = "100p"
+XSPICE_TRTOL = 7         # ngspice's default trtol
+
+# The harness packs the macro inputs into its output vector in this order,
+# most significant bit first, as d_cosim lists its nodes.
+MACRO_WORD = ["acc_rstb", "acc_load", "eval", "we", "re", "a3", "a2", "a1", "a0"] \
+    + [f"d{j}" for j in range(15, -1, -1)]
+
+
+def sequencer_cycles(schedule, challenge):
+    """The cycles that the sequencer drives, from reset to done."""
+    schedule.add("sequencer in reset")
+    while len(schedule.cycles) < START_CYCLE:
+        schedule.add("reset synchronizer")
+    schedule.add("start")
+    for k, bit in enumerate(to_bits(challenge)):
+        row, part = divmod(k, 2)
+        schedule.add(f"shift in {bit}, row {row:2d} {'fill' if part else 'off'} bit"
+                     + (", accumulator reset" if k == 0 else ""))
+    for row, c in enumerate(challenge):
+        schedule.add(f"sequencer writes row {row:2d} with {c & 1}s" + (" and loads it" if c < 2 else ""))
+    evaluation = schedule.add("sequencer evaluates", TICK_EVAL_NS)
+    serial = []
+    for j in range(16):
+        note = f"column {j:2d} on tdo"
+        if j == 0:
+            note = "sequencer takes q on the falling edge, " + note
+        serial.append(schedule.add(note + (", done" if j == 15 else "")))
+    return evaluation, serial
+
+
+def macro_word(levels):
+    return sum(levels[name] << k for k, name in enumerate(reversed(MACRO_WORD)))
+
+
+def continued(words, width=88):
+    lines, line = [], "+"
+    for word in words:
+        if len(line) + len(word) + 1 > width and line != "+":
+            lines.append(line)
+            line = "+"
+        line += " " + word
+    return lines + [line]
+
+
+def sequencer_rtl(challenge, bench_levels):
+    """d_cosim running the harness and sequencer in Icarus, with its bridges and buffers."""
+    arguments = [COSIM_VVP, f"+challenge={format_challenge(challenge)}", f"+start={START_CYCLE}",
+                 f"+cycles={len(bench_levels)}"]
+    arguments += [f"+cycle{k}={macro_word(levels):07x}" for k, levels in enumerate(bench_levels)]
+    inputs = ["clk"] + [f"q{j}" for j in range(15, -1, -1)]
+    outputs = ["done", "tdo"] + MACRO_WORD
+    digital = [f"{name}_bit" for name in outputs]
+    lines = title("Sequencer in Icarus") + [
+        "* XSPICE bridges and d_cosim default to 1 ns delays. They are set to 1 ps so that",
+        "* the macro inputs follow the falling clk edge as closely as the PWL drivers of the",
+        "* other benches, with the same 100 ps edges into the kit's buffers.",
+        ".model sequencer_rtl d_cosim simulation=\"ivlng\" delay=" + BRIDGE_DELAY,
+        "+ sim_args=["]
+    lines += continued(f'"{argument}"' for argument in arguments)
+    lines += ["+ ]",
+              f".model to_rtl adc_bridge in_low={{vdd/2}} in_high={{vdd/2}}"
+              f" rise_delay={BRIDGE_DELAY} fall_delay={BRIDGE_DELAY}",
+              f".model from_rtl dac_bridge out_low=0 out_high={{vdd}} out_undef={{vdd/2}}"
+              f" t_rise={BRIDGE_EDGE} t_fall={BRIDGE_EDGE}", "",
+              "Ato_rtl ["]
+    lines += continued(inputs) + ["+ ] ["] + continued(f"{name}_bit" for name in inputs) + ["+ ] to_rtl"]
+    lines += ["Artl ["] + continued(f"{name}_bit" for name in inputs) + ["+ ] ["]
+    lines += continued(digital) + ["+ ] sequencer_rtl"]
+    lines += ["Afrom_rtl ["] + continued(digital) + ["+ ] ["]
+    lines += continued(["done", "tdo"] + [f"src_{name}" for name in MACRO_WORD]) + ["+ ] from_rtl", ""]
+    lines += ["* The macro inputs pass through the kit's buffers, as in every bench"]
+    lines += [f"Xin_{name} src_{name} 0 0 vbench vbench {name} sky130_fd_sc_hd__buf_2"
+              for name in macro_inputs()]
+    return lines + [""]
+
+
 def array_puf(scale):
     challenge = list(draw(4, 1, ARRAY_SEED)[0])
     schedule = Schedule(macro_inputs())
     reads = []
     modes = []
 
-    # reset, fill the inactive rows, write and load the active ones, evaluate at once
+    # the sequencer resets, writes and loads every row, and evaluates at once
+    evaluation, serial = sequencer_cycles(schedule, challenge)
+    first_own = len(schedule.cycles)
     fills = {row: [c & 1] * 16 for row, c in enumerate(challenge)}
     inactive = [row for row, c in enumerate(challenge) if c >= 2]
     active = [row for row, c in enumerate(challenge) if c < 2]
-    for k, row in enumerate(inactive):
-        reset = {"acc_rstb": 0} if k == 0 else {}
-        schedule.add(f"write row {row:2d} with {fills[row][0]}s" + (", accumulator reset" if reset else ""),
-                     we=1, **address(row), **data(fills[row]), **reset)
-    for row in active:
-        schedule.add(f"write row {row:2d} with {fills[row][0]}s and load it",
-                     we=1, acc_load=1, **address(row), **data(fills[row]))
-    evaluation = schedule.add("evaluate", TICK_EVAL_NS, eval=1)
+
+    # after done the bench drives the macro through the harness
     for row in inactive:
         cycle = schedule.add(f"read inactive row {row:2d}", re=1, **address(row))
         reads.append((cycle, fills[row]))
@@ -492,22 +572,29 @@ def array_puf(scale):
     cycle = schedule.add(f"read row {spare:2d}, expect 0xC3A5", re=1, **address(spare))
     modes.append((cycle, word))
 
-    lines = header("array_puf: whole macro, one unbiased challenge through the accumulators")
+    lines = header("array_puf: whole macro, one unbiased challenge through the test-mode sequencer")
     lines += [f"* Challenge: bitline.challenges.draw(4, 1, {ARRAY_SEED}), row 0 first: "
-              + "".join(str(c) for c in challenge),
+              + format_challenge(challenge),
+              "* The sequencer's RTL runs in Icarus through d_cosim and drives the macro",
+              f"* until done. The bench then drives it from cycle {first_own} on.",
               "* A PUF fault is a wordline in the wrong state at evaluation, an output off",
-              "* the rails, a changed inactive row, or an output against the sign of BL-BLB",
-              "* at sae where that split is 100 mV or more.", ""]
+              "* the rails, a changed inactive row, an output against the sign of BL-BLB",
+              "* at sae where that split is 100 mV or more, or a response bit on tdo that",
+              "* differs from q after evaluation or comes without done on the last one.", ""]
     lines += schedule.table() + supplies() + macro()
-    lines += title("Stimulus") + schedule.drivers() + [""]
+    lines += sequencer_rtl(challenge, schedule.cycles[first_own:])
+    lines += title("Stimulus") + driver("clk", pwl_clock(len(schedule.cycles))) + [""]
     lines += schedule.step_control(scale)
 
     saved = [f"v(q{j})" for j in range(16)] + [f"v(xdut.wl{i})" for i in range(16)]
     saved += [f"v(xdut.xcol{j}.bl) v(xdut.xcol{j}.blb)" for j in range(16)]
     lines += [".save " + " ".join(saved[:16]), "+ " + " ".join(saved[16:32]),
               "+ " + " ".join(saved[32:40]), "+ " + " ".join(saved[40:]),
-              "+ v(xdut.sae) v(vdd)", "",
+              "+ v(xdut.sae) v(tdo) v(done) v(vdd)", "",
               ".control",
+              "* Any XSPICE device makes ngspice lower trtol from its default of 7 to 1 for",
+              "* the whole circuit. Keep 7, so the step control is that of the other benches.",
+              f"set xtrtol={XSPICE_TRTOL}",
               schedule.tran(scale),
               "meas tran vsup find v(vdd) at=1n",
               "let half = vsup / 2",
@@ -528,23 +615,34 @@ def array_puf(scale):
               "  let fires = floor(active_rows / 2^$i) % 2",
               "  let puf_faults = puf_faults + (fires and (wl_peak lt high)) + ((not fires) and (wl_peak gt low))",
               "end", "",
-              "* outputs at a rail and with the sign of BL-BLB at sae",
+              "* done low before the last response bit and high with it",
+              f"meas tran done_before find v(done) at={rise(serial[-2]) + SAMPLE_NS:g}n",
+              f"meas tran done_last find v(done) at={rise(serial[-1]) + SAMPLE_NS:g}n",
+              "let puf_faults = puf_faults + (done_before gt low) + (done_last lt high)", "",
+              "* outputs at a rail, with the sign of BL-BLB at sae, and shifted out on tdo",
+              "compose serial_ns values " + " ".join(f"{rise(c) + SAMPLE_NS:g}" for c in serial),
               f"meas tran t_sae when v(xdut.sae)=$&half rise=1 td={change(evaluation):g}n",
               f"let ts = {(rise(evaluation) + SAMPLE_NS) * 1e-9:g}",
               "let response = 0",
+              "let response_tdo = 0",
               "foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
               "  let split = v(xdut.xcol{$j}.bl) - v(xdut.xcol{$j}.blb)",
+              "  let t_serial = serial_ns[$j] * 1e-9",
               "  meas tran dv find split at=$&t_sae",
               "  meas tran out find v(q$j) at=$&ts",
+              "  meas tran serial find v(tdo) at=$&t_serial",
               "  let puf_faults = puf_faults + ((out gt low) and (out lt high))",
               "  let puf_faults = puf_faults + ((dv ge 0.1) and (out lt half)) + ((dv le -0.1) and (out gt half))",
+              "  let puf_faults = puf_faults + ((serial gt low) and (serial lt high)) + ((serial gt half) ne (out gt half))",
               "  let response = response + (out gt half) * 2^$j",
+              "  let response_tdo = response_tdo + (serial gt half) * 2^$j",
               "  let dv_mv = dv * 1000",
               '  echo "dv_mv_$j = $&dv_mv"',
               "end",
               'echo "puf_faults = $&puf_faults"',
               'echo "mode_errors = $&mode_errors"',
               'echo "response = $&response"',
+              'echo "response_tdo = $&response_tdo"',
               "rusage time", ".endc", "", ".end"]
     return lines
 

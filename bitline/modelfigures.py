@@ -1,0 +1,95 @@
+# ------------------------------------------------------------------------------
+# modelfigures.py  figures of the model bench
+# ------------------------------------------------------------------------------
+"""Bit error rate, between-die distance, agreement and access error.
+
+Responses are arrays of 0s and 1s of one shape for every condition: dies by
+challenges by columns.
+"""
+
+import itertools
+
+import numpy as np
+
+RESOLVED_V = 0.04        # transistor decisions are judged from this split at sae
+
+
+def _bits(responses, name):
+    array = np.asarray(responses)
+    if array.size == 0:
+        raise ValueError(f"{name}: no responses")
+    if not np.isin(array, (0, 1)).all():
+        raise ValueError(f"{name}: responses must be 0 or 1")
+    return array.astype(int)
+
+
+def bit_error_rate(reference, other):
+    """Share of bits that differ between two conditions on the same dies."""
+    first = _bits(reference, "reference")
+    second = _bits(other, "other")
+    if first.shape != second.shape:
+        raise ValueError(f"shapes differ: {first.shape} and {second.shape}")
+    return float(np.mean(first != second))
+
+
+def worst_bit_error_rate(reference, conditions):
+    """Worst BER over a mapping of condition name to responses, and its name."""
+    if not conditions:
+        raise ValueError("no condition to compare")
+    rates = {name: bit_error_rate(reference, responses) for name, responses in conditions.items()}
+    name = max(rates, key=lambda key: rates[key])
+    return rates[name], name, rates
+
+
+def between_die_distance(responses):
+    """Mean Hamming distance between every two dies, as a share of the bits.
+
+    responses: dies by challenges by columns.
+    """
+    array = _bits(responses, "responses")
+    if array.ndim != 3:
+        raise ValueError("responses must be dies by challenges by columns")
+    if array.shape[0] < 2:
+        raise ValueError("at least two dies are needed")
+    distances = [np.mean(array[i] != array[j])
+                 for i, j in itertools.combinations(range(array.shape[0]), 2)]
+    return float(np.mean(distances))
+
+
+def agreement(model_bits, transistor_bits, transistor_split, threshold=RESOLVED_V):
+    """Share of resolved transistor decisions that the model repeats.
+
+    A transistor decision counts where |BL - BLB| at sae is at least the
+    threshold. Returns the share and the number judged; with none judged the
+    share is undefined and an error is raised.
+    """
+    model = _bits(model_bits, "model").ravel()
+    transistor = _bits(transistor_bits, "transistor").ravel()
+    split = np.asarray(transistor_split, dtype=float).ravel()
+    if not (model.shape == transistor.shape == split.shape):
+        raise ValueError("model, transistor and split must be of one length")
+    if not np.isfinite(split).all():
+        raise ValueError("transistor split holds a non-finite value")
+    judged = np.abs(split) >= threshold
+    count = int(judged.sum())
+    if count == 0:
+        raise ValueError("no transistor decision is resolved")
+    return float(np.mean(model[judged] == transistor[judged])), count
+
+
+def unresolved_share(split, threshold=RESOLVED_V):
+    values = np.asarray(split, dtype=float).ravel()
+    if values.size == 0 or not np.isfinite(values).all():
+        raise ValueError("split must be a non-empty set of finite values")
+    return float(np.mean(np.abs(values) < threshold))
+
+
+def access_error_pct(model_ns, transistor_ns):
+    """Worst |model - transistor| / transistor over pairs of access times, in %."""
+    model = np.asarray(model_ns, dtype=float).ravel()
+    transistor = np.asarray(transistor_ns, dtype=float).ravel()
+    if model.size == 0 or model.shape != transistor.shape:
+        raise ValueError("model and transistor access times must pair up")
+    if not (np.isfinite(model).all() and np.isfinite(transistor).all()) or (transistor <= 0).any():
+        raise ValueError("access times must be finite and the transistor's positive")
+    return float(np.max(np.abs(model - transistor) / transistor) * 100.0)

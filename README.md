@@ -9,7 +9,10 @@ response bit. Every analog block is hand-written SPICE on the kit's `sky130_fd_p
 `pfet_01v8`, and each accumulator is the kit's `sky130_fd_sc_hd__dfrtp_1` taken as transistors.
 
 The column is drawn in Magic (`layout/column.tcl`), and its extracted netlist replaces the schematic column
-in every bench. The real-number model, the test-mode sequencer and the datasheet are not built yet.
+in every bench. The test-mode sequencer (`rtl/sequencer.sv`) has a self-checking Icarus testbench and reset
+test in `tb/` and goes through the ORFS sky130hd flow by `flow/run.sh`. The real-number column model is
+written (`model/`, `benches/model.py`) but its bench is not yet run in sign-off, and the datasheet is not
+written yet; both stand in `signoff/pending`.
 
 ## 1 Block diagram
 
