@@ -38,7 +38,11 @@ schematic or the extracted column.
    * - R3
      - The sequencer launches every macro-side output on the falling edge.
      - array bench driven by the sequencer's RTL; flow slack rows.
-     - Not built: the sequencer is on the pending list with this rule.
+     - Built. ``rtl/sequencer.sv`` launches a, d, re, we, eval, acc_load and
+       acc_rstb from falling-edge flip-flops, and ``flow/sequencer.sdc``
+       constrains them against the falling edge. array_puf takes its PUF case
+       from the sequencer's RTL through d_cosim and kit buffers at every
+       corner, and checks the response shifted out on tdo against q.
    * - R4
      - The model has a linear phase down to the cells' trip point and a
        regenerative phase, clipped to the swing.
@@ -95,8 +99,10 @@ Both cases below hold for the plan and were taken into the design.
        inverses, which the transistors do not.
      - The model must take two read currents per cell and stored value (512
        per die) and select them by the row's data, and its bench must fail
-       below a set agreement with the column_puf decisions. The model is not
-       built; the rule stands in its pending entry.
+       below a set agreement with the column_puf decisions. ``model/column.sv``
+       holds I0 and I1 for each of its 16 cells and selects them by the stored
+       bit; the bench is written but not yet run in sign-off, so the model rows
+       stand in the list of open items.
    * - 2
      - The order of the two challenge bits of a row was not defined, so a
        tester and the sequencer could read the values 1 and 2 the other way
@@ -104,8 +110,10 @@ Both cases below hold for the plan and were taken into the design.
      - The wordline-off bit (the high bit of c) is shifted in first, then the
        fill bit, row 0 first. ``bitline/challenges.py`` (``to_bits`` and
        ``from_bits``) uses this order and its test checks it bit by bit. The
-       sequencer RTL and the datasheet are not built; the rule stands in their
-       pending entries.
+       sequencer shifts the bits in in this order, its testbench checks every
+       row's fill word and the accumulators against the challenge, and a
+       planted swap of the two bits (``tests/faults/sequencer_bit_order.patch``)
+       fails it. The datasheet is not written; the rule stands in its entry.
 
 3 Findings of the review of the remaining plan
 ==============================================
@@ -137,11 +145,17 @@ with its run.
    * - R10
      - Unresolved columns reach the model with their small difference.
      - The model bench.
-     - Not built: the model is on the pending list.
+     - Written, not yet run in sign-off: ``benches/model.py`` holds four dies
+       as separate instances and runs the five supply and temperature
+       conditions in one session a deck, but its die deck is far over its run
+       budget (note on the model bench run time). The rows stay open.
    * - R11
      - The model takes every figure from one deck of its own.
      - The model bench.
-     - Not built: the model is on the pending list.
+     - Written, not yet run in sign-off: ``benches/model.py`` holds four dies
+       as separate instances and runs the five supply and temperature
+       conditions in one session a deck, but its die deck is far over its run
+       budget (note on the model bench run time). The rows stay open.
    * - R12
      - The second circuit fault aims at a model figure.
      - [[fault]] entries.
