@@ -47,9 +47,9 @@ cells by continuation stalled at the write trip, where the solution jumps.
 3. Figures from the scratch runs
 --------------------------------
 
-The nominal deck (three extracted columns with forced current steps of
+The nominal deck (three extracted columns, no mismatch, with forced current steps of
 +-20 nA) gave a regeneration gain of 89 at 1.8 V, 27 C, 15 at 1.62 V, 0 C and
 2,400 at 1.98 V, 85 C, with the cells' trip level at 0.69, 0.48 and 0.82 V.
-The die deck at tt, 1.8 V, 27 C gave read access times of 1.27 to 1.29 ns on
+The die deck (extracted column, schematic control and row drivers) at tt, 1.8 V, 27 C gave transistor read access times of 1.27 to 1.29 ns on
 the four dies, where the model's t_SE + t_0 is 1.23 ns. The sense noise from
 ``.noise`` (tracking phase, integrated to 100 GHz) is 0.83 mV, an estimate.

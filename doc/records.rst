@@ -394,3 +394,15 @@ array_puf, sample 1 with mismatch, run by hand:
     array_puf/ss                        16     14       0     37.2  -129:0/-134:0  35:1/34:1  707:1/710:1  -73:0/-75:0  -762:0/-763:0  431:1/458:1  -792:0/-793:0  758:1/759:1  -189:0/-198:0  709:1/709:1  450:1/413:1  -740:0/-740:0  -52:0/-54:0  775:1/776:1  -767:0/-768:0  23:1/24:1
     array_puf/tt                        16     15       0     45.7  -902:0/-902:0  427:1/428:1  927:1/928:1  -923:0/-924:0  -952:0/-953:0  943:1/944:1  -959:0/-960:0  938:1/938:1  -936:0/-937:0  923:1/925:1  910:1/912:1  -918:0/-918:0  -920:0/-921:0  941:1/942:1  -953:0/-953:0  -81:0/-36:0
     changed decisions with |BL-BLB| of 40 mV or more: 0
+
+
+Step halving of the sequencer-driven array_puf deck
+---------------------------------------------------
+
+After array_puf moved to the sequencer's RTL through d_cosim, the deck was run
+at tt in a scratch folder with every step limit halved, beside the deck with
+the chosen steps (``signoff sim`` of array_puf, extracted column, nominal, no
+mismatch). Both gave no PUF fault and the response word 0xFFFF, with BL - BLB
+at sae of 7.07 mV (chosen steps) and 6.71 mV (halved). This is a check of the
+nominal run only; the halved runs on mismatch samples above were made on the
+deck before the sequencer.
