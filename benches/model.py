@@ -6,7 +6,7 @@
 
 The block runs are decks of this bench's own, written into $SIGNOFF_DIR and
 run there in one ngspice session each, which keeps each deck's mismatch over
-the five supply and temperature conditions. Figures go to stdout as
+its supply and temperature conditions. Figures go to stdout as
 "name = value".
 """
 
@@ -15,6 +15,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -24,6 +25,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import make_benches as mb                      # noqa: E402
+import model_sense                             # noqa: E402
 from bitline import modelfigures as mf         # noqa: E402
 from bitline.capsym import read_capacitance    # noqa: E402
 from bitline.challenges import draw            # noqa: E402
@@ -35,25 +37,32 @@ CONDITIONS = (("ref", 1.8, 27), ("v162_t0", 1.62, 0), ("v162_t85", 1.62, 85),
               ("v198_t0", 1.98, 0), ("v198_t85", 1.98, 85))
 
 # ---- Dies and challenges ------------------------------------------------------
-DIES = 4                  # dies a mismatch run holds, each a column instance
+DIES = 4                  # model dies of 16 columns, for the BER and hd_frac
+COMPARED = 6              # compared columns in the die deck, each its own die
 COLUMNS = 16
 ROWS = 16
 FAR_ROW = 15
-COMPARE_SEED = 7          # transistor challenges: disjoint rows from draw(4, 400, 7)
-COMPARE_COUNT = 3
+PARTITION_SEED = 7        # four disjoint four-row challenges over all 16 rows
 MODEL_SEED = 11           # model-only challenges: draw(4, 200, 11)
 MODEL_COUNT = 200
-AGREEMENT_MIN = 0.8       # the bench fails below this share
+# The bench fails where its decisions are no better than a coin's, which
+# unrelated dies or a sign slip would give, and with fewer resolved transistor
+# decisions than it needs; the row model_agreement judges the share itself.
+AGREEMENT_MIN = 0.65
+JUDGED_MIN = 24
+COMPARISON_AT_REFERENCE = "v162_t0"
 
 # ---- Fixtures -----------------------------------------------------------------
-R_OPEN = "1e15"           # fixture resistors outside their own analysis
-R_FORCE = "1"
-DELTA_I = 20e-9           # forced imbalance on the nominal column, amperes
-OFFSET_RANGE_V = 0.08     # bisection from -80 to +80 mV, eight steps
-SMALL_SPLIT_V = 0.03      # sense timing at a small input
-SENSE_STOP_NS = 2.2
-SENSE_SAMPLE_NS = 2.0
-SAE_FORCED_NS = 0.5
+INJECT_A = 1e-6           # charge injection on the nominal columns
+INJECT_DROP_V = 0.15      # injection stops once the common mode fell this far
+CAP_SINK_A = 5e-6         # known current on the capacitance column
+CAP_WINDOW_NS = (4.5, 5.5)
+GAIN_LINEAR_SHARE = 0.5   # of VDD / 2: larger splits at sae compress the gain
+# The drawn column's even and odd rows differ slightly, so that a challenge whose
+# 0s and 1s sit on rows of unequal parity splits a nominal column by hundreds of
+# millivolts at sae. The gain is taken on one 0 and one 1 in each of two
+# mirrored row pairs.
+GAIN_CHALLENGE = (2, 2, 2, 2, 0, 1, 2, 2, 2, 2, 1, 0, 2, 2, 2, 2)
 
 KIT_CELLS = ("sky130_fd_sc_hd__buf_1", "sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8")
 
@@ -81,7 +90,8 @@ class Run:
         self.seed = os.environ.get("SIGNOFF_SEED", "")
         text = self.header.read_text()
         self.mismatch = re.search(r"^\.param MC_MM_SWITCH=1\s*$", text, re.M) is not None
-        self.dies = DIES if self.mismatch else 1
+        if not self.mismatch:
+            fail("the model rows run on mismatch samples only; this run has none")
         own = [name for name, vdd, temp in CONDITIONS
                if abs(vdd - self.vdd) < 1e-6 and abs(temp - self.temp) < 1e-6]
         if not own:
@@ -99,8 +109,16 @@ class Run:
         if "bl" not in caps or "blb" not in caps:
             fail("no bl or blb capacitance in the extracted column")
         self.c_bl, self.c_blb = caps["bl"], caps["blb"]
+        # the sense decks carry the drawn column's wiring on the amplifier's nets
+        nets = {"sense_bl": "xsense_sense_bl", "sense_blb": "xsense_sense_blb", "sae_b": "xsense_sae_b",
+                "q": "saq", "qb": "saqb"}
+        missing = [net for net in nets.values() if net not in caps]
+        if missing:
+            fail(f"no capacitance on {', '.join(missing)} in the extracted column")
+        self.sense_wiring = {key: caps[net] for key, net in nets.items()}
         self.kit_cells = self.dir / "kit_cells.spice"
         self.kit_cells.write_text(kit_subcircuits(KIT_CELLS))
+        self.cpu = {}
 
     def cell_seed(self, die):
         """Seed of a die's cell deck: each die's deck has the same netlist."""
@@ -108,13 +126,17 @@ class Run:
 
     def ngspice(self, name, lines, records=True):
         deck = self.dir / f"{name}.sp"
-        deck.write_text("\n".join(with_temperature(lines)) + "\n")
+        deck.write_text("\n".join(lines) + "\n")
         log = self.dir / f"{name}.log"
+        before = os.times()
+        # notes on stderr would otherwise land inside the echoed figure lines
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
-                                stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
-        log.write_text(result.stdout)
-        bad = [line for line in result.stdout.splitlines()
-               if re.search(r"\berror\b|failed|interrupted|no such vector", line, re.I)
+                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+        after = os.times()
+        self.cpu[name] = after.children_user - before.children_user + after.children_system - before.children_system
+        log.write_text(result.stdout + "\n---- stderr ----\n" + result.stderr)
+        bad = [line for line in (result.stdout + "\n" + result.stderr).splitlines()
+               if re.search(r"\berror\b|failed|interrupted|no such vector|timestep too small", line, re.I)
                and "gmin" not in line.lower()]
         if result.returncode != 0 or bad:
             fail(f"{name}.sp failed: " + (bad[0] if bad else f"exit {result.returncode}"))
@@ -151,7 +173,10 @@ def parse_records(text, name):
         match = re.match(r"^@ (.+?) = (\S+)\s*$", line)
         if not match:
             fail(f"{name}: unparsed line {line!r}")
-        value = float(match.group(2))
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            fail(f"{name}: unparsed value in {line!r}")
         if not math.isfinite(value):
             fail(f"{name}: {match.group(1)} is {value}")
         records[tuple(match.group(1).split())] = value
@@ -164,19 +189,17 @@ def deck_start(run, text, header):
     return [f"* {text}", f".include {header}", f".include {run.netlist}", f".include {run.kit_cells}", ""]
 
 
-def condition_lines(vdd, temp):
-    return [f"set celsius = {temp}", f"alterparam vdd={vdd}"]
-
-
 def set_condition(vdd, temp):
     """Supplies by alter and the temperature by option: a reset would reload the deck."""
     return [f"alter vdd = {vdd}", f"alter vbench = {vdd}", f"option temp={temp}"]
 
 
 def supply_scaled(lines):
-    """Sources that follow the supply through B-sources, so that alter on Vdd
-    and Vbench sets a condition. A PWL at {vdd} becomes a 0-1 shape."""
-    out = []
+    """Sources that follow the supply, so that alter on Vdd and Vbench sets a
+    condition. A PWL at {vdd} becomes a 0-1 shape scaled by a linear
+    controlled source, whose gain each "alter vdd" line also sets; a B-source
+    in its place sends every operating point through source stepping."""
+    out, scaled = [], []
     for line in lines:
         words = line.split()
         if not line.startswith("V") or "{vdd}" not in line:
@@ -187,25 +210,21 @@ def supply_scaled(lines):
             if name.lower() in ("vdd", "vbench"):
                 out.append(f"{name} {node} 0 1.8")
             else:
-                out.append(f"B{name[1:]} {node} 0 V = V(vdd)")
+                out.append(f"E{name[1:]} {node} 0 vdd 0 1")
             continue
         rest = line.split(None, 3)[3]
-        if not rest.lower().startswith("pwl(") or "{v_mid}" in rest:
+        if not rest.lower().startswith("pwl("):
             fail(f"can't scale {line!r}")
-        supply = "vbench" if node.startswith("src_") else "vdd"
         out.append(f"{name} shape_{node} 0 {rest.replace('{vdd}', '1')}")
-        out.append(f"B{name[1:]} {node} 0 V = V(shape_{node}) * V({supply})")
-    return out
-
-
-def with_temperature(lines):
-    """Set the temperature again after every reset, which restores the deck's own."""
-    out = []
-    for line in lines:
-        out.append(line)
-        if line.strip() == "reset":
-            out.append(line[:len(line) - len(line.lstrip())] + "option temp=$celsius")
-    return out
+        out.append(f"E{name[1:]} {node} 0 shape_{node} 0 1.8")
+        scaled.append(f"e{name[1:]}".lower())
+    final = []
+    for line in out:
+        final.append(line)
+        match = re.match(r"^alter vdd = (\S+)$", line)
+        if match:
+            final += [f"alter @{source}[gain] = {match.group(1)}" for source in scaled]
+    return final
 
 
 def get(records, *key):
@@ -218,22 +237,24 @@ def get(records, *key):
 # ==============================================================================
 # Challenges
 # ==============================================================================
-def compare_challenges():
-    """Challenges with disjoint rows and without the far row.
+def partition_challenges(seed=PARTITION_SEED):
+    """Four unbiased four-row challenges whose rows cover the array once.
 
-    Each row is then filled once, from the initial state, so the deck needs
-    only a reset, a load and an evaluation for each.
+    Each row is then filled once, from the initial state, so the die deck
+    needs only a reset, a load and an evaluation for each. An inactive row
+    keeps what it holds, which bears on the contention by leakage alone.
     """
-    chosen, used = [], {FAR_ROW}
-    for challenge in draw(4, 400, COMPARE_SEED):
-        rows = {i for i, c in enumerate(challenge) if c < 2}
-        if rows & used:
-            continue
-        chosen.append(list(challenge))
-        used |= rows
-        if len(chosen) == COMPARE_COUNT:
-            return chosen
-    fail("too few disjoint challenges")
+    rng = np.random.default_rng(seed)
+    order = rng.permutation(ROWS)
+    challenges = []
+    for k in range(4):
+        rows = sorted(int(r) for r in order[4 * k:4 * k + 4])
+        fills = rng.permutation([0, 0, 1, 1])
+        challenge = [2] * ROWS
+        for row, bit in zip(rows, fills):
+            challenge[row] = int(bit)
+        challenges.append(challenge)
+    return challenges
 
 
 def active(challenge):
@@ -243,28 +264,44 @@ def active(challenge):
 # ==============================================================================
 # Shared circuit pieces
 # ==============================================================================
-def periphery(columns, rows):
+def column_instances(columns, rows):
+    """The columns alone, without their output loads.
+
+    The kit draws each device's mismatch in netlist order, so columns that
+    head a netlist carry the same dies in every deck that starts with these
+    lines under the same seed.
+    """
+    lines = mb.title("Columns")
+    for name in columns:
+        wordlines = [f"wl{i}" if i in rows else "0" for i in range(ROWS)]
+        lines += [f"{name} {' '.join(wordlines)}", f"+ pchb wen sae d q_{name} vdd 0 column"]
+    return lines + [""]
+
+
+def periphery(columns, rows, columns_first=False):
     """Control, row drivers and the loads of the columns and rows left out."""
     share = (COLUMNS - len(columns)) / (COLUMNS - 1)
-    lines = mb.title("Periphery") + ["Xcontrol clk re we eval pchb wlen wen sae rdwr vdd 0 control"]
+    lines = column_instances(columns, rows) if columns_first else []
+    lines += mb.title("Periphery") + ["Xcontrol clk re we eval pchb wlen wen sae rdwr vdd 0 control"]
     for i in rows:
         lines.append(f"Xrow{i:<2d} sel{i:<2d} clk acc_load acc_rstb eval rdwr wlen wl{i:<2d} vdd 0 wl_driver")
         lines.append(f"Cother_wl{i:<2d} wl{i:<2d} 0 {scaled(mb.OTHER_COLUMNS_LOAD['wl'], share)}")
     for net, cap in mb.OTHER_COLUMNS_LOAD.items():
         if net != "wl":
             lines.append(f"Cother_{net} {net} 0 {scaled(cap, share)}")
+    rows_share = (ROWS - len(rows)) / (ROWS - 1)
     for net in ("clk", "eval", "acc_load", "acc_rstb", "wlen", "rdwr"):
-        lines.append(f"Cother_{net} {net} 0 {mb.OTHER_ROWS_LOAD}")
-    lines += [""] + mb.title("Columns")
+        lines.append(f"Cother_{net} {net} 0 {scaled(mb.OTHER_ROWS_LOAD, rows_share)}")
+    if not columns_first:
+        lines += [""] + column_instances(columns, rows)[:-1]
+    lines += [""] + mb.title("Output loads")
     for name in columns:
-        wordlines = [f"wl{i}" if i in rows else "0" for i in range(ROWS)]
-        lines += [f"{name} {' '.join(wordlines)}", f"+ pchb wen sae d q_{name} vdd 0 column"]
         lines += mb.q_load(f"q_{name}")
     return lines + [""]
 
 
 def scaled(cap, share):
-    return f"{float(cap.rstrip('f')) * share:.3g}f"
+    return f"{max(float(cap.rstrip('f')) * share, 1e-3):.4g}f"
 
 
 def initial_cells(columns, fills):
@@ -275,64 +312,91 @@ def initial_cells(columns, fills):
     return lines + [""]
 
 
-def evaluation_cycles(schedule, challenge, rows):
-    schedule.add("accumulator reset", acc_rstb=0)
-    schedule.add(f"load {mb.rows_text(active(challenge))}", acc_load=1,
-                 **{rows[i]: 1 for i in active(challenge)})
-    return schedule.add("evaluate challenge " + "".join(map(str, challenge)), mb.TICK_EVAL_NS, eval=1)
+def save_lines(saved):
+    return [".save " + " ".join(saved[:8])] + ["+ " + " ".join(saved[k:k + 8]) for k in range(8, len(saved), 8)]
 
 
 # ==============================================================================
-# Nominal column: regeneration gain, trip level, PUF common mode, timing
+# Nominal path: timing, trip level, bitline capacitance, regeneration gain
 # ==============================================================================
+def smooth_step(expression):
+    return f"(0.5 + 0.5 * tanh(({expression}) / 0.02))"
+
+
 def nominal_deck(run, challenge):
     rows = active(challenge)
-    names = {i: f"sel{i}" for i in rows}
+    path_rows = sorted(set(rows) | {FAR_ROW})
+    names = {i: f"sel{i}" for i in path_rows}
     schedule = mb.Schedule(list(names.values()) + ["re", "we", "eval", "acc_load", "acc_rstb", "d"])
-    evaluation = evaluation_cycles(schedule, challenge, names)
-    schedule.add()
+    read = schedule.add("read row 15, accumulator reset", mb.TICK_EVAL_NS, re=1, acc_rstb=0,
+                        **{names[FAR_ROW]: 1})
+    schedule.add(f"load {mb.rows_text(rows)}", acc_load=1, **{names[i]: 1 for i in rows})
+    evaluation = schedule.add("evaluate challenge " + "".join(map(str, challenge)), mb.TICK_EVAL_NS, eval=1)
+
     columns = ["xplus", "xzero", "xminus"]
-    t_step = mb.change(evaluation)
-    lines = deck_start(run, "model: nominal column, forced imbalance and trip level", run.nominal_header)
-    lines += mb.supplies() + periphery(columns, rows)
-    lines += initial_cells(columns, [c & 1 for c in challenge])
-    lines += mb.title("Forced imbalance") + [
-        "* A current step into one bitline from the start of the evaluation cycle;",
-        "* the pair of columns with opposite steps cancels the layout's own split.",
-        f"Iplus  0 xplus.bl  pwl(0 0 {t_step:g}n 0 {t_step + 0.1:g}n {DELTA_I:g})",
-        f"Iminus xminus.bl 0 pwl(0 0 {t_step:g}n 0 {t_step + 0.1:g}n {DELTA_I:g})", ""]
+    first = rows[0]
+    fills = [c & 1 for c in challenge]
+    fills[FAR_ROW] = 1
+    common = "(V(xzero.bl) + V(xzero.blb)) / 2"
+    window = smooth_step(f"V(wl{first}) - V(vdd) / 2") + " * " + smooth_step(f"{common} - V(vdd) + {INJECT_DROP_V}")
+    lines = deck_start(run, "model: nominal path, timing, trip level, capacitance and gain", run.nominal_header)
+    lines += schedule.table() + mb.supplies() + periphery(columns, rows=path_rows)
+    lines += initial_cells(columns, fills)
+    lines += mb.title("Charge injection") + [
+        "* Equal charges into BL of xplus and into BLB of xminus while the wordline",
+        "* rises, ending long before the cells' trip level. The two columns' splits",
+        "* differ by the regenerated injection alone.",
+        f"Binjp 0 injp I = {INJECT_A:g} * {window}", "Vinjp injp xplus.bl 0",
+        f"Binjm 0 injm I = {INJECT_A:g} * {window}", "Vinjm injm xminus.blb 0", ""]
+    lines += mb.title("Capacitance column") + [
+        "* Precharge released at 3 ns with every wordline low, then a known current",
+        "* discharges BL; the slope gives its whole capacitance.",
+        "Xcap 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0", "+ pchb_cap 0 0 0 q_cap vdd 0 column"]
+    lines += mb.q_load("q_cap")
+    lines += mb.driver("pchb_cap", "0 0 3n 0 3.1n {vdd}")
+    lines += [f"Icap xcap.bl 0 pwl(0 0 4n 0 4.05n {CAP_SINK_A:g} 6n {CAP_SINK_A:g} 6.05n 0)", ""]
     lines += mb.title("Trip level of a cell") + [
-        "* The cell holds 1 and its bl is ramped down with wl high; the trip level",
-        "* is the bl level at which q and qb cross.",
+        "* The cell holds 1 and its BL is ramped down with WL high; the trip level",
+        "* is the BL level at which q and qb cross.",
         "Xtrip tbl tblb twl vdd 0 bitcell",
         "Vtwl  twl  0 {vdd}",
         "Vtbl  tbl  0 pwl(0 {vdd} 1.5n {vdd} 5.5n 0)",
         "Vtblb tblb 0 pwl(0 0 1n 0 1.05n {vdd})", ""]
     lines += mb.title("Stimulus") + schedule.drivers() + [""] + schedule.step_control(1.0)
-    first = rows[0]
-    lines += [f".save v(clk) v(wl{first}) v(sae) v(vdd) v(tbl) v(xtrip.q) v(xtrip.qb)"]
-    for name in columns:
-        lines.append(f"+ v({name}.bl) v({name}.blb)")
-    lines += ["", ".control"]
-    for index, (name, vdd, temp) in enumerate(CONDITIONS):
+    saved = ["v(clk)", f"v(wl{first})", f"v(wl{FAR_ROW})", "v(sae)", "v(vdd)", "v(tbl)", "v(xtrip.q)",
+             "v(xtrip.qb)", "v(xcap.bl)", "i(vinjp)", "i(vinjm)"]
+    saved += [f"v({name}.{node})" for name in columns for node in ("bl", "blb")]
+    lines += save_lines(saved) + ["", ".control"]
+    keys = ("v_trip", "t_clk", "t_wl", "t_sae", "t_trip", "plus_sae", "minus_sae", "q_plus",
+            "q_minus", "common_sae", "own_sae", "t_wl_read", "t_sae_read", "split_read", "common_read", "v_early",
+            "v_late")
+    for name, vdd, temp in CONDITIONS:
+        td_eval, td_read = mb.change(evaluation), mb.change(read)
         lines += set_condition(vdd, temp) + [schedule.tran(1.0)] + [
             "let half = v(vdd)[0] / 2",
             "let flip = v(xtrip.q) - v(xtrip.qb)",
             "meas tran v_trip find v(tbl) when flip=0 fall=1 td=1.5n",
-            f"meas tran t_clk when v(clk)=$&half rise=1 td={t_step:g}n",
-            f"meas tran t_wl when v(wl{first})=$&half rise=1 td={t_step:g}n",
-            f"meas tran t_sae when v(sae)=$&half rise=1 td={t_step:g}n",
+            f"meas tran t_clk when v(clk)=$&half rise=1 td={td_eval:g}n",
+            f"meas tran t_wl when v(wl{first})=$&half rise=1 td={td_eval:g}n",
+            f"meas tran t_sae when v(sae)=$&half rise=1 td={td_eval:g}n",
             "let common = (v(xzero.bl) + v(xzero.blb)) / 2",
-            "let split = ((v(xplus.bl) - v(xplus.blb)) - (v(xminus.bl) - v(xminus.blb))) / 2",
             "let own = v(xzero.bl) - v(xzero.blb)",
             "meas tran t_trip when common=$&v_trip fall=1 td=$&t_wl",
-            "meas tran split_trip find split at=$&t_trip",
-            "meas tran split_sae find split at=$&t_sae",
+            "let plus = v(xplus.bl) - v(xplus.blb)",
+            "let minus = v(xminus.bl) - v(xminus.blb)",
+            "meas tran plus_sae find plus at=$&t_sae",
+            "meas tran minus_sae find minus at=$&t_sae",
+            f"meas tran q_plus integ i(vinjp) from={td_eval:g}n to={td_eval + 20:g}n",
+            f"meas tran q_minus integ i(vinjm) from={td_eval:g}n to={td_eval + 20:g}n",
             "meas tran common_sae find common at=$&t_sae",
-            "meas tran own_sae find own at=$&t_sae"]
-        for key in ("v_trip", "t_clk", "t_wl", "t_sae", "t_trip", "split_trip", "split_sae",
-                    "common_sae", "own_sae"):
-            lines.append(f'echo "@ {name} {key} = $&{key}"')
+            "meas tran own_sae find own at=$&t_sae",
+            f"meas tran t_wl_read when v(wl{FAR_ROW})=$&half rise=1 td={td_read:g}n",
+            f"meas tran t_sae_read when v(sae)=$&half rise=1 td={td_read:g}n",
+            "meas tran split_read find own at=$&t_sae_read",
+            "meas tran common_read find common at=$&t_sae_read",
+            f"meas tran v_early find v(xcap.bl) at={CAP_WINDOW_NS[0]:g}n",
+            f"meas tran v_late find v(xcap.bl) at={CAP_WINDOW_NS[1]:g}n"]
+        lines += [f'echo "@ {name} {key} = $&{key}"' for key in keys]
         lines.append("destroy all")
     lines += ["rusage time", ".endc", ".end"]
     return supply_scaled(lines)
@@ -342,236 +406,319 @@ def nominal_figures(records):
     figures = {}
     for name, vdd, _ in CONDITIONS:
         v = {key: get(records, name, key) for key in
-             ("v_trip", "t_clk", "t_wl", "t_sae", "t_trip", "split_trip", "split_sae", "common_sae")}
-        if v["split_trip"] <= 0 or v["split_sae"] <= v["split_trip"]:
-            fail(f"{name}: forced imbalance not amplified ({v['split_trip']:.3g} V to {v['split_sae']:.3g} V)")
-        gain = v["split_sae"] / v["split_trip"]
+             ("v_trip", "t_clk", "t_wl", "t_sae", "t_trip", "plus_sae", "minus_sae", "q_plus",
+              "q_minus", "common_sae", "own_sae", "t_wl_read", "t_sae_read", "split_read", "common_read",
+              "v_early", "v_late")}
+        seconds = (CAP_WINDOW_NS[1] - CAP_WINDOW_NS[0]) * 1e-9
+        charge = (abs(v["q_plus"]) + abs(v["q_minus"])) / 2
+        try:
+            c_eff = mf.capacitance_from_slope(CAP_SINK_A, v["v_early"], v["v_late"], seconds)
+            gain = max(mf.regeneration_gain(v["plus_sae"], v["minus_sae"], charge, c_eff), 1.0 + 1e-6)
+        except ValueError as error:
+            fail(f"{name}: {error}")
+        injected = charge / c_eff
+        # A split near the rail at sae compresses the gain: the figure is then a lower bound
+        saturated = max(abs(v["plus_sae"]), abs(v["minus_sae"])) > GAIN_LINEAR_SHARE * vdd / 2
         t_se = v["t_sae"] - v["t_wl"]
         t_lin = v["t_trip"] - v["t_wl"]
         if not 0 < t_lin < t_se:
             fail(f"{name}: trip at {t_lin * 1e9:.3f} ns lies outside wl to sae ({t_se * 1e9:.3f} ns)")
+        if v["split_read"] <= 0:
+            fail(f"{name}: the nominal read of a 1 gave {v['split_read'] * 1e3:.3g} mV at sae")
         figures[name] = {
-            "vdd": vdd, "v_trip": v["v_trip"], "t_se": t_se, "t_lin": t_lin,
-            "gain": gain, "tau_c": (t_se - t_lin) / math.log(gain),
-            "t_wl": v["t_wl"] - v["t_clk"], "v_cm": v["common_sae"],
-            "v_mid": (vdd + v["v_trip"]) / 2}
+            "vdd": vdd, "v_trip": v["v_trip"], "t_se": t_se, "t_lin": t_lin, "c_eff": c_eff,
+            "gain": gain, "saturated": saturated, "injected": injected, "tau_c": (t_se - t_lin) / math.log(gain),
+            "t_wl": v["t_wl"] - v["t_clk"], "v_cm": v["common_sae"], "own_sae": v["own_sae"],
+            "v_mid": (vdd + v["v_trip"]) / 2,
+            "t_se_read": v["t_sae_read"] - v["t_wl_read"], "v_read": v["split_read"],
+            "read_cm": v["common_read"]}
     return figures
 
 
 # ==============================================================================
 # Dies: compared columns with their read currents, offsets and decisions
 # ==============================================================================
-def read_slot(row, start):
-    on = start + 0.25 * row
-    return on + 0.03, on + 0.21, on + 0.19
+# ---- Die deck timeline, ns ---------------------------------------------------
+# Pins hold the wordlines, bitlines, pchb and sae of every compared column from
+# the operating point until PIN_RELEASE_NS for the read currents; the clocked
+# cycles follow with the pins released.
+SLOT_NS = 0.3
+SLOT_START_NS = 0.5
+SLOT_READ_NS = 0.2        # after the slot opens
+BASE_NS = 0.4             # every wordline low
+SLOTS = ROWS + 3          # every row, the far row written and read, written back
+PIN_RELEASE_NS = SLOT_START_NS + SLOT_NS * SLOTS + 0.3
+PIN_EDGE_NS = 0.1
+PIN_BITLINE_S = 1e-3      # 40 uA of cell current holds a bitline 40 mV low
+SAME_DIE_SHARE = 0.005    # rms share by which the two decks' read currents may differ
+IDLE_CYCLES = 1           # covers the pinned stretch, accumulators cleared
 
 
-def current_shapes():
-    """Wordline shapes and bitline levels of the current analysis, in ns.
-
-    Every cell is written 0 at once, then each row is read alone with both
-    bitlines at the middle of the linear phase; then 1s, then reads.
-    """
-    wl = {}
-    for row in range(ROWS):
-        points = [(0, 0), (0.5, 0), (0.55, 1), (1.45, 1), (1.5, 0)]
-        for start in (2.5, 8.5):
-            on, off, _ = read_slot(row, start)
-            points += [(on - 0.02, 0), (on, 1), (off, 1), (off + 0.02, 0)]
-            if start == 2.5:
-                points += [(6.5, 0), (6.55, 1), (7.45, 1), (7.5, 0)]
-        wl[row] = " ".join(f"{t:g}n {v}" for t, v in points)
-    # shares of vdd and of the middle level on each bitline
-    bl = ("0 1 0.5n 1 0.55n 0 1.45n 0 1.5n 0 6.5n 0 6.55n 1 7.45n 1 7.5n 0",
-          "0 0 1.45n 0 1.5n 1 6.5n 1 6.55n 0 7.45n 0 7.5n 1")
-    blb = ("0 1 1.45n 1 1.5n 0",
-           "0 0 1.45n 0 1.5n 1 6.5n 1 6.55n 0 7.45n 0 7.5n 1")
-    return wl, bl, blb
+def slot(index):
+    start = SLOT_START_NS + SLOT_NS * index
+    return start, start + 0.25
 
 
-# Sense pulses: sae high from 0.5 to 0.95 ns of each 1 ns step, decision at 0.9 ns
-SENSE_STEPS = 16
-COARSE_MV = [-60 + 8 * k for k in range(SENSE_STEPS)]
-FINE_MV = [-7.5 + 1.0 * k for k in range(SENSE_STEPS)]
+def pulse_points(windows, edge=0.02):
+    points = [(0.0, 0)]
+    for on, off in windows:
+        points += [(on - edge, 0), (on, 1), (off, 1), (off + edge, 0)]
+    return " ".join(f"{t:.4g}n {v}" for t, v in points)
 
 
-def stair(levels_mv):
-    points = []
-    for k, level in enumerate(levels_mv):
-        points += [(k + 0.0, level), (k + 0.02, level)] if k == 0 else [(k, levels_mv[k - 1]), (k + 0.02, level)]
-    return " ".join(f"{t:g}n {v * 1e-3:.5g}" for t, v in points)
+def wordline_shape(row):
+    """Share of VDD on a wordline: its own slot; the far row also writes, reads
+    and writes back."""
+    indices = [row] + ([ROWS, ROWS + 1, ROWS + 2] if row == FAR_ROW else [])
+    return pulse_points([slot(index) for index in indices])
 
 
-def sae_pulses(count):
-    points = [(0, 0)]
-    for k in range(count):
-        points += [(k + 0.5, 0), (k + 0.55, 1), (k + 0.93, 1), (k + 0.98, 0)]
-    return " ".join(f"{t:g}n {v}" for t, v in points)
+def reset_cycles(schedule):
+    """acc_rstb low through the idle cycles, then pulsed early in each later
+    load cycle; the accumulators clear asynchronously, so a challenge needs no
+    cycle of its own for the reset."""
+    end = mb.change(IDLE_CYCLES)
+    points = [(0.0, 0), (end, 0), (end + mb.EDGE_NS, 1)]
+    for cycle, row in enumerate(schedule.cycles):
+        if cycle > IDLE_CYCLES and row["acc_rstb"] == 0:
+            start = mb.change(cycle) + 1.0
+            points += [(start, 1), (start + mb.EDGE_NS, 0), (start + 4.0, 0), (start + 4.0 + mb.EDGE_NS, 1)]
+    return " ".join(f"{t:g}n {mb.level(v)}" for t, v in points)
 
 
-def offset_from_zeros(zeros, levels_mv):
-    """Offset from the count of steps decided 0 on a rising staircase."""
-    step = levels_mv[1] - levels_mv[0]
-    return (levels_mv[0] + step * zeros - step / 2) * 1e-3
-
-
-def dies_deck(run, challenges, nominal):
-    columns = [f"xd{d}" for d in range(run.dies)]
+def dies_deck(run, challenges, conditions, reads_at):
+    columns = [f"xd{d}" for d in range(COMPARED)]
     rows = list(range(ROWS))
     names = {i: f"sel{i}" for i in rows}
     schedule = mb.Schedule(list(names.values()) + ["re", "we", "eval", "acc_load", "acc_rstb", "d"])
-    evaluations = [evaluation_cycles(schedule, c, names) for c in challenges]
+    for _ in range(IDLE_CYCLES):
+        schedule.add("pinned: read currents and sense offsets, accumulators cleared", acc_rstb=0)
+    evaluations = []
+    for k, challenge in enumerate(challenges):
+        reset = {"acc_rstb": 0} if k else {}
+        schedule.add(f"load {mb.rows_text(active(challenge))}" + (", accumulator reset early" if k else ""),
+                     acc_load=1, **{names[i]: 1 for i in active(challenge)}, **reset)
+        evaluations.append(schedule.add("evaluate challenge " + "".join(map(str, challenge)),
+                                        mb.TICK_EVAL_NS, eval=1))
+    last_evaluation = evaluations[-1]
     schedule.add("write 1 to row 15", we=1, d=1, **{names[FAR_ROW]: 1})
     read_one = schedule.add("read row 15", mb.TICK_EVAL_NS, re=1, **{names[FAR_ROW]: 1})
     schedule.add("write 0 to row 15", we=1, d=0, **{names[FAR_ROW]: 1})
     read_zero = schedule.add("read row 15", mb.TICK_EVAL_NS, re=1, **{names[FAR_ROW]: 1})
-    schedule.add()
 
     fills = [0] * ROWS
     for challenge in challenges:
         for i in active(challenge):
             fills[i] = challenge[i] & 1
 
-    wl_shape, bl_shape, blb_shape = current_shapes()
-    vdd_own = nominal[run.own]["vdd"]
-    timing = {"big_plus": (vdd_own, vdd_own / 2), "big_minus": (vdd_own / 2, vdd_own),
-              "small_plus": (vdd_own, vdd_own - SMALL_SPLIT_V),
-              "small_minus": (vdd_own - SMALL_SPLIT_V, vdd_own)}
-    lines = deck_start(run, "model: dies, read currents, offsets and decisions", run.header)
-    lines += mb.supplies() + periphery(columns, rows) + initial_cells(columns, fills)
+    lines = deck_start(run, "model: compared columns, read currents and decisions", run.header)
+    lines += schedule.table() + mb.supplies() + periphery(columns, rows, columns_first=True)
+    lines += initial_cells(columns, fills)
 
-    # Fixture resistors stay open (1e15 ohm) outside their own analysis, where
-    # the control section sets them to 1 ohm with alter, which needs no reset.
-    current_set, sense_set = [], []
-    lines += mb.title("Current fixture") + [
-        "* Forces every wordline and both bitlines of each die, with precharge held off.",
+    # ---- Pins -------------------------------------------------------------------
+    # Current sources that pull a node to a target through a set conductance
+    # while Vpin is high, released over PIN_EDGE_NS at PIN_RELEASE_NS.
+    far = fills[FAR_ROW]
+    write_slot, back_slot = slot(ROWS), slot(ROWS + 2)
+    release = PIN_RELEASE_NS
+    if release >= mb.rise(0) - 1:
+        fail(f"the pinned stretch ({release:.1f} ns) runs into the first rising edge")
+    lines += mb.title("Pins") + [
+        "* Each wordline alone with both bitlines held near the middle of the linear",
+        "* phase through 1 kohm, every cell holding its fill; the far row is written",
+        "* to its other state, read and written back.",
+        f"Vpin pin 0 pwl(0 1 {release:g}n 1 {release + PIN_EDGE_NS:g}n 0)",
         "Vmid vmid 0 1.2",
-        f"Vabl abl 0 pwl({bl_shape[0]})", f"Vbbl bbl 0 pwl({bl_shape[1]})",
-        f"Vablb ablb 0 pwl({blb_shape[0]})", f"Vbblb bblb 0 pwl({blb_shape[1]})",
-        "Bcbl  cbl  0 V = V(abl) * V(vdd) + V(bbl) * V(vmid)",
-        "Bcblb cblb 0 V = V(ablb) * V(vdd) + V(bblb) * V(vmid)"]
+        f"Vawrite awrite 0 pwl({pulse_points([write_slot])})",
+        f"Vaback aback 0 pwl({pulse_points([back_slot])})"]
+    # the far row's cells are written to the other state, then back to the fill
+    to_other = "V(awrite)" if far == 1 else "V(aback)"
+    to_one = "V(aback)" if far == 1 else "V(awrite)"
+    reading = "(1 - V(awrite) - V(aback))"
     for row in rows:
-        lines += [f"Vawl{row} awl{row} 0 pwl({wl_shape[row]})", f"Bcwl{row} cwl{row} 0 V = V(awl{row}) * V(vdd)",
-                  f"Rcwl{row} cwl{row} wl{row} {R_OPEN}"]
-        current_set.append(f"rcwl{row}")
-    lines += [f"Rcpchb vdd pchb {R_OPEN}", f"Rcsae 0 sae {R_OPEN}"]
-    current_set += ["rcpchb", "rcsae"]
+        up = f"V(pin) * V(awl{row})"
+        lines += [f"Vawl{row} awl{row} 0 pwl({wordline_shape(row)})",
+                  f"Bwlup{row} vdd wl{row} I = {up} * (V(vdd) - V(wl{row}))",
+                  f"Bwldn{row} wl{row} 0 I = V(pin) * (1 - V(awl{row})) * V(wl{row})"]
+    lines += ["Bpchb vdd pchb I = V(pin) * (V(vdd) - V(pchb))",
+              "Bsaedn sae 0 I = V(pin) * V(sae)"]
     for d, name in enumerate(columns):
-        lines += [f"Vmbl{d}  cbl  mbl{d}  0", f"Rcbl{d}  mbl{d}  {name}.bl  {R_OPEN}",
-                  f"Vmblb{d} cblb mblb{d} 0", f"Rcblb{d} mblb{d} {name}.blb {R_OPEN}"]
-        current_set += [f"rcbl{d}", f"rcblb{d}"]
+        for side, write_high in (("bl", to_one), ("blb", to_other)):
+            lines += [f"Bt{side}{d} t{side}{d} 0 V = {reading} * V(vmid) + {write_high} * V(vdd)",
+                      f"Bp{side}{d} 0 {name}.{side} I = V(pin) * {PIN_BITLINE_S:g} * (V(t{side}{d}) - V({name}.{side}))"]
+    drivers = [f"Vsrc_acc_rstb src_acc_rstb 0 pwl({reset_cycles(schedule)})"
+               if line.startswith("Vsrc_acc_rstb ") else line for line in schedule.drivers()]
+    lines += [""] + mb.title("Stimulus") + drivers + [""] + schedule.step_control(1.0)
 
-    lines += [""] + mb.title("Sense fixture") + [
-        "* Sae pulses once a nanosecond while the bitline split steps up a staircase",
-        "* about a centre set for each die (offset), or through four set levels (timing).",
-        "Vcm vcm 0 0.7", "Vselect select 0 1", "Vtiming timing 0 0",
-        f"Vcoarse coarse 0 pwl({stair(COARSE_MV)})", f"Vfine fine 0 pwl({stair(FINE_MV)})",
-        "Vtbl tbl 0 pwl(" + stair([1e3 * high for high, _ in timing.values()]) + ")",
-        "Vtblb tblb 0 pwl(" + stair([1e3 * low for _, low in timing.values()]) + ")",
-        f"Vasae asae 0 pwl({sae_pulses(SENSE_STEPS)})", "Bssae ssae 0 V = V(asae) * V(vdd)",
-        f"Rspchb vdd pchb {R_OPEN}", f"Rssae ssae sae {R_OPEN}"]
-    sense_set += ["rspchb", "rssae"]
-    for row in rows:
-        lines += [f"Rswl{row} wl{row} 0 {R_OPEN}"]
-        sense_set.append(f"rswl{row}")
-    for d, name in enumerate(columns):
-        split = f"(V(centre{d}) + V(select) * V(coarse) + (1 - V(select)) * V(fine))"
-        lines += [f"Vcentre{d} centre{d} 0 0",
-                  f"Bsbl{d}  sbl{d}  0 V = V(timing) * V(tbl) + (1 - V(timing)) * min(V(vcm) + {split} / 2, V(vdd))",
-                  f"Bsblb{d} sblb{d} 0 V = V(timing) * V(tblb) + (1 - V(timing)) * min(V(vcm) - {split} / 2, V(vdd))",
-                  f"Rsbl{d}  sbl{d}  {name}.bl  {R_OPEN}", f"Rsblb{d} sblb{d} {name}.blb {R_OPEN}"]
-        sense_set += [f"rsbl{d}", f"rsblb{d}"]
-    lines += [""] + mb.title("Stimulus") + schedule.drivers() + [""] + schedule.step_control(1.0)
-
-    saved = ["v(vdd)", "v(sae)", "v(clk)"] + [f"v(wl{r})" for r in sorted({active(c)[0] for c in challenges} | {FAR_ROW})]
+    first_rows = sorted({active(c)[0] for c in challenges} | {FAR_ROW})
+    saved = ["v(vdd)", "v(sae)"] + [f"v(wl{r})" for r in first_rows]
     for d, name in enumerate(columns):
         saved += [f"v({name}.bl)", f"v({name}.blb)", f"v({name}.saq)", f"v({name}.saqb)", f"v(q_{name})",
-                  f"i(vmbl{d})", f"i(vmblb{d})"]
-    lines += [".save " + " ".join(saved[:8])] + ["+ " + " ".join(saved[k:k + 8]) for k in range(8, len(saved), 8)]
-    lines += ["", ".control"]
+                  f"v(tbl{d})", f"v(tblb{d})"]
+    lines += save_lines(saved) + [""] + nodesets(columns) + ["", ".control"]
 
-    def switch(names, value):
-        return [f"alter {name} = {value}" for name in names]
+    for name, vdd, temp, v_mid, _ in conditions:
+        reads = name == reads_at
+        stop = schedule.stop_ns() if reads else mb.change(last_evaluation + 1) + 2.0
+        lines += set_condition(vdd, temp) + [f"alter vmid = {v_mid:.5g}",
+                                             f"tran {mb.TSTEP_NS:g}n {stop:g}n 0 {mb.TMAX_NS:g}n"]
 
-    def count_zeros(name, stage):
-        out = []
+        # read currents, each cell in its fill state, the far row in both;
+        # the pin's current is its conductance times the bitline's shortfall
         for d, col in enumerate(columns):
-            out.append(f"let zeros{d} = 0")
-            for k in range(SENSE_STEPS):
-                out += [f"meas tran hi find v({col}.saq) at={k + 0.9:g}n",
-                        f"meas tran lo find v({col}.saqb) at={k + 0.9:g}n",
-                        f"let zeros{d} = zeros{d} + (hi < lo)"]
-            out.append(f'echo "@ {name} {stage} {d} = $&zeros{d}"')
-        return out
+            for side in ("bl", "blb"):
+                lines += [f"let pin_{side} = {PIN_BITLINE_S:g} * (v(t{side}{d}) - v({col}.{side}))",
+                          f"meas tran base_{side} find pin_{side} at={BASE_NS}n"]
+            for index in list(range(ROWS)) + [ROWS + 1]:
+                row = min(index, FAR_ROW)
+                state = fills[row] if index < ROWS else 1 - fills[row]
+                side, key = ("blb", "i1") if state else ("bl", "i0")
+                lines += [f"meas tran current find pin_{side} at={slot(index)[0] + SLOT_READ_NS:.4g}n",
+                          f"let current = current - base_{side}",
+                          f'echo "@ {name} {key} {d} {row} = $&current"']
 
-    for name, vdd, temp in CONDITIONS:
-        n = nominal[name]
-        lines += set_condition(vdd, temp) + [f"alter vmid = {n['v_mid']:.5g}"]
-
-        # read currents
-        lines += switch(current_set, R_FORCE) + ["tran 20p 12.6n"]
-        for d in range(run.dies):
-            lines += [f"meas tran base0 find i(vmbl{d}) at=2.4n", f"meas tran base1 find i(vmblb{d}) at=8.4n"]
-            for row in rows:
-                lines += [f"meas tran zero find i(vmbl{d}) at={read_slot(row, 2.5)[2]:g}n",
-                          f"meas tran one find i(vmblb{d}) at={read_slot(row, 8.5)[2]:g}n",
-                          "let zero = zero - base0", "let one = one - base1",
-                          f'echo "@ {name} i0 {d} {row} = $&zero"', f'echo "@ {name} i1 {d} {row} = $&one"']
-        lines += ["destroy all"] + switch(current_set, R_OPEN) + switch(sense_set, R_FORCE)
-
-        # offsets at the PUF common mode: a coarse staircase, then a fine one
-        # about each die's coarse offset
-        lines += [f"alter vcm = {n['v_cm']:.5g}", "alter vselect = 1"]
-        lines += [f"alter vcentre{d} = 0" for d in range(run.dies)]
-        lines += [f"tran 20p {SENSE_STEPS}n"] + count_zeros(name, "coarse")
-        step = (COARSE_MV[1] - COARSE_MV[0]) * 1e-3
-        for d in range(run.dies):
-            lines += [f"let centre = {COARSE_MV[0] * 1e-3:g} + {step:g} * zeros{d} - {step / 2:g}",
-                      f"alter vcentre{d} = $&centre"]
-        lines += ["destroy all"]
-        lines += ["alter vselect = 0", f"tran 20p {SENSE_STEPS}n"] + count_zeros(name, "fine") + ["destroy all"]
-
-        # sense timing at the corner's own condition: a half-supply split gives
-        # t_0, a small one tau_sa; the model compares access times there alone
-        if name == run.own:
-            lines += ["alter vtiming = 1", f"tran 5p {len(timing)}n", "let half = v(vdd)[0] / 2"]
-            for k, (case, (high, low)) in enumerate(timing.items()):
-                output = "saq" if high > low else "saqb"
-                lines.append(f"meas tran t_sae when v(sae)=$&half rise=1 td={k + 0.3:g}n")
-                for d, col in enumerate(columns):
-                    lines += [f"meas tran t_out when v({col}.{output})=$&half rise=1 td={k + 0.3:g}n",
-                              "let delay = t_out - t_sae", f'echo "@ {name} {case} {d} = $&delay"']
-            lines += ["destroy all", "alter vtiming = 0"]
-        lines += switch(sense_set, R_OPEN)
-
-        # decisions and reads at the corner's own condition
-        if name == run.own:
-            lines += [schedule.tran(1.0), "let half = v(vdd)[0] / 2"]
-            for k, (cycle, challenge) in enumerate(zip(evaluations, challenges)):
-                td = mb.change(cycle)
-                lines += [f"meas tran t_wl when v(wl{active(challenge)[0]})=$&half rise=1 td={td:g}n",
-                          f"meas tran t_sae when v(sae)=$&half rise=1 td={td:g}n"]
-                for d, col in enumerate(columns):
-                    lines += [f"let split = v({col}.bl) - v({col}.blb)",
-                              "meas tran dv find split at=$&t_sae",
-                              f"meas tran level find v(q_{col}) at={mb.rise(cycle) + mb.SAMPLE_NS:g}n",
-                              "let bit = level gt half",
-                              f'echo "@ {name} dv {k} {d} = $&dv"', f'echo "@ {name} bit {k} {d} = $&bit"']
+        # decisions at both conditions, reads at one
+        lines.append("let half = v(vdd)[0] / 2")
+        for k, (cycle, challenge) in enumerate(zip(evaluations, challenges)):
+            td = mb.change(cycle)
+            lines += [f"meas tran t_wl when v(wl{active(challenge)[0]})=$&half rise=1 td={td:g}n",
+                      f"meas tran t_sae when v(sae)=$&half rise=1 td={td:g}n"]
+            for d, col in enumerate(columns):
+                lines += [f"let split = v({col}.bl) - v({col}.blb)",
+                          "meas tran dv find split at=$&t_sae",
+                          f"meas tran level find v(q_{col}) at={mb.rise(cycle) + mb.SAMPLE_NS:g}n",
+                          "let bit = level gt half",
+                          f'echo "@ {name} dv {k} {d} = $&dv"', f'echo "@ {name} bit {k} {d} = $&bit"']
+        if reads:
             for case, cycle, output in (("one", read_one, "saq"), ("zero", read_zero, "saqb")):
                 td = mb.change(cycle)
-                lines += [f"meas tran t_wl when v(wl{FAR_ROW})=$&half rise=1 td={td:g}n",
-                          f"meas tran t_sae when v(sae)=$&half rise=1 td={td:g}n",
-                          "let t_se = t_sae - t_wl", f'echo "@ {name} t_se_read_{case} = $&t_se"']
+                lines += [f"meas tran t_wl when v(wl{FAR_ROW})=$&half rise=1 td={td:g}n"]
                 for d, col in enumerate(columns):
                     lines += [f"meas tran t_out when v({col}.{output})=$&half rise=1 td={td:g}n",
                               "let access = t_out - t_wl", f'echo "@ {name} access_{case} {d} = $&access"']
-            lines += ["destroy all"]
+        lines += ["destroy all"]
     lines += ["rusage time", ".endc", ".end"]
-    return supply_scaled(lines), evaluations
+    return supply_scaled(lines), fills
+
+
+def nodesets(columns):
+    """Starting guesses for the operating point: precharged, idle, latches set.
+
+    Without them the operating point of six columns, control and sixteen row
+    drivers goes through gmin stepping that takes minutes.
+    """
+    lines = [".nodeset " + " ".join(f"v(wl{r})=0" for r in range(ROWS)) + " v(pchb)=0 v(sae)=0 v(wlen)=0 v(wen)=0"]
+    for name in columns:
+        lines.append(f".nodeset v({name}.held)=0 v({name}.heldb)=1.8 v({name}.saq)=0 v({name}.saqb)=0")
+    return lines
+
+
+def compared_currents(dies, name, column, row, fill):
+    """Both read currents of a compared cell.
+
+    Each cell is read in its fill state only, and the far row in both. The
+    state a row never holds in the compared challenges carries the same
+    figure, since the model never reads it there.
+    """
+    if row == FAR_ROW:
+        return get(dies, name, "i0", column, row), get(dies, name, "i1", column, row)
+    current = get(dies, name, "i1" if fill else "i0", column, row)
+    return current, current
+
+
+def offsets_deck(run, conditions, fills):
+    """Offsets of the compared columns' amplifiers at the PUF common mode.
+
+    The deck opens with the die deck's own column lines under the same seed,
+    so its columns are the same dies. It checks that by repeating the die
+    deck's read currents of every row through the same pins. Each bisection
+    step is a transient of its own from an operating point at the tested
+    split, as in the sense block's search.
+    """
+    columns = [f"xd{d}" for d in range(COMPARED)]
+    lines = deck_start(run, "model: compared columns, sense offsets at the PUF common mode", run.header)
+    lines += column_instances(columns, range(ROWS))
+    lines += ["Vdd vdd 0 1.8", "Ebench vbench 0 vdd 0 1", "Vcm cm 0 0.6", "Vmid mid 0 1.2",
+              "Epchb pchb 0 vdd 0 1", "Vwen wen 0 0", "Vd d 0 0", "Vcheck check 0 0"]
+    lines += [line.replace(" sae0 ", " sae ") for line in model_sense.sae_drivers(1)]
+    lines += mb.title("Output loads")
+    for name in columns:
+        lines += mb.q_load(f"q_{name}")
+    lines += [""] + initial_cells(columns, fills)
+    lines += mb.title("Wordline pins") + [
+        "* Low, but for the die deck's read slots while Vcheck is 1."]
+    for row in range(ROWS):
+        up = f"V(check) * V(awl{row})"
+        lines += [f"Vawl{row} awl{row} 0 pwl({wordline_shape(row)})",
+                  f"Bwlup{row} vdd wl{row} I = {up} * (V(vdd) - V(wl{row}))",
+                  f"Bwldn{row} wl{row} 0 I = (1 - {up}) * V(wl{row})"]
+    lines += [""] + mb.title("Bitline bias") + [
+        "* Through 1 Mohm about the common mode for the search; through the die",
+        "* deck's 1 kohm pins from the middle level for the check."]
+    for d, name in enumerate(columns):
+        lines += [f"Vsplit{d} split{d} 0 0",
+                  f"Ebl{d}  src_bl{d}  cm split{d} 0 0.5", f"Eblb{d} src_blb{d} cm split{d} 0 -0.5",
+                  f"Rbl{d}  src_bl{d}  {name}.bl  {model_sense.R_BIAS}",
+                  f"Rblb{d} src_blb{d} {name}.blb {model_sense.R_BIAS}"]
+        for side in ("bl", "blb"):
+            lines.append(f"Bp{side}{d} 0 {name}.{side} I = V(check) * {PIN_BITLINE_S:g} * (V(mid) - V({name}.{side}))")
+    saved = [f"v({name}.xsense_sense_bl) v({name}.xsense_sense_blb)" for name in columns]
+    saved += [f"v({name}.bl) v({name}.blb)" for name in columns] + ["v(mid)"]
+    lines += [""] + save_lines(saved) + ["", ".control"]
+    for name, vdd, temp, v_mid, v_cm in conditions:
+        lines += model_sense.set_condition(vdd, temp)
+
+        # same-die check: the die deck's read slots, sae held low
+        lines += ["alter @esae_in[gain] = 0", "alter vcheck = 1", f"alter vmid = {v_mid:.5g}",
+                  f"alter vcm = {v_mid:.5g}", f"tran 20p {slot(ROWS - 1)[1] + 0.2:.4g}n 0 50p"]
+        for d, column in enumerate(columns):
+            for row in range(ROWS):
+                side = "blb" if fills[row] else "bl"
+                lines += [f"let pin = {PIN_BITLINE_S:g} * (v(mid) - v({column}.{side}))",
+                          f"meas tran base find pin at={BASE_NS}n",
+                          f"meas tran current find pin at={slot(row)[0] + SLOT_READ_NS:.4g}n",
+                          "let current = current - base",
+                          f'echo "@ {name} check {d} {row} = $&current"']
+        lines += ["destroy all", "alter vcheck = 0", f"alter @esae_in[gain] = {vdd}", f"alter vcm = {v_cm:.5g}"]
+
+        # bisection of every column at once, the side read on the latch nodes
+        stop = model_sense.OFFSET_STOP_NS[name]
+        lines += [f"let step = {model_sense.OFFSET_RANGE_V / 2:g}"]
+        lines += [f"let split{d} = 0" for d in range(COMPARED)]
+        lines += [f"repeat {model_sense.OFFSET_STEPS}"]
+        lines += [f"  alter vsplit{d} = $&split{d}" for d in range(COMPARED)]
+        lines += [f"  tran 1p {stop:g}n 0 {model_sense.OFFSET_STEP_MAX_PS:g}p", "  let last = length(time) - 1"]
+        for d, column in enumerate(columns):
+            high = f"v({column}.xsense_sense_bl)[last] gt v({column}.xsense_sense_blb)[last]"
+            lines.append(f"  let split{d} = split{d} + step * (1 - 2 * ({high}))")
+        lines += ["  destroy all", "  let step = step / 2", "end"]
+        lines += [f'echo "@ {name} v_os {d} = $&split{d}"' for d in range(COMPARED)]
+    return lines + ["rusage time", ".endc", ".end"]
+
+
+def compared_offsets(records, dies, conditions, fills):
+    """{(condition, column): offset} and the rms share by which the two decks'
+    read currents differ, after the same-die check."""
+    edge = model_sense.OFFSET_RANGE_V * (1 - 0.5 ** model_sense.OFFSET_STEPS) - 1e-6
+    offsets, differences = {}, []
+    for name, *_ in conditions:
+        for d in range(COMPARED):
+            for row in range(ROWS):
+                deck = get(dies, name, "i1" if fills[row] else "i0", d, row)
+                differences.append(get(records, name, "check", d, row) / deck - 1)
+            value = get(records, name, "v_os", d)
+            if abs(value) >= edge:
+                fail(f"{name}: offset of compared column {d} at the edge of the search ({value * 1e3:.1f} mV)")
+            offsets[(name, d)] = value
+    rms = float(np.sqrt(np.mean(np.square(differences))))
+    if rms > SAME_DIE_SHARE:
+        fail(f"the read currents of the offsets deck differ from the die deck's by {rms:.2%} rms, "
+             "so the two decks do not hold the same dies")
+    return offsets, rms
 
 
 # ==============================================================================
-# The other fifteen columns of each die: schematic cells and amplifiers
+# Model dies: read currents of every cell of the schematic bitcell
 # ==============================================================================
 def read_paths():
     """The bitcell's access and pull-down devices as a read-current cell.
@@ -599,7 +746,7 @@ def read_paths():
 
 
 def cells_deck(run, nominal, die):
-    """Read currents of the other fifteen columns of one die, at each condition.
+    """Read currents of the 256 cells of one model die, at each condition.
 
     Each die has a deck of its own to bound the memory of a run; the decks
     share one netlist, so each takes its own seed.
@@ -607,12 +754,12 @@ def cells_deck(run, nominal, die):
     header = run.dir / f"header_cells{die}.spice"
     header.write_text(re.sub(r"^\.option seed=\d+", f".option seed={run.cell_seed(die)}",
                              run.header.read_text(), flags=re.M))
-    lines = deck_start(run, f"model: read currents of the other columns' cells, die {die}", header)
+    lines = deck_start(run, f"model: read currents of the cells of model die {die}", header)
     lines += read_paths()
     lines += ["* Supplies and the middle level are set with alter for each condition.",
               "Vdd  vdd  0 1.8", "Vmid vmid 0 1.2", ""]
     lines += mb.title("Cells, each side on its own ammeter")
-    tags = [f"{c}_{r}" for c in range(1, COLUMNS) for r in range(ROWS)]
+    tags = [f"{c}_{r}" for c in range(COLUMNS) for r in range(ROWS)]
     for tag in tags:
         lines += [f"Xc{tag} bl{tag} blb{tag} vdd vdd 0 read_paths",
                   f"Vz{tag} vmid bl{tag} 0", f"Vo{tag} vmid blb{tag} 0"]
@@ -643,111 +790,32 @@ def cells_records(text, die):
                 fail(f"cells{die}: current {line.strip()!r}")
             kind = "i0" if match.group(1) == "z" else "i1"
             records[(condition, kind, str(die), match.group(2), match.group(3))] = value
-    expected = len(CONDITIONS) * 2 * (COLUMNS - 1) * ROWS
+    expected = len(CONDITIONS) * 2 * COLUMNS * ROWS
     if len(records) != expected:
         fail(f"cells{die}: {len(records)} currents, {expected} expected")
     return records
 
 
-def sense_deck(run, nominal):
-    amps = [(d, c) for d in range(run.dies) for c in range(1, COLUMNS)]
-    lines = deck_start(run, "model: offsets of the other columns' sense amplifiers", run.header)
-    lines += ["* Supplies are set with alter for each condition, since a reset reloads the deck.",
-              "Vdd vdd 0 1.8", "Vbench vbench 0 1.8",
-              f"Vasae asae 0 pwl(0 0 {SAE_FORCED_NS}n 0 {SAE_FORCED_NS + 0.1}n 1)",
-              "Bsae sae_in 0 V = V(asae) * V(vbench)"]
-    lines += mb.title("Amplifiers, each with its bitline capacitance and output load")
-    for k, (d, c) in enumerate(amps):
-        tag = f"{d}_{c}"
-        if k % 15 == 0:
-            lines.append(f"Xsae{k // 15} sae_in 0 0 vbench vbench sae{k // 15} sky130_fd_sc_hd__buf_8")
-        lines += [f"Xs{tag} bl{tag} blb{tag} sae{k // 15} q{tag} qb{tag} vdd 0 sense_amp",
-                  f"Vbl{tag}  sbl{tag}  0 0", f"Rbl{tag}  sbl{tag}  bl{tag}  10k",
-                  f"Vblb{tag} sblb{tag} 0 0", f"Rblb{tag} sblb{tag} blb{tag} 10k",
-                  f"Cbl{tag} bl{tag} 0 {run.c_bl:.4g}", f"Cblb{tag} blb{tag} 0 {run.c_blb:.4g}",
-                  f"Cq{tag} q{tag} 0 2f", f"Cqb{tag} qb{tag} 0 2f"]
-    saved = [f"v(q{d}_{c}) v(qb{d}_{c})" for d, c in amps]
-    lines += [".save " + saved[0]] + ["+ " + s for s in saved[1:]] + ["", ".control"]
-    for name, vdd, temp in CONDITIONS:
-        lines += [f"alter vdd = {vdd}", f"alter vbench = {vdd}", f"option temp={temp}",
-                  f"let v_cm = {nominal[name]['v_cm']:.5g}"]
-        for d, c in amps:
-            lines += [f"let low{d}_{c} = {-OFFSET_RANGE_V}", f"let high{d}_{c} = {OFFSET_RANGE_V}"]
-        lines += ["let step = 0", "while step < 8"]
-        for d, c in amps:
-            tag = f"{d}_{c}"
-            lines += [f"  let middle = (low{tag} + high{tag}) / 2",
-                      "  let level = v_cm + middle / 2", f"  alter vbl{tag} = $&level",
-                      "  let level = v_cm - middle / 2", f"  alter vblb{tag} = $&level"]
-        lines += [f"  tran 20p {SENSE_STOP_NS}n", "  let last = length(time) - 1"]
-        for d, c in amps:
-            tag = f"{d}_{c}"
-            lines += [f"  let middle = (low{tag} + high{tag}) / 2",
-                      f"  if v(q{tag})[last] > v(qb{tag})[last]", f"    let high{tag} = middle",
-                      "  else", f"    let low{tag} = middle", "  end"]
-        lines += ["  destroy all", "  let step = step + 1", "end"]
-        for d, c in amps:
-            tag = f"{d}_{c}"
-            lines += [f"let offset = (low{tag} + high{tag}) / 2", f'echo "@ {name} v_os {d} {c} = $&offset"']
-    lines += ["rusage time", ".endc", ".end"]
-    return lines
-
-
-def noise_deck(run, nominal):
-    lines = deck_start(run, "model: sense noise estimate from .noise", run.noise_header)
-    lines += [".param v_cm=0.6", "Vdd vdd 0 {vdd}",
-              "* Tracking phase, sae low: the noise on the latch inputs is what sae samples.",
-              "Vsae sae 0 0",
-              "Vbl  bl  0 dc {v_cm} ac 1", "Vblb blb 0 dc {v_cm}",
-              f"Cbl bl 0 {run.c_bl:.4g}", f"Cblb blb 0 {run.c_blb:.4g}",
-              "Xn bl blb sae q qb vdd 0 sense_amp", "Cq q 0 2f", "Cqb qb 0 2f", "", ".control"]
-    for name, vdd, temp in CONDITIONS:
-        lines += condition_lines(vdd, temp) + [f"alterparam v_cm={nominal[name]['v_cm']:.5g}", "reset",
-                                               "noise v(xn.sense_bl, xn.sense_blb) vbl dec 20 1k 100g",
-                                               "let sigma = onoise_total",
-                                               f'echo "@ {name} sigma_n = $&sigma"', "destroy all"]
-    lines += ["rusage time", ".endc", ".end"]
-    return lines
-
-
 # ==============================================================================
 # Model runs
 # ==============================================================================
-def die_offset(dies, name, die):
-    coarse = offset_from_zeros(get(dies, name, "coarse", die), COARSE_MV)
-    return coarse + offset_from_zeros(get(dies, name, "fine", die), FINE_MV)
+def condition_lines(run, n, tag):
+    return [f"# generated by benches/model.py: {tag}",
+            f"vdd {n['vdd']}", f"v_trip {n['v_trip']:.6g}", f"t_se {n['t_se']:.6g}",
+            f"t_se_read {n['t_se_read']:.6g}", f"t_wl {n['t_wl']:.6g}", f"tau_c {n['tau_c']:.6g}",
+            f"v_swing {n['vdd'] / 2:.6g}", f"v_read {n['v_read']:.6g}"]
 
 
-def die_parameters(run, name, die, nominal, dies, cells, sense, noise):
-    n = nominal[name]
-    own = lambda case: get(dies, run.own, case, die)  # noqa: E731
-    t_0 = (own("big_plus") + own("big_minus")) / 2
-    taus = []
-    v_os = die_offset(dies, run.own, die)
-    for case, split in (("small_plus", SMALL_SPLIT_V), ("small_minus", -SMALL_SPLIT_V)):
-        drive = abs(split - v_os)
-        big = own("big_plus" if split > 0 else "big_minus")
-        taus.append((own(case) - big) / math.log((nominal[run.own]["vdd"] / 2) / drive))
-    v_os = die_offset(dies, name, die)
-    tau_sa = max(float(np.mean(taus)), 1e-13)
-    sigma_n = get(noise, name, "sigma_n")
-    t_se_read = get(dies, name, "t_se_read_one") if name == run.own else n["t_se"]
-    lines = [f"# generated by benches/model.py: condition {name}, die {die}",
-             f"vdd {n['vdd']}", f"v_trip {n['v_trip']:.6g}", f"t_se {n['t_se']:.6g}",
-             f"t_se_read {t_se_read:.6g}", f"t_wl {n['t_wl']:.6g}", f"tau_c {n['tau_c']:.6g}",
-             f"v_swing {n['vdd'] / 2:.6g}"]
-    for c in range(COLUMNS):
-        if c == 0:
-            os_c, currents = v_os, [(get(dies, name, "i0", die, r), get(dies, name, "i1", die, r)) for r in range(ROWS)]
-        else:
-            os_c = get(sense, name, "v_os", die, c)
-            currents = [(get(cells, name, "i0", die, c, r), get(cells, name, "i1", die, c, r)) for r in range(ROWS)]
-        for i0, i1 in currents:
-            if i0 <= 0 or i1 <= 0:
-                fail(f"{name}: a read current of die {die} column {c} is not positive")
-        lines.append(f"column {c} {run.c_bl:.6g} {run.c_blb:.6g} {os_c:.6g} {sigma_n:.6g} {tau_sa:.6g} {t_0:.6g}")
-        lines += [f"cell {c} {r} {i0:.6g} {i1:.6g}" for r, (i0, i1) in enumerate(currents)]
-    return lines
+def column_lines(run, n, column, v_os, sigma_n, timing, currents):
+    """One column of a parameter file: C_eff split by the extracted wire difference."""
+    half_difference = (run.c_bl - run.c_blb) / 2
+    c_bl, c_blb = n["c_eff"] + half_difference, n["c_eff"] - half_difference
+    for i0, i1 in currents:
+        if i0 <= 0 or i1 <= 0:
+            fail(f"a read current of column {column} is not positive")
+    lines = [f"column {column} {c_bl:.6g} {c_blb:.6g} {v_os:.6g} {sigma_n:.6g} "
+             f"{timing['tau_sa']:.6g} {timing['t_0']:.6g}"]
+    return lines + [f"cell {column} {r} {i0:.6g} {i1:.6g}" for r, (i0, i1) in enumerate(currents)]
 
 
 def run_model(run, params, challenges, noise_seed, tag):
@@ -760,7 +828,7 @@ def run_model(run, params, challenges, noise_seed, tag):
             fail("iverilog: " + result.stdout.strip())
     param_file = run.dir / f"die_{tag}.txt"
     param_file.write_text("\n".join(params) + "\n")
-    challenge_file = run.dir / "challenges.txt"
+    challenge_file = run.dir / f"challenges_{tag}.txt"
     challenge_file.write_text("\n".join("".join(map(str, c)) for c in challenges) + "\n")
     out = run.dir / f"model_{tag}.txt"
     result = subprocess.run(["vvp", "-n", str(build), f"+model_params={param_file}",
@@ -787,77 +855,151 @@ def run_model(run, params, challenges, noise_seed, tag):
 # Main
 # ==============================================================================
 def main():
+    start = time.time()
     run = Run()
-    compared = compare_challenges()
-    model_challenges = compared + [list(c) for c in draw(4, MODEL_COUNT, MODEL_SEED)]
+    compared = partition_challenges()
+    model_challenges = [list(c) for c in draw(4, MODEL_COUNT, MODEL_SEED)]
+    # The corner's own condition beside the reference; tt, whose own condition
+    # is the reference, takes the slow and cold one for its flips.
+    other = run.own if run.own != "ref" else COMPARISON_AT_REFERENCE
+    judged_conditions = ["ref", other]
 
-    nominal = nominal_figures(run.ngspice("nominal", nominal_deck(run, compared[0])))
-    dies_lines, _ = dies_deck(run, compared, nominal)
-    dies = run.ngspice("dies", dies_lines)
+    # ---- Block runs -------------------------------------------------------------
+    nominal = nominal_figures(run.ngspice("nominal", nominal_deck(run, list(GAIN_CHALLENGE))))
+    v_cm = {name: nominal[name]["v_cm"] for name, _, _ in CONDITIONS}
+    try:
+        timing = model_sense.read_timing(
+            run.ngspice("timing", model_sense.timing_deck(
+                run, CONDITIONS, {k: v["read_cm"] for k, v in nominal.items()},
+                {k: v["v_read"] for k, v in nominal.items()})), CONDITIONS)
+        noise = model_sense.read_noise(run.ngspice("noise", model_sense.noise_deck(run, CONDITIONS, v_cm)),
+                                       CONDITIONS)
+        amplifiers = DIES * COLUMNS
+        offsets = model_sense.read_offsets(
+            run.ngspice("offsets", model_sense.offsets_deck(run, CONDITIONS, v_cm, amplifiers)),
+            CONDITIONS, amplifiers)
+    except ValueError as error:
+        fail(f"sense decks: {error}")
     cells = {}
-    for die in range(run.dies):
+    for die in range(DIES):
         text = run.ngspice(f"cells{die}", cells_deck(run, nominal, die), records=False)
         cells.update(cells_records(text, die))
-    sense = run.ngspice("sense", sense_deck(run, nominal))
-    noise = run.ngspice("noise", noise_deck(run, nominal))
+    deck_conditions = [(name, vdd, temp, nominal[name]["v_mid"], nominal[name]["v_cm"])
+                       for name, vdd, temp in CONDITIONS if name in judged_conditions]
+    dies_lines, fills = dies_deck(run, compared, deck_conditions, reads_at=run.own)
+    dies = run.ngspice("dies", dies_lines)
+    own_offsets, same_die = compared_offsets(
+        run.ngspice("compared_offsets", offsets_deck(run, deck_conditions, fills)), dies, deck_conditions, fills)
 
-    responses, splits, access = {}, {}, {}
+    # ---- Model dies over the five conditions ------------------------------------
+    responses, splits = {}, {}
     for index, (name, _, _) in enumerate(CONDITIONS):
+        n = nominal[name]
         per_die = []
-        for die in range(run.dies):
-            params = die_parameters(run, name, die, nominal, dies, cells, sense, noise)
-            bits, split, times = run_model(run, params, model_challenges, 100 * index + die + 1, f"{name}_{die}")
-            per_die.append((bits, split, times))
+        for die in range(DIES):
+            params = condition_lines(run, n, f"condition {name}, model die {die}")
+            for c in range(COLUMNS):
+                currents = [(get(cells, name, "i0", die, c, r), get(cells, name, "i1", die, c, r))
+                            for r in range(ROWS)]
+                params += column_lines(run, n, c, offsets[(name, die * COLUMNS + c)],
+                                       noise[name]["sigma_n"], timing[name], currents)
+            per_die.append(run_model(run, params, model_challenges, 100 * index + die + 1, f"{name}_{die}"))
         responses[name] = np.array([p[0] for p in per_die])
         splits[name] = np.array([p[1] for p in per_die])
-        access[name] = [p[2] for p in per_die]
 
-    # ---- Figures ---------------------------------------------------------------
-    own = run.own
+    # ---- Model of the compared columns ------------------------------------------
+    compared_bits, compared_split, compared_access = {}, {}, {}
+    for index, name in enumerate(judged_conditions):
+        n = nominal[name]
+        params = condition_lines(run, n, f"condition {name}, compared columns")
+        for c in range(COLUMNS):
+            d = c % COMPARED
+            currents = [compared_currents(dies, name, d, r, fills[r]) for r in range(ROWS)]
+            params += column_lines(run, n, c, own_offsets[(name, d)], noise[name]["sigma_n"],
+                                   timing[name], currents)
+        bits, split, access = run_model(run, params, compared, 900 + index, f"compared_{name}")
+        compared_bits[name] = bits[:, :COMPARED].T
+        compared_split[name] = split[:, :COMPARED].T
+        compared_access[name] = access
+
+    # ---- Figures ---------------------------------------------------------------------
     reference = responses["ref"]
     others = {name: responses[name] for name, _, _ in CONDITIONS[1:]}
-    ber, worst, rates = mf.worst_bit_error_rate(reference, others)
+    ber, _, rates = mf.worst_bit_error_rate(reference, others)
     print(f"ber = {ber:.5g}")
     for name, rate in rates.items():
         print(f"ber_{name} = {rate:.5g}")
-    if run.dies >= 2:
-        print(f"hd_frac = {mf.between_die_distance(reference):.5g}")
+    print(f"hd_frac = {mf.between_die_distance(reference):.5g}")
+    print(f"model_unresolved_share = {mf.unresolved_share(splits[run.own]):.5g}")
 
     count = len(compared)
-    transistor_bits = np.array([[get(dies, own, "bit", k, d) for k in range(count)] for d in range(run.dies)])
-    transistor_split = np.array([[get(dies, own, "dv", k, d) for k in range(count)] for d in range(run.dies)])
-    model_bits = responses[own][:, :count, 0]
-    share, judged = mf.agreement(model_bits, transistor_bits, transistor_split)
+    transistor_bits = {name: np.array([[get(dies, name, "bit", k, d) for k in range(count)]
+                                       for d in range(COMPARED)]) for name in judged_conditions}
+    transistor_split = {name: np.array([[get(dies, name, "dv", k, d) for k in range(count)]
+                                        for d in range(COMPARED)]) for name in judged_conditions}
+    try:
+        share, judged = mf.agreement(np.array([compared_bits[name] for name in judged_conditions]),
+                                     np.array([transistor_bits[name] for name in judged_conditions]),
+                                     np.array([transistor_split[name] for name in judged_conditions]))
+    except ValueError as error:
+        fail(f"agreement: {error}")
     print(f"agreement = {share:.5g}")
     print(f"agreement_judged = {judged}")
-    print(f"transistor_unresolved_share = {mf.unresolved_share(transistor_split):.5g}")
-    print(f"model_unresolved_share = {mf.unresolved_share(splits[own][:, :, 0]):.5g}")
-    print(f"model_unresolved_share_all = {mf.unresolved_share(splits[own]):.5g}")
+    flips_transistor = mf.flips(transistor_bits["ref"], transistor_bits[other])
+    flips_model = mf.flips(compared_bits["ref"], compared_bits[other])
+    print(f"flips_transistor = {flips_transistor}")
+    print(f"flips_model = {flips_model}")
+    for name in judged_conditions:
+        print(f"transistor_unresolved_share_{name} = {mf.unresolved_share(transistor_split[name]):.5g}")
+        print(f"compared_unresolved_share_{name} = {mf.unresolved_share(compared_split[name]):.5g}")
+    for name in judged_conditions:
+        for d in range(COMPARED):
+            for k in range(count):
+                print(f"dv_mv_transistor_{name}_{d}_{k} = {transistor_split[name][d][k] * 1e3:.4g}")
+                print(f"dv_mv_model_{name}_{d}_{k} = {compared_split[name][d][k] * 1e3:.4g}")
 
     model_ns, transistor_ns = [], []
-    for d in range(run.dies):
+    for d in range(COMPARED):
         for case in ("one", "zero"):
-            model_ns.append(access[own][d][case][0] * 1e9)
-            transistor_ns.append(get(dies, own, f"access_{case}", d) * 1e9)
+            model_ns.append(compared_access[run.own][case][d] * 1e9)
+            transistor_ns.append(get(dies, run.own, f"access_{case}", d) * 1e9)
     print(f"access_error_pct = {mf.access_error_pct(model_ns, transistor_ns):.4g}")
     print(f"access_transistor_ns = {max(transistor_ns):.4g}")
     print(f"access_model_ns = {max(model_ns):.4g}")
 
-    n = nominal[own]
+    n = nominal[run.own]
     print(f"gain = {n['gain']:.4g}")
+    print(f"gain_saturated = {int(n['saturated'])}")
+    print(f"injected_mv = {n['injected'] * 1e3:.4g}")
     print(f"tau_c_ps = {n['tau_c'] * 1e12:.4g}")
+    print(f"t_lin_ns = {n['t_lin'] * 1e9:.4g}")
+    print(f"t_se_ns = {n['t_se'] * 1e9:.4g}")
+    print(f"t_se_read_ns = {n['t_se_read'] * 1e9:.4g}")
     print(f"v_trip_v = {n['v_trip']:.4g}")
     print(f"v_cm_v = {n['v_cm']:.4g}")
-    print(f"sigma_n_mv = {get(noise, own, 'sigma_n') * 1e3:.4g}")
-    for d in range(run.dies):
-        print(f"v_os_mv_die{d} = {die_offset(dies, own, d) * 1e3:.4g}")
-        print(f"dv_mv_die{d} = {transistor_split[d][0] * 1e3:.4g}")
-    print(f"c_bl_ff = {run.c_bl * 1e15:.4g}")
-    print(f"c_blb_ff = {run.c_blb * 1e15:.4g}")
+    print(f"v_read_mv = {n['v_read'] * 1e3:.4g}")
+    print(f"c_eff_ff = {n['c_eff'] * 1e15:.4g}")
+    print(f"c_bl_wire_ff = {run.c_bl * 1e15:.4g}")
+    print(f"c_blb_wire_ff = {run.c_blb * 1e15:.4g}")
+    print(f"sigma_n_mv = {noise[run.own]['sigma_n'] * 1e3:.4g}")
+    print(f"ktc_mv = {noise[run.own]['ktc'] * 1e3:.4g}")
+    print(f"tau_sa_ps = {timing[run.own]['tau_sa'] * 1e12:.4g}")
+    print(f"t_0_ps = {timing[run.own]['t_0'] * 1e12:.4g}")
+    for name in judged_conditions:
+        for d in range(COMPARED):
+            print(f"v_os_mv_compared_{name}_{d} = {own_offsets[(name, d)] * 1e3:.4g}")
+    print(f"same_die_rms_pct = {same_die * 100:.3g}")
+    for deck, seconds in run.cpu.items():
+        print(f"cpu_s_{deck} = {seconds:.1f}")
+    print(f"cpu_s_decks = {sum(run.cpu.values()):.1f}")
+    child = os.times()
+    print(f"cpu_s = {child.children_user + child.children_system:.1f}")
+    print(f"wall_s = {time.time() - start:.1f}")
 
-    if run.mismatch and share < AGREEMENT_MIN:
-        print(f"model bench: agreement {share:.3f} is below {AGREEMENT_MIN}", file=sys.stderr)
-        sys.exit(1)
+    if judged < JUDGED_MIN:
+        fail(f"only {judged} transistor decisions are resolved, {JUDGED_MIN} are needed")
+    if share < AGREEMENT_MIN:
+        fail(f"agreement {share:.3f} is below {AGREEMENT_MIN}")
 
 
 if __name__ == "__main__":

@@ -23,13 +23,18 @@ def _bits(responses, name):
     return array.astype(int)
 
 
+def _differ(first, second, names):
+    """Where two equal-shaped sets of responses differ."""
+    a = _bits(first, names[0])
+    b = _bits(second, names[1])
+    if a.shape != b.shape:
+        raise ValueError(f"shapes differ: {a.shape} and {b.shape}")
+    return a != b
+
+
 def bit_error_rate(reference, other):
     """Share of bits that differ between two conditions on the same dies."""
-    first = _bits(reference, "reference")
-    second = _bits(other, "other")
-    if first.shape != second.shape:
-        raise ValueError(f"shapes differ: {first.shape} and {second.shape}")
-    return float(np.mean(first != second))
+    return float(np.mean(_differ(reference, other, ("reference", "other"))))
 
 
 def worst_bit_error_rate(reference, conditions):
@@ -93,3 +98,55 @@ def access_error_pct(model_ns, transistor_ns):
     if not (np.isfinite(model).all() and np.isfinite(transistor).all()) or (transistor <= 0).any():
         raise ValueError("access times must be finite and the transistor's positive")
     return float(np.max(np.abs(model - transistor) / transistor) * 100.0)
+
+
+# ---- Block-run figures ----------------------------------------------------------------
+def capacitance_from_slope(current, v_early, v_late, seconds):
+    """Capacitance of a node discharged by a known current: I dt / dV."""
+    values = [current, v_early, v_late, seconds]
+    if not all(np.isfinite(values)):
+        raise ValueError("capacitance inputs must be finite")
+    if current <= 0 or seconds <= 0:
+        raise ValueError("current and time must be positive")
+    drop = v_early - v_late
+    if drop <= 0:
+        raise ValueError(f"the node did not fall under its current ({drop:.3g} V)")
+    return current * seconds / drop
+
+
+def regeneration_gain(split_plus, split_minus, charge, capacitance):
+    """Gain from equal charges injected with opposite signs into two columns.
+
+    The injected split is Q / C; half the difference of the two columns'
+    splits at sae removes what both columns share.
+    """
+    values = [split_plus, split_minus, charge, capacitance]
+    if not all(np.isfinite(values)):
+        raise ValueError("gain inputs must be finite")
+    if charge <= 0 or capacitance <= 0:
+        raise ValueError("charge and capacitance must be positive")
+    regenerated = (split_plus - split_minus) / 2
+    if regenerated <= 0:
+        raise ValueError(f"the injected split was not amplified ({regenerated * 1e3:.3g} mV at sae)")
+    return regenerated / (charge / capacitance)
+
+
+def offset_from_zeros(zeros, levels_mv):
+    """Offset in volts from the count of steps decided 0 on a rising staircase.
+
+    The decision changes between step zeros - 1 and step zeros, so the
+    offset is the middle of those two levels. A count of 0 or of every step
+    puts the offset outside the staircase, which is an error.
+    """
+    levels = np.asarray(levels_mv, dtype=float)
+    if levels.size < 2 or not np.all(np.diff(levels) > 0):
+        raise ValueError("levels must rise")
+    if zeros != int(zeros) or not 0 < zeros < levels.size:
+        raise ValueError(f"offset outside the staircase ({zeros} of {levels.size} steps decided 0)")
+    zeros = int(zeros)
+    return float(levels[zeros - 1] + levels[zeros]) / 2 * 1e-3
+
+
+def flips(first, second):
+    """Number of bits that differ between two equal-shaped sets of responses."""
+    return int(np.sum(_differ(first, second, ("first", "second"))))

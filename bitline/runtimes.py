@@ -5,9 +5,11 @@
 
     python3 -m bitline.runtimes build/signoff/bitline/spec
 
-Each run folder holds run.sp, written when the run starts, and run.log, whose
-last line is written when it ends. The CPU time is ngspice's own total
-analysis time, which every deck prints with `rusage time`.
+Each deck run folder holds run.sp, written when the run starts, and run.log,
+whose last line is written when it ends. The CPU time is ngspice's own total
+analysis time, which every deck prints with `rusage time`. A command bench's
+run folder holds command.log.cmd and command.log instead, and the command
+prints its own CPU time as "cpu_s = N".
 """
 
 import re
@@ -16,6 +18,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 _ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
+_COMMAND_CPU = re.compile(r"^cpu_s = (\S+)\s*$")
 
 
 @dataclass
@@ -36,19 +39,29 @@ class Bench:
         return index, self.cpu[index]
 
 
-def analysis_seconds(log):
-    """The last total analysis time that ngspice printed in a run log."""
+def _last_seconds(log, pattern, what):
+    """The last figure that a pattern matches in a log, in seconds."""
     seconds = None
     for line in Path(log).read_text(errors="replace").splitlines():
-        match = _ANALYSIS.match(line)
+        match = pattern.match(line.strip())
         if match:
             try:
                 seconds = float(match.group(1))
             except ValueError:
-                raise ValueError(f"{log}: garbled analysis time {match.group(1)!r}") from None
+                raise ValueError(f"{log}: garbled {what} {match.group(1)!r}") from None
     if seconds is None:
-        raise ValueError(f"{log}: no 'Total analysis time' line")
+        raise ValueError(f"{log}: no '{what}' line")
     return seconds
+
+
+def analysis_seconds(log):
+    """The last total analysis time that ngspice printed in a run log."""
+    return _last_seconds(log, _ANALYSIS, "Total analysis time")
+
+
+def command_seconds(log):
+    """The CPU time that a command bench printed as "cpu_s = N"."""
+    return _last_seconds(log, _COMMAND_CPU, "cpu_s")
 
 
 def collect(spec):
@@ -56,13 +69,14 @@ def collect(spec):
     if not spec.is_dir():
         raise FileNotFoundError(f"{spec}: no such folder")
     benches = {}
-    for log in sorted(spec.glob("*/*/run.log")):
-        deck = log.with_name("run.sp")
-        if not deck.is_file():
-            raise FileNotFoundError(f"{deck}: no deck beside the log")
+    runs = [(log, log.with_name("run.sp"), analysis_seconds) for log in spec.glob("*/*/run.log")]
+    runs += [(log, log.with_name("command.log.cmd"), command_seconds) for log in spec.glob("*/*/command.log")]
+    for log, started, seconds in sorted(runs):
+        if not started.is_file():
+            raise FileNotFoundError(f"{started}: nothing beside the log marks the start of the run")
         bench = benches.setdefault(log.parent.parent.name, Bench(log.parent.parent.name))
-        start, end = deck.stat().st_mtime, log.stat().st_mtime
-        bench.cpu.append(analysis_seconds(log))
+        start, end = started.stat().st_mtime, log.stat().st_mtime
+        bench.cpu.append(seconds(log))
         bench.wall.append(end - start)
         bench.starts.append(start)
         bench.ends.append(end)

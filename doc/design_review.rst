@@ -46,8 +46,12 @@ schematic or the extracted column.
    * - R4
      - The model has a linear phase down to the cells' trip point and a
        regenerative phase, clipped to the swing.
-     - model bench agreement with column_puf decisions; row model_access.
-     - Not built: the model is on the pending list with this rule.
+     - model bench agreement with the transistor decisions of its own die
+       deck; row model_access.
+     - Built (``model/column.sv``). The linear phase ends at t_lin, the
+       regenerative gain G is measured on the nominal column, dV is clipped to
+       VDD/2 and the read split to the nominal read's split at sae. See R15 to
+       R17 for the figures.
    * - R5
      - Corner sf (fast NMOS, slow PMOS) runs hot for read stability and fs
        runs cold for write margin.
@@ -143,23 +147,30 @@ with its run.
        against budgets of 0.5, 0.33 and 0.4, so the three budgets stand in
        the list of open items. The whole sign-off of the clean-clone CI run of 2026-12-23 took 243 CPU-minutes, about 0.71 of the first cut against 0.6.
    * - R10
-     - Unresolved columns reach the model with their small difference.
-     - The model bench.
-     - Written, not yet run in sign-off: ``benches/model.py`` holds four dies
-       as separate instances and runs the five supply and temperature
-       conditions in one session a deck, but its die deck is far over its run
-       budget (note on the model bench run time). The rows stay open.
+     - Unresolved columns reach the model with their small difference, and the
+       model decides them on dV - V_os + v_n like any other.
+     - The model bench prints its unresolved share beside the transistors'.
+     - Built and run in sign-off. Trial runs at tt and ss (samples 1 and 2):
+       of the compared decisions, the transistors left none at the reference
+       and 4.2 to 12.5% at 1.62 V, 0 C under 40 mV at sae, the model 0 to 4.2%
+       and 4.2 to 37.5% of the same decisions (note on the model bench).
    * - R11
-     - The model takes every figure from one deck of its own.
-     - The model bench.
-     - Written, not yet run in sign-off: ``benches/model.py`` holds four dies
-       as separate instances and runs the five supply and temperature
-       conditions in one session a deck, but its die deck is far over its run
-       budget (note on the model bench run time). The rows stay open.
+     - The model takes the figures of each die from decks of its own, each
+       held through its conditions by ``alter``. The compared columns head the
+       die deck and the offsets deck with the same lines, so the kit draws the
+       same dies in both, and every run checks that by reading every cell in
+       both decks.
+     - The model bench, rows model_ber, hamming_between and model_agreement.
+     - Built and run in sign-off. The two decks' read currents differ by
+       0.036% rms at tt, sample 1 (the bench fails above 0.5%).
    * - R12
-     - The second circuit fault aims at a model figure.
-     - [[fault]] entries.
-     - Not built: the fault waits for the model.
+     - The second circuit fault aims at a model figure through a block that
+       the model bench simulates.
+     - [[fault]] ``tests/faults/sense_inverter_length.patch``, which must fail
+       model_access.
+     - Built. The sae inverter's NMOS drawn at l=1.5 in the schematic sense
+       amplifier raises the timing deck's t_0 at tt from 275 to 689 ps at
+       1.8 V, 27 C, while the compared columns are the drawn layout.
    * - R13
      - The drawn column holds BL and BLB as one mirrored pair and the latch
        pairs as cross-quads. ``signoff/column.toml`` holds the row
@@ -186,3 +197,61 @@ with its run.
        evaluations unresolved at 1.62 V, 0 C. After reads of 0s and of 1s
        the split at sae moved by less than 0.1 mV on the extracted column
        (records outside CI, sections 1, 2 and 4).
+
+4 Findings of the review of the model bench
+===========================================
+
+The model, its bench and the one-column benches were reviewed once the
+sequencer and the drawn column had landed. The four findings below were taken
+into the design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - #
+     - fix in the design
+     - test or run
+     - status
+   * - R15
+     - The model's access is built from block runs only: t_SE of a read from
+       the nominal deck, the read split I t_SE / C_eff clipped at the nominal
+       read's split at sae, tau_SA and t_0 from the schematic sense amplifier
+       at the read common mode with the drawn column's wiring on its nets. The
+       die deck's read gives the transistors' access alone.
+     - Row model_access on both samples at tt; a trial with a slip in the
+       drawn sense path (note on the model access trial).
+     - Built. Trial runs at tt and ss: access_error_pct 3.7 to 10.9%
+       (transistors 1.44 ns at tt, sample 1, model 1.39 ns).
+   * - R16
+     - G from a charge injected while the wordline rises and stopped once the
+       common mode has fallen 150 mV, on a nominal column whose challenge holds
+       one 0 and one 1 in each of two mirrored row pairs; C_eff from a known
+       current on a capacitance column; sigma_n from ``.noise`` with the
+       bitlines biased through 100 kohm on their capacitance (kT/C included),
+       an estimate.
+     - The bench prints G, C_eff, sigma_n, kT/C and, on the compared columns,
+       the transistors' and the model's dV at sae.
+     - Built. At tt, 1.8 V, 27 C: G = 54, C_eff = 40.9 fF against 15.3 fF of
+       drawn wire, sigma_n = 0.66 mV against a bitline kT/C of 0.74 mV. The
+       cells' own trip mismatch is not in dV0; the model misses about a fifth
+       of the resolved decisions, repeatably on the same die (R17).
+   * - R17
+     - The die deck holds six compared columns and four disjoint four-row
+       challenges at the reference and the own condition (1.62 V, 0 C beside
+       the reference at tt), so a run judges up to 48 decisions. The bench
+       fails below 24 judged decisions and below a share of 0.65, and prints
+       flips_transistor and flips_model.
+     - Row model_agreement (own, 0.8) at every corner.
+     - Built. Trial runs at tt and ss: 45 to 47 decisions judged, agreement
+       0.745 to 0.809, so the row stands in the list of open items with its
+       attempt.
+   * - R18
+     - The loads of the 15 columns that a one-column bench leaves out are the
+       drawn column's wire plus the gate capacitance on each line, with the
+       sums in ``benches/make_benches.py``; the row inputs take the charge of
+       15 real wl_drivers.
+     - column_read, column_puf and the model rerun with them; the array prints
+       t_wl_sae_ns.
+     - Built. At tt, wordline to sae: array 1.153 ns, column_read 1.110 ns,
+       column_puf 1.048 to 1.230 ns (note on the side loads).

@@ -1,55 +1,127 @@
-Model bench run time
-====================
+==================================
+Note: model bench and its run time
+==================================
 
-The model bench (``benches/model.py``) takes the parameters of the real-number
-column model from decks of its own, each holding four dies, and runs them at the
-reference (1.8 V, 27 C) and the four supply and temperature corners in one
-ngspice session per deck. It is written but not yet listed as a bench in the
-sign-off configuration, because its first cuts are far over the budget of four
-column_puf samples a run (architecture, section 4). The runs below were made by
-hand in scratch folders at tt, sample 1, on the tt sample 1 header of a trial
-``signoff sim`` run, and under shared load.
+1 Design
+========
 
-1. Cause
---------
+The model bench (``benches/model.py``) runs at every process corner on the two
+mismatch samples of the model rows. It simulates blocks in decks of its own,
+each held through its conditions in one ngspice session by ``alter`` on
+sources, controlled-source gains and ``option temp``, and then runs the
+real-number model (``model/column.sv``) in Icarus. The five conditions are the
+reference (1.8 V, 27 C) and the four supply and temperature corners.
 
-Every change of condition first used ``alterparam vdd`` and ``reset``, and the
-offsets were found by eight bisection steps, each again with ``alterparam`` and
-``reset``. A reset reloads the whole netlist, and each transient then starts
-from an operating point that needs gmin stepping with four extracted columns
-and the fixture resistors. The die deck (four extracted columns, control and 16
-row drivers) took 1,130 s of wall time. A deck of 960 whole bitcells for the
-other fifteen columns of each die held 4.6 GB and took 315 s.
+The following table lists the decks of one run.
 
-Two further faults were found on the way. ``option temp`` set before a
-``reset`` is lost, since the reset restores the deck's own ``.temp``; the first
-nominal runs showed the same figures at 0 and 85 C. A DC sweep that writes the
-cells by continuation stalled at the write trip, where the solution jumps.
+==================  ==================================================  ===========  =========================================
+deck                holds                                               conditions   gives
+==================  ==================================================  ===========  =========================================
+nominal             control, five wl_drivers, three extracted columns,  all five     t_WL, t_SE of an evaluation and a read,
+                    a capacitance column and a cell, no mismatch                     V_trip, t_lin, C_eff, G, the PUF common
+                                                                                     mode, the read split and its common mode
+timing              16 schematic sense amplifiers with the drawn        all five     tau_SA, t_0 at the read common mode
+                    column's wiring, no mismatch
+noise               one schematic sense amplifier, bitlines biased      all five     sigma_n and the bitline kT/C (estimate)
+                    through 100 kohm
+offsets             64 schematic sense amplifiers (four model dies)     all five     offsets at the PUF common mode
+cells0 to cells3    256 cells' read devices a model die                 all five     512 read currents a die
+dies                six extracted compared columns, control, 16         two          their read currents, their decisions and
+                    wl_drivers                                                       BL - BLB at sae, the far row's read access
+compared_offsets    the same six columns at the head of the netlist     two          their offsets, and a check of the die
+==================  ==================================================  ===========  =========================================
 
-2. Attempts
------------
+The die deck holds the compared columns, each its own die, with control and a
+wl_driver for every row. It runs the reference and the corner's own
+condition; at tt, whose own condition is the reference, it runs 1.62 V and
+0 C beside it. The cells' read currents are taken while pins hold the
+wordlines, bitlines, pchb and sae from the operating point, then the pins are
+released and four disjoint four-row challenges are loaded and evaluated with
+the normal cycles, followed by a write and read of the far row in each state.
 
-1. Conditions and fixtures switched by ``alter`` on sources and on 1 ohm /
-   1e15 ohm fixture resistors, with ``option temp`` and no reset. A check on a
-   read-current deck gave the same current at 1.62 V, 0 C to seven digits as a
-   fresh run with ``.temp 0``. The other columns' offsets, with ``alter`` in
-   the bisection and one reset a condition, took 144 s for 60 amplifiers at
-   five conditions.
-2. The other columns' read currents from the bitcell's own access and
-   pull-down devices (taken from ``cells/bitcell.spice``) with both pull-down
-   gates at vdd, which gives both currents of every cell in one operating point:
-   8 s and 0.77 GB for one die at five conditions.
-3. The die deck with staircase offset search (16 sense pulses a transient, a
-   coarse and a fine staircase) in place of bisection. Its trial ran 36
-   CPU-minutes at tt without finishing and was stopped. Its run time is still
-   open, and the rows of the model stay on the pending list.
+The compared columns' offsets come from a deck of their own, because their
+latch nodes need a settled start for every step of the search, and each new
+transient of the die deck costs a full operating point of the whole deck. The
+kit draws mismatch in netlist order, so the compared columns open both decks
+with the same lines under the same seed. Every run checks that both decks
+hold the same dies: row 0 of each compared column must read the same current
+in both within 3%, or the bench fails.
 
-3. Figures from the scratch runs
---------------------------------
+The model's access time is built from block runs only: t_SE of a read from the
+nominal deck, the read split I t_SE / C_eff clipped at the split that the
+nominal read reaches at sae, and tau_SA and t_0 from the timing deck. The die
+deck's read gives the transistors' access and nothing to the model.
 
-The nominal deck (three extracted columns, no mismatch, with forced current steps of
-+-20 nA) gave a regeneration gain of 89 at 1.8 V, 27 C, 15 at 1.62 V, 0 C and
-2,400 at 1.98 V, 85 C, with the cells' trip level at 0.69, 0.48 and 0.82 V.
-The die deck (extracted column, schematic control and row drivers) at tt, 1.8 V, 27 C gave transistor read access times of 1.27 to 1.29 ns on
-the four dies, where the model's t_SE + t_0 is 1.23 ns. The sense noise from
-``.noise`` (tracking phase, integrated to 100 GHz) is 0.83 mV, an estimate.
+2 Figures
+=========
+
+The figures below come from trial runs of the present bench,
+``signoff sim signoff/bitline.toml model --corner tt,ss`` (samples 1 and 2,
+compared columns extracted, sense and cell blocks on their schematics), four
+runs at once on one machine.
+
+=====================  ==========  ==========  ==========  ==========
+figure                 tt, 1       tt, 2       ss, 1       ss, 2
+=====================  ==========  ==========  ==========  ==========
+ber, worst condition   0.0083      0.0064      0.0175      0.0155
+hd_frac                0.506       0.510       0.507       0.510
+access_error_pct       3.66        9.40        4.72        10.86
+agreement              0.787       0.809       0.745       0.756
+decisions judged       47          47          47          45
+flips_transistor       1           0           1           3
+flips_model            0           1           1           1
+CPU time of the run    575 s       640 s       577 s       632 s
+=====================  ==========  ==========  ==========  ==========
+
+The same command at ff, sf and fs (samples 1 and 2) gave a worst BER of
+0.0043 to 0.0113, hd_frac 0.506 to 0.510, access_error_pct 2.6 to 11.5%,
+agreement 0.729 to 0.833 on 48 judged decisions, and 543 to 664 CPU-s a run.
+
+At tt, sample 1, the nominal deck gave G = 54 from an injected split of
+1.12 mV, t_lin = 0.150 ns, C_eff = 40.9 fF against 15.3 fF of drawn wire on
+each bitline, and the timing deck tau_SA = 39.9 ps and t_0 = 275 ps with the
+drawn wiring on the amplifier (152 ps without it). sigma_n is 0.66 mV, an
+estimate from ``.noise`` in the tracking phase, against a bitline kT/C of
+0.74 mV. The offsets deck's read currents differed from the die deck's by
+0.036% rms.
+
+The model misses about a fifth of the resolved decisions, and the misses
+repeat on the same die at both conditions and at both corners. They follow
+the compared column rather than the cells: at tt, sample 1, columns 0, 1
+and 3 gave 1 for all four challenges and column 4 gave 0 for three, against
+current imbalances of up to 24 uA the other way, which the model turns into
+splits of 60 mV or more before regeneration. The columns' own amplifier
+offsets (28.5, 20.5 and 7.5 mV, and -16.5 mV for column 4) line up with those
+runs of equal bits, so the latch, which hangs on the bitlines until sae with
+its tail and head switches off, very likely pushes the contention before sae.
+The model applies the offset at sae only, where the split is already hundreds
+of millivolts, so it cannot show this. The row model_agreement stands in the
+list of open items with this as its first attempt.
+
+3 Run time
+==========
+
+The budget of one run is four of the first cut's column_puf samples (commit
+da447c2), measured side by side on one machine (architecture, section 4). Each
+attempt below was run by hand at tt, sample 1, in a run folder of a trial
+``signoff sim`` run.
+
+1. The first written bench used ``alterparam`` and ``reset`` for every
+   condition and bisection step. Its die deck (four extracted columns, control
+   and 16 wl_drivers) held fixture resistors switched by ``alter`` and found
+   offsets with a coarse and a fine staircase. A trial at tt ran 36
+   CPU-minutes without finishing and was stopped.
+2. The die deck with eight columns, the read currents from a DC sweep of an
+   index source and the offsets from two staircases. Every point of the DC
+   sweep fell back to gmin and source stepping, which also loses the cells'
+   states, and the sweep was stopped after 3 minutes. The parts timed alone
+   gave 58 to 78 s for a 6 to 16 ns staircase and more than 4 minutes for the
+   evaluations of one condition, most of it spent in the operating point,
+   which gmin stepping could not find with every accumulator and output latch
+   free.
+3. The present bench. The wl_drivers start in reset, the operating point is
+   started from node sets, the stimulus is scaled by linear controlled
+   sources (a B-source in their place sent every operating point through
+   source stepping), the read currents come from pins inside the evaluation
+   transient, and the offsets come from a deck of their own. The die deck at
+   tt took 387 s for its two conditions.

@@ -62,3 +62,10 @@ import json, sys
 print(int(json.load(open(sys.argv[1]))["detailedroute__route__drc_errors"]))
 ' "$logs/5_2_route.json" 2>/dev/null) || fail "no detailed-route violation count"
 echo "route_violations = $violations"
+
+# ---- CPU time of the run, for the bench table ------------------------------------
+# times must run in this shell, not in a pipeline's subshell
+cpu_file=$(mktemp)
+times > "$cpu_file"
+awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$cpu_file"
+rm -f "$cpu_file"

@@ -30,7 +30,8 @@ module column #(
   real t_se_read;            // wordline to sae, read
   real t_wl;                 // clk to wordline
   real tau_c;                // contention regeneration, from the measured gain
-  real v_swing;              // largest split the latch sees
+  real v_swing;              // largest contention split the latch sees
+  real v_read;               // split a nominal read reaches at sae
 
   logic stored [16];
   integer noise_state;
@@ -68,17 +69,20 @@ module column #(
   endfunction
 
   // ---- Read -------------------------------------------------------------------------
-  // The cell pulls its bitline linearly until sae.
+  // The cell pulls its bitline linearly until sae, up to the nominal read's split.
   function automatic real split_of_read(input int row);
-    return clip(stored[row] ? i_one[row] * t_se_read / c_blb
-                            : -i_zero[row] * t_se_read / c_bl);
+    real dv;
+    dv = stored[row] ? i_one[row] * t_se_read / c_blb : -i_zero[row] * t_se_read / c_bl;
+    if (dv > v_read) return v_read;
+    if (dv < -v_read) return -v_read;
+    return dv;
   endfunction
 
-  // t_acc = t_SE + tau_SA ln((VDD / 2) / min(|dV - V_os|, V_swing)) + t_0
+  // t_acc = t_SE + tau_SA ln((VDD / 2) / min(|dV - V_os|, V_read)) + t_0
   function automatic real access_time(input real dv);
     real drive;
     drive = (dv - v_os < 0.0) ? v_os - dv : dv - v_os;
-    if (drive > v_swing) drive = v_swing;
+    if (drive > v_read) drive = v_read;
     if (drive < 1.0e-9) drive = 1.0e-9;
     return t_se_read + tau_sa * $ln((vdd / 2.0) / drive) + t_0;
   endfunction
@@ -165,13 +169,14 @@ module column #(
         else if (name == "t_wl")      t_wl = value;
         else if (name == "tau_c")     tau_c = value;
         else if (name == "v_swing")   v_swing = value;
+        else if (name == "v_read")    v_read = value;
         else $fatal(1, "model: unknown figure %s in %s", name, path);
       end
     end
     $fclose(fd);
     if (!column_read || cells_read != 16)
       $fatal(1, "model: column %0d incomplete in %s", INDEX, path);
-    if (vdd <= 0.0 || tau_c <= 0.0 || v_swing <= 0.0 || t_se <= 0.0)
+    if (vdd <= 0.0 || tau_c <= 0.0 || v_swing <= 0.0 || v_read <= 0.0 || t_se <= 0.0)
       $fatal(1, "model: condition figures missing in %s", path);
   endtask
 
@@ -180,7 +185,7 @@ module column #(
     q = 1'b0;
     noise_state = INDEX + 1;
     for (int r = 0; r < 16; r++) stored[r] = 1'b0;
-    vdd = 0.0; tau_c = 0.0; v_swing = 0.0; t_se = 0.0;
+    vdd = 0.0; tau_c = 0.0; v_swing = 0.0; v_read = 0.0; t_se = 0.0;
     if (!$value$plusargs("model_params=%s", path))
       $fatal(1, "model: +model_params=FILE is required");
     load(path);

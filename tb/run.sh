@@ -64,3 +64,10 @@ unknown=$(figure reset_unknown_outputs "$out/reset.log")
 echo "$failures"
 echo "$cycles"
 echo "$unknown"
+
+# ---- CPU time of the run, for the bench table ------------------------------------
+# times must run in this shell, not in a pipeline's subshell
+cpu_file=$(mktemp)
+times > "$cpu_file"
+awk 'NR == 2 { split($1, u, "m"); split($2, s, "m"); printf "cpu_s = %.1f\n", u[1] * 60 + u[2] + s[1] * 60 + s[2] }' "$cpu_file"
+rm -f "$cpu_file"

@@ -94,3 +94,57 @@ def test_access_error_rejects_garbled_input():
         mf.access_error_pct([1.0, 2.0], [1.0])
     with pytest.raises(ValueError):
         mf.access_error_pct([], [])
+
+
+# ---- Block-run figures ------------------------------------------------------------
+def test_capacitance_known_answer():
+    # 5 uA for 1 ns over a 122 mV drop is 41 fF
+    assert mf.capacitance_from_slope(5e-6, 1.8, 1.678, 1e-9) == pytest.approx(40.98e-15, rel=1e-3)
+
+
+def test_capacitance_rejects_a_rise_and_garbled_input():
+    with pytest.raises(ValueError):
+        mf.capacitance_from_slope(5e-6, 1.6, 1.7, 1e-9)
+    with pytest.raises(ValueError):
+        mf.capacitance_from_slope(5e-6, float("nan"), 1.7, 1e-9)
+    with pytest.raises(ValueError):
+        mf.capacitance_from_slope(0.0, 1.8, 1.7, 1e-9)
+
+
+def test_gain_known_answer_and_sign():
+    # 45.6 aC on 40.9 fF is 1.115 mV; half of 65 - 12 mV is 26.5 mV
+    gain = mf.regeneration_gain(0.065, 0.012, 45.6e-18, 40.9e-15)
+    assert gain == pytest.approx(0.0265 / (45.6e-18 / 40.9e-15), rel=1e-6)
+    assert 23 < gain < 24
+    with pytest.raises(ValueError):
+        mf.regeneration_gain(0.012, 0.065, 45.6e-18, 40.9e-15)
+
+
+def test_gain_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        mf.regeneration_gain(0.06, 0.01, 0.0, 40e-15)
+    with pytest.raises(ValueError):
+        mf.regeneration_gain(float("inf"), 0.01, 1e-17, 40e-15)
+
+
+def test_offset_known_answer():
+    levels = [-60 + 8 * k for k in range(16)]
+    # steps 0 to 6 decided 0: the decision changes between -12 and -4 mV
+    assert mf.offset_from_zeros(7, levels) == pytest.approx(-8e-3)
+    assert mf.offset_from_zeros(9, levels) == pytest.approx(8e-3)
+
+
+def test_offset_outside_the_staircase_fails():
+    levels = [-7.5 + k for k in range(16)]
+    for zeros in (0, 16, 2.5):
+        with pytest.raises(ValueError):
+            mf.offset_from_zeros(zeros, levels)
+    with pytest.raises(ValueError):
+        mf.offset_from_zeros(3, list(reversed(levels)))
+
+
+def test_flips():
+    assert mf.flips([[1, 0, 1]], [[1, 1, 0]]) == 2
+    assert mf.flips([[1, 1, 0]], [[1, 0, 1]]) == 2
+    with pytest.raises(ValueError):
+        mf.flips([[1, 0]], [[1, 0, 1]])

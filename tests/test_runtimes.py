@@ -6,7 +6,7 @@ import os
 
 import pytest
 
-from bitline.runtimes import Bench, analysis_seconds, collect
+from bitline.runtimes import Bench, analysis_seconds, collect, command_seconds
 
 
 def make_run(spec, bench, run, seconds, start, end, line=None):
@@ -61,3 +61,33 @@ def test_garbled_time_fails(tmp_path):
 def test_empty_folder_fails(tmp_path):
     with pytest.raises(FileNotFoundError):
         collect(tmp_path)
+
+
+def make_command_run(spec, bench, run, text, start, end):
+    folder = spec / bench / run
+    folder.mkdir(parents=True)
+    started, log = folder / "command.log.cmd", folder / "command.log"
+    started.write_text("cd . && python3 benches/model.py\n")
+    log.write_text(text)
+    os.utime(started, (start, start))
+    os.utime(log, (end, end))
+
+
+def test_command_bench_times(tmp_path):
+    make_command_run(tmp_path, "model", "tt_sample_1", "ber = 0.02\ncpu_s = 420.5\n", 1000, 1450)
+    make_command_run(tmp_path, "model", "tt_sample_2", "cpu_s = 380.0\nber = 0.01\n", 1000, 1400)
+    make_run(tmp_path, "array", "tt", 600.0, 1000, 1620)
+    benches = collect(tmp_path)
+    assert sorted(benches["model"].cpu) == [380.0, 420.5]
+    assert sorted(benches["model"].wall) == [400.0, 450.0]
+    assert benches["array"].cpu == [600.0]
+
+
+def test_command_without_cpu_fails(tmp_path):
+    make_command_run(tmp_path, "model", "tt_sample_1", "ber = 0.02\n", 0, 1)
+    with pytest.raises(ValueError, match="no 'cpu_s'"):
+        collect(tmp_path)
+    log = tmp_path / "cpu.log"
+    log.write_text("cpu_s = 1..5\n")
+    with pytest.raises(ValueError, match="garbled"):
+        command_seconds(log)

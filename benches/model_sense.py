@@ -1,0 +1,352 @@
+# ==============================================================================
+# model_sense.py  sense amplifier decks of the model bench
+# ==============================================================================
+
+import math
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+# ---- Conditions --------------------------------------------------------------
+CONDITIONS = (("ref", 1.8, 27), ("v162_t0", 1.62, 0), ("v162_t85", 1.62, 85),
+              ("v198_t0", 1.98, 0), ("v198_t85", 1.98, 85))
+
+BOLTZMANN = 1.380649e-23
+KELVIN = 273.15
+
+# ---- Fixtures ----------------------------------------------------------------
+# The bitlines are biased through a large resistor, so the operating point sets
+# their levels and they float on their own capacitance through a decision.
+R_BIAS = "1meg"
+R_NOISE = "100k"            # bitline bias in the noise deck, pole near 100 MHz
+AMPLIFIERS_PER_BUFFER = 16
+SAE_START_NS = 0.02
+SAE_EDGE_NS = 0.1
+
+# ---- Offset search -----------------------------------------------------------
+OFFSET_RANGE_V = 0.064
+OFFSET_STEPS = 7            # a final interval of 1 mV
+OFFSET_STEP_MAX_PS = 20     # 30 ps moved offsets by up to 3 mV
+
+# At the PUF common mode the latch settles near a trip point where both pairs
+# are close to threshold, so it regenerates slowly (tau about 90 ps at 1.8 V
+# 27 C and 320 ps at 1.62 V 0 C, tt). Each step runs until a 0.5 mV imbalance
+# has taken its side at ss.
+OFFSET_STOP_NS = {"ref":      1.1,
+                  "v162_t0":  2.5,
+                  "v162_t85": 1.4,
+                  "v198_t0":  0.85,
+                  "v198_t85": 0.85}
+
+# ---- Noise sweep -------------------------------------------------------------
+NOISE_SWEEP = "dec 20 1e3 1e12"
+NOISE_FLOOR_SHARE = 0.5     # least plausible sigma_n, as a share of the bitline kT/C
+
+# ---- Timing ------------------------------------------------------------------
+SMALL_SPLITS_V = (0.02, 0.01, 0.005)
+TIMING_STOP_NS = 3.0
+TIMING_STEP_MAX_PS = 5
+TIMING_AGREEMENT_S = 1e-14  # deck and reader fits must agree this closely
+
+# Output latch inputs of the column, each pair wired as an inverter
+LOAD_DEVICES = {"XMSP1": "set_node saq vdd vdd", "XMSN1": "set_node saq vss vss",
+                "XMRP1": "reset_node saqb vdd vdd", "XMRN1": "reset_node saqb vss vss"}
+
+
+# ==============================================================================
+# Shared deck pieces
+# ==============================================================================
+def title(text):
+    return [f"* ---- {text} " + "-" * max(4, 72 - len(text))]
+
+
+def deck_start(run, text, header):
+    return [f"* {text}", f".include {header}", f".include {run.netlist}", f".include {run.kit_cells}", ""]
+
+
+def output_load():
+    """The input devices of the column's NOR set-reset pair, one inverter per output.
+
+    Sizes and junction areas are copied from cells/column.spice. Only the
+    gates load the amplifier, so the latch's feedback pair is left out.
+    """
+    devices = {}
+    for line in (ROOT / "cells/column.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper() in LOAD_DEVICES:
+            devices[words[0].upper()] = " ".join([words[0], LOAD_DEVICES[words[0].upper()]] + words[5:])
+    if len(devices) != len(LOAD_DEVICES):
+        missing = sorted(set(LOAD_DEVICES) - set(devices))
+        raise ValueError(f"cells/column.spice: output latch devices {missing} not found")
+    lines = title("Output latch inputs of the column") + [".subckt output_load saq saqb vdd vss"]
+    lines += [devices[name] for name in LOAD_DEVICES]
+    return lines + [".ends output_load", ""]
+
+
+def wiring(run, tag):
+    """The drawn column's wire capacitance on the amplifier's own nets."""
+    nets = {"sense_bl": f"xamp{tag}.sense_bl", "sense_blb": f"xamp{tag}.sense_blb",
+            "sae_b": f"xamp{tag}.sae_b", "q": f"q{tag}", "qb": f"qb{tag}"}
+    return [f"Cw{net}{tag} {node} 0 {run.sense_wiring[net]:.5g}" for net, node in nets.items()]
+
+
+def amplifier(run, tag, sae, split, sign=1, wired=False):
+    """One sense amplifier with its bitlines, bias and output load.
+
+    The bitlines sit at cm +- V(split) / 2, so sign -1 swaps them.
+    """
+    return (wiring(run, tag) if wired else []) + [
+            f"Xamp{tag}   bl{tag} blb{tag} {sae} q{tag} qb{tag} vdd 0 sense_amp",
+            f"Xload{tag}  q{tag} qb{tag} vdd 0 output_load",
+            f"Cbl{tag}    bl{tag}  0 {run.c_bl:.5g}",
+            f"Cblb{tag}   blb{tag} 0 {run.c_blb:.5g}",
+            f"Rbl{tag}    src_bl{tag}  bl{tag}  {R_BIAS}",
+            f"Rblb{tag}   src_blb{tag} blb{tag} {R_BIAS}",
+            f"Ebl{tag}    src_bl{tag}  cm {split} 0 {0.5 * sign:g}",
+            f"Eblb{tag}   src_blb{tag} cm {split} 0 {-0.5 * sign:g}"]
+
+
+def sae_drivers(count):
+    """Kit buffers from a supply-scaled ramp, one for each group of amplifiers.
+
+    Linear controlled sources scale the ramp and set the bitlines. A B-source
+    in their place sends every operating point through source stepping.
+    """
+    end = SAE_START_NS + SAE_EDGE_NS
+    lines = title("Sense enable") + [
+        f"Vramp ramp 0 pwl(0 0 {SAE_START_NS:g}n 0 {end:g}n 1)",
+        "Esae_in sae_in 0 ramp 0 1.8"]
+    for group in range(math.ceil(count / AMPLIFIERS_PER_BUFFER)):
+        lines.append(f"Xsae{group} sae_in 0 0 vdd vdd sae{group} sky130_fd_sc_hd__buf_8")
+    return lines + [""]
+
+
+def buffer_of(k):
+    return f"sae{k // AMPLIFIERS_PER_BUFFER}"
+
+
+def set_condition(vdd, temp, ramp=True):
+    """Supply by alter and temperature by option: a reset would reload the deck."""
+    lines = [f"alter vdd = {vdd}", f"option temp={temp} noinit"]
+    return lines + [f"alter @esae_in[gain] = {vdd}"] if ramp else lines
+
+
+def save_lines(nodes):
+    lines = []
+    for start in range(0, len(nodes), 8):
+        lines.append(("+ " if start else ".save ") + " ".join(nodes[start:start + 8]))
+    return lines
+
+
+def figure(records, key):
+    """A finite figure from the records, or ValueError."""
+    if key not in records:
+        raise ValueError(f"missing figure {' '.join(key)}")
+    try:
+        value = float(records[key])
+    except (TypeError, ValueError):
+        raise ValueError(f"figure {' '.join(key)} is {records[key]!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"figure {' '.join(key)} is {value}")
+    return value
+
+
+# ==============================================================================
+# Offsets at the PUF common mode
+# ==============================================================================
+def offsets_deck(run, conditions, v_cm, amplifiers, stop_ns=None):
+    stop_ns = stop_ns or OFFSET_STOP_NS
+    lines = deck_start(run, "model: sense amplifier offsets at the PUF common mode", run.header)
+    lines += output_load()
+    lines += ["Vdd vdd 0 1.8", "Vcm cm  0 0.6", ""]
+    lines += sae_drivers(amplifiers)
+
+    # Each amplifier is its own instance, so it draws its own mismatch.
+    lines += title("Amplifiers")
+    for k in range(amplifiers):
+        lines += [f"Vd{k} d{k} 0 0"] + amplifier(run, k, buffer_of(k), f"d{k}")
+    latch = [f"v(xamp{k}.sense_bl) v(xamp{k}.sense_blb)" for k in range(amplifiers)]
+    lines += [""] + save_lines(latch) + ["", ".control"]
+
+    # Bisection on every amplifier at once. Each step is a transient of its own
+    # from an operating point at the tested split, so no decision carries over
+    # into the next. A decision for bl moves the split down. The side is read
+    # on the latch nodes, because at the PUF common mode both outputs rise
+    # while the latch is still unresolved.
+    for name, vdd, temp in conditions:
+        lines += set_condition(vdd, temp) + [f"alter vcm = {v_cm[name]:.5g}",
+                                             f"let step = {OFFSET_RANGE_V / 2:g}"]
+        lines += [f"let split{k} = 0" for k in range(amplifiers)]
+        lines += [f"repeat {OFFSET_STEPS}"]
+        lines += [f"  alter vd{k} = $&split{k}" for k in range(amplifiers)]
+        lines += [f"  tran 1p {stop_ns[name]:g}n 0 {OFFSET_STEP_MAX_PS:g}p", "  let last = length(time) - 1"]
+        for k in range(amplifiers):
+            side = f"v(xamp{k}.sense_bl)[last] gt v(xamp{k}.sense_blb)[last]"
+            lines.append(f"  let split{k} = split{k} + step * (1 - 2 * ({side}))")
+        lines += ["  destroy all", "  let step = step / 2", "end"]
+        lines += [f'echo "@ {name} v_os {k} = $&split{k}"' for k in range(amplifiers)]
+    return lines + ["rusage time", ".endc", ".end"]
+
+
+def read_offsets(records, conditions, amplifiers):
+    """{(condition, k): offset in volts}; an offset at the edge of the search fails."""
+    edge = OFFSET_RANGE_V * (1 - 0.5 ** OFFSET_STEPS) - 1e-6
+    offsets = {}
+    for name, _, _ in conditions:
+        for k in range(amplifiers):
+            value = figure(records, (name, "v_os", str(k)))
+            if abs(value) >= edge:
+                raise ValueError(f"{name}: offset of amplifier {k} at the edge of the search "
+                                 f"({value * 1e3:.1f} mV)")
+            offsets[(name, k)] = value
+    return offsets
+
+
+# ==============================================================================
+# Sense noise in the tracking phase
+# ==============================================================================
+def noise_deck(run, conditions, v_cm):
+    # Each bitline is biased through a resistor, whose noise on the bitline
+    # capacitance integrates to kT/C. Note that the latch inputs carry their own
+    # kT/C while sae is low, and with about 10 fF on each node it sets most of
+    # sigma_n. The input source is in series with one resistor only, because a
+    # common-mode input has no gain to the output.
+    lines = deck_start(run, "model: sense noise estimate in the tracking phase", run.noise_header)
+    lines += output_load()
+    lines += ["Vdd vdd 0 1.8", "Vsae sae 0 0", "Vcm cm 0 0.6", "Vin cm in_bl dc 0 ac 1", ""]
+    lines += wiring(run, "")
+    lines += ["Xamp   bl blb sae q qb vdd 0 sense_amp",
+              "Xload  q qb vdd 0 output_load",
+              f"Cbl    bl  0 {run.c_bl:.5g}",
+              f"Cblb   blb 0 {run.c_blb:.5g}",
+              f"Rbl    in_bl bl  {R_NOISE}",
+              f"Rblb   cm    blb {R_NOISE}",
+              "", ".control"]
+    for name, vdd, temp in conditions:
+        ktc = math.sqrt(BOLTZMANN * (temp + KELVIN) * (1 / run.c_bl + 1 / run.c_blb))
+        lines += set_condition(vdd, temp, ramp=False) + [
+            f"alter vcm = {v_cm[name]:.5g}",
+            f"noise v(xamp.sense_bl, xamp.sense_blb) vin {NOISE_SWEEP}",
+            "let sigma = onoise_total",
+            f'echo "@ {name} sigma_n = $&sigma"',
+            f'echo "@ {name} ktc = {ktc:.6g}"',
+            "destroy all"]
+    return lines + ["rusage time", ".endc", ".end"]
+
+
+def read_noise(records, conditions):
+    """{condition: {"sigma_n": volts, "ktc": volts}}, both rms and differential.
+
+    sigma_n is an estimate from .noise in the tracking phase, and ktc is the
+    bitline pair's kT/C for comparison.
+    """
+    noise = {}
+    for name, _, _ in conditions:
+        sigma = figure(records, (name, "sigma_n"))
+        ktc = figure(records, (name, "ktc"))
+        if ktc <= 0:
+            raise ValueError(f"{name}: kT/C of {ktc} V")
+        if sigma < NOISE_FLOOR_SHARE * ktc:
+            raise ValueError(f"{name}: sigma_n {sigma * 1e3:.3g} mV is below {NOISE_FLOOR_SHARE} of "
+                             f"the bitline kT/C ({ktc * 1e3:.3g} mV)")
+        noise[name] = {"sigma_n": sigma, "ktc": ktc}
+    return noise
+
+
+# ==============================================================================
+# Regeneration time constant and fixed delay at the read common mode
+# ==============================================================================
+def timing_cases():
+    """(split key, sign, output) of every timed amplifier."""
+    cases = []
+    for split in ["large"] + [f"{s * 1e3:g}" for s in SMALL_SPLITS_V]:
+        cases += [(split, "plus", "q"), (split, "minus", "qb")]
+    return cases
+
+
+def timing_fit(delays, vdd, v_swing):
+    """tau_SA and t_0 from the delays {split key: seconds}, signs averaged.
+
+    tau_SA is the slope of the delay over ln(v_swing / split), fitted through
+    the large split, and t_0 puts the model's access on the large split.
+    """
+    large = delays["large"]
+    weights = [math.log(v_swing / s) for s in SMALL_SPLITS_V]
+    rises = [delays[f"{s * 1e3:g}"] - large for s in SMALL_SPLITS_V]
+    tau = sum(w * r for w, r in zip(weights, rises)) / sum(w * w for w in weights)
+    return tau, large - tau * math.log((vdd / 2) / v_swing)
+
+
+def timing_deck(run, conditions, read_cm, v_swing):
+    for name, _, _ in conditions:
+        if not v_swing[name] > 2 * max(SMALL_SPLITS_V):
+            raise ValueError(f"{name}: read split of {v_swing[name]} V is too small to time against")
+    cases = timing_cases()
+    loads = AMPLIFIERS_PER_BUFFER - len(cases)
+    lines = deck_start(run, "model: sense amplifier regeneration at the read common mode",
+                       run.nominal_header)
+    lines += output_load()
+    lines += ["Vdd vdd 0 1.8", "Vcm cm 0 1.5", "Vlarge large 0 0.6"]
+    lines += [f"Vsplit{s * 1e3:g} split{s * 1e3:g} 0 {s:g}" for s in SMALL_SPLITS_V] + [""]
+    lines += sae_drivers(len(cases))
+
+    # The buffer carries a full group, so sae has the edge of the offset deck.
+    lines += title("Timed amplifiers")
+    for k, (split, sign, _) in enumerate(cases):
+        node = "large" if split == "large" else f"split{split}"
+        lines += amplifier(run, k, "sae0", node, 1 if sign == "plus" else -1, wired=True)
+    lines += [""] + title("Load amplifiers")
+    for k in range(len(cases), len(cases) + loads):
+        lines += amplifier(run, k, "sae0", "large", 1 - 2 * (k % 2), wired=True)
+    nodes = ["v(sae0)"] + [f"v({output}{k})" for k, (_, _, output) in enumerate(cases)]
+    lines += [""] + save_lines(nodes) + ["", ".control"]
+
+    for name, vdd, temp in conditions:
+        swing = v_swing[name]
+        lines += set_condition(vdd, temp) + [
+            f"alter vcm = {read_cm[name]:.5g}", f"alter vlarge = {swing:.5g}",
+            f"tran 1p {TIMING_STOP_NS:g}n 0 {TIMING_STEP_MAX_PS:g}p",
+            f"meas tran t_sae when v(sae0)={vdd / 2:g} rise=1"]
+        for k, (split, sign, output) in enumerate(cases):
+            lines += [f"meas tran t_out{k} when v({output}{k})={vdd / 2:g} rise=1",
+                      f"let delay{k} = t_out{k} - t_sae",
+                      f'echo "@ {name} delay {split} {sign} = $&delay{k}"']
+        means = {}
+        for k in range(0, len(cases), 2):
+            split = cases[k][0]
+            means[split] = f"mean_{split.replace('.', 'p')}"
+            lines.append(f"let {means[split]} = (delay{k} + delay{k + 1}) / 2")
+
+        # fit through the large split
+        terms = [(math.log(swing / s), means[f"{s * 1e3:g}"]) for s in SMALL_SPLITS_V]
+        numerator = " + ".join(f"{x:.6g} * ({mean} - {means['large']})" for x, mean in terms)
+        denominator = sum(x * x for x, _ in terms)
+        lines += [f"let tau = ({numerator}) / {denominator:.6g}",
+                  f"let t_fixed = {means['large']} - tau * {math.log((vdd / 2) / swing):.6g}",
+                  f'echo "@ {name} v_swing = {swing:.6g}"',
+                  f'echo "@ {name} tau_sa = $&tau"',
+                  f'echo "@ {name} t_0 = $&t_fixed"',
+                  "destroy all"]
+    return lines + ["rusage time", ".endc", ".end"]
+
+
+def read_timing(records, conditions):
+    """{condition: {"tau_sa": seconds, "t_0": seconds}}, checked against the delays."""
+    timing = {}
+    for name, vdd, _ in conditions:
+        delays = {}
+        for split, sign, _ in timing_cases():
+            delay = figure(records, (name, "delay", split, sign))
+            if delay <= 0:
+                raise ValueError(f"{name}: delay at split {split} {sign} is {delay} s")
+            delays.setdefault(split, []).append(delay)
+        means = {split: sum(values) / len(values) for split, values in delays.items()}
+        tau, t_0 = timing_fit(means, vdd, figure(records, (name, "v_swing")))
+        deck_tau = figure(records, (name, "tau_sa"))
+        deck_t_0 = figure(records, (name, "t_0"))
+        if tau <= 0 or deck_tau <= 0:
+            raise ValueError(f"{name}: tau_sa is {deck_tau} s, not positive")
+        if abs(tau - deck_tau) > TIMING_AGREEMENT_S or abs(t_0 - deck_t_0) > TIMING_AGREEMENT_S:
+            raise ValueError(f"{name}: the deck's tau_sa and t_0 disagree with its delays")
+        timing[name] = {"tau_sa": deck_tau, "t_0": deck_t_0}
+    return timing

@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------------------
+# test_model_sense.py  readers of the sense amplifier decks
+# ------------------------------------------------------------------------------
+import math
+import sys
+from pathlib import Path
+from types import SimpleNamespace
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import model_sense as ms   # noqa: E402
+
+CONDITIONS = (("ref", 1.8, 27), ("v162_t0", 1.62, 0))
+
+
+# ---- Offsets -------------------------------------------------------------------
+def offset_records():
+    return {("ref", "v_os", "0"): 0.0125, ("ref", "v_os", "1"): -0.0035,
+            ("v162_t0", "v_os", "0"): 0.0155, ("v162_t0", "v_os", "1"): -0.0005}
+
+
+def test_offsets_known_answer():
+    offsets = ms.read_offsets(offset_records(), CONDITIONS, 2)
+    assert offsets == {("ref", 0): 0.0125, ("ref", 1): -0.0035,
+                       ("v162_t0", 0): 0.0155, ("v162_t0", 1): -0.0005}
+
+
+def test_offsets_missing_value_fails():
+    records = offset_records()
+    del records[("v162_t0", "v_os", "1")]
+    with pytest.raises(ValueError, match="missing"):
+        ms.read_offsets(records, CONDITIONS, 2)
+
+
+@pytest.mark.parametrize("value", ["0.01.5", float("nan"), float("inf"), None])
+def test_offsets_garbled_value_fails(value):
+    records = offset_records()
+    records[("ref", "v_os", "0")] = value
+    with pytest.raises(ValueError):
+        ms.read_offsets(records, CONDITIONS, 2)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_offset_at_the_edge_of_the_search_fails(sign):
+    records = offset_records()
+    edge = ms.OFFSET_RANGE_V * (1 - 0.5 ** ms.OFFSET_STEPS)
+    records[("ref", "v_os", "1")] = sign * edge
+    with pytest.raises(ValueError, match="edge"):
+        ms.read_offsets(records, CONDITIONS, 2)
+
+
+def test_offset_one_step_inside_the_edge_passes():
+    records = offset_records()
+    inside = ms.OFFSET_RANGE_V * (1 - 0.5 ** ms.OFFSET_STEPS) - ms.OFFSET_RANGE_V * 2 ** (1 - ms.OFFSET_STEPS)
+    records[("ref", "v_os", "1")] = -inside
+    assert ms.read_offsets(records, CONDITIONS, 2)[("ref", 1)] == pytest.approx(-inside)
+
+
+# ---- Noise ---------------------------------------------------------------------
+def noise_records():
+    return {("ref", "sigma_n"): 0.93e-3, ("ref", "ktc"): 0.735e-3,
+            ("v162_t0", "sigma_n"): 0.88e-3, ("v162_t0", "ktc"): 0.701e-3}
+
+
+def test_noise_known_answer():
+    noise = ms.read_noise(noise_records(), CONDITIONS)
+    assert noise["ref"] == {"sigma_n": 0.93e-3, "ktc": 0.735e-3}
+    assert noise["v162_t0"]["sigma_n"] == pytest.approx(0.88e-3)
+
+
+def test_noise_missing_ktc_fails():
+    records = noise_records()
+    del records[("v162_t0", "ktc")]
+    with pytest.raises(ValueError, match="missing"):
+        ms.read_noise(records, CONDITIONS)
+
+
+def test_noise_garbled_value_fails():
+    records = noise_records()
+    records[("ref", "sigma_n")] = "9.3e-4V"
+    with pytest.raises(ValueError):
+        ms.read_noise(records, CONDITIONS)
+
+
+def test_noise_far_below_ktc_fails():
+    records = noise_records()
+    records[("ref", "sigma_n")] = 0.2e-3
+    with pytest.raises(ValueError, match="kT/C"):
+        ms.read_noise(records, CONDITIONS)
+
+
+# ---- Timing --------------------------------------------------------------------
+TAU = 20e-12
+T_0 = 150e-12
+SWING = 0.6
+
+
+def delay(vdd, split):
+    """The model's sense delay for a split of at most the swing."""
+    return T_0 + TAU * math.log((vdd / 2) / min(split, SWING))
+
+
+def timing_records(tau=TAU, t_0=T_0):
+    records = {}
+    for name, vdd, _ in CONDITIONS:
+        records[(name, "v_swing")] = SWING
+        records[(name, "tau_sa")] = tau
+        records[(name, "t_0")] = t_0
+        for split, sign, _ in ms.timing_cases():
+            size = SWING if split == "large" else float(split) * 1e-3
+            skew = 0.3e-12 if sign == "plus" else -0.3e-12
+            records[(name, "delay", split, sign)] = delay(vdd, size) + skew
+    return records
+
+
+def test_timing_fit_recovers_tau_and_t_0():
+    for _, vdd, _ in CONDITIONS:
+        means = {"large": delay(vdd, SWING)}
+        means.update({f"{s * 1e3:g}": delay(vdd, s) for s in ms.SMALL_SPLITS_V})
+        tau, t_0 = ms.timing_fit(means, vdd, SWING)
+        assert tau == pytest.approx(TAU, rel=1e-9)
+        assert t_0 == pytest.approx(T_0, rel=1e-9)
+
+
+def test_timing_known_answer():
+    timing = ms.read_timing(timing_records(), CONDITIONS)
+    for name, _, _ in CONDITIONS:
+        assert timing[name]["tau_sa"] == pytest.approx(TAU, rel=1e-6)
+        assert timing[name]["t_0"] == pytest.approx(T_0, rel=1e-6)
+
+
+@pytest.mark.parametrize("tau, t_0", [(2 * TAU, T_0), (TAU / 2, T_0), (TAU, 2 * T_0),
+                                      (TAU, T_0 + 2 * TAU * math.log(1.5))])
+def test_timing_deck_figures_off_by_a_factor_fail(tau, t_0):
+    with pytest.raises(ValueError, match="disagree"):
+        ms.read_timing(timing_records(tau, t_0), CONDITIONS)
+
+
+def test_timing_swapped_splits_give_negative_tau():
+    records = timing_records()
+    for name, _, _ in CONDITIONS:
+        for sign in ("plus", "minus"):
+            records[(name, "delay", "large", sign)], records[(name, "delay", "5", sign)] = \
+                records[(name, "delay", "5", sign)], records[(name, "delay", "large", sign)]
+    with pytest.raises(ValueError):
+        ms.read_timing(records, CONDITIONS)
+
+
+def test_timing_non_positive_tau_fails():
+    records = timing_records()
+    for name, _, _ in CONDITIONS:
+        for split in [f"{s * 1e3:g}" for s in ms.SMALL_SPLITS_V]:
+            for sign in ("plus", "minus"):
+                records[(name, "delay", split, sign)] = records[(name, "delay", "large", sign)]
+        records[(name, "tau_sa")] = 0.0
+        records[(name, "t_0")] = records[(name, "delay", "large", "plus")] - 0.3e-12
+    with pytest.raises(ValueError, match="not positive"):
+        ms.read_timing(records, CONDITIONS)
+
+
+def test_timing_missing_delay_fails():
+    records = timing_records()
+    del records[("v162_t0", "delay", "10", "minus")]
+    with pytest.raises(ValueError, match="missing"):
+        ms.read_timing(records, CONDITIONS)
+
+
+def test_timing_garbled_value_fails():
+    records = timing_records()
+    records[("ref", "t_0")] = "1.5e-10s"
+    with pytest.raises(ValueError):
+        ms.read_timing(records, CONDITIONS)
+
+
+def test_timing_deck_refuses_a_small_read_split():
+    run = SimpleNamespace(netlist=Path("cells.spice"), kit_cells=Path("kit.spice"),
+                          nominal_header=Path("header.spice"), c_bl=15e-15, c_blb=15e-15,
+                          sense_wiring={"sense_bl": 9e-15, "sense_blb": 9e-15, "sae_b": 3e-15,
+                                        "q": 2e-15, "qb": 2e-15})
+    read_cm = {name: vdd - 0.3 for name, vdd, _ in CONDITIONS}
+    lines = ms.timing_deck(run, CONDITIONS, read_cm, {name: SWING for name, _, _ in CONDITIONS})
+    assert lines[0].startswith("* ") and lines[1].startswith(".include")
+    with pytest.raises(ValueError, match="too small"):
+        ms.timing_deck(run, CONDITIONS, read_cm, {"ref": SWING, "v162_t0": 0.03})

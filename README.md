@@ -10,9 +10,10 @@ response bit. Every analog block is hand-written SPICE on the kit's `sky130_fd_p
 
 The column is drawn in Magic (`layout/column.tcl`), and its extracted netlist replaces the schematic column
 in every bench. The test-mode sequencer (`rtl/sequencer.sv`) has a self-checking Icarus testbench and reset
-test in `tb/` and goes through the ORFS sky130hd flow by `flow/run.sh`. The real-number column model is
-written (`model/`, `benches/model.py`) but its bench is not yet run in sign-off, and the datasheet is not
-written yet; both stand in `signoff/pending`.
+test in `tb/` and goes through the ORFS sky130hd flow by `flow/run.sh`. The real-number column model
+(`model/`) takes its figures from block runs of its bench (`benches/model.py`, `benches/model_sense.py`),
+which runs in sign-off at every corner on the same dies as the transistor decisions it is compared with.
+The datasheet is not written yet and stands in `signoff/pending`.
 
 ## 1 Block diagram
 
@@ -84,9 +85,19 @@ sense offset come from the schematic cells alone.
 | sense_enable_delay | at most 3 ns | 1.78 ns | ss, sample 7 | column_puf, 20 samples a corner |
 | read_power | at most 0.4 mW | 0.3965 mW | tt | array |
 | sense_offset_sigma (stretch) | at most 10 mV | 6.85 mV | ff | sense_offset, 100 samples a corner |
-| model_ber, model_access, hamming_between | | not measured | | the model is not built |
-| sequencer_bench, sequencer_cycles, sequencer_reset | | not measured | | the sequencer is not built |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | | not measured | | the sequencer's flow is not built |
+| sequencer_bench, sequencer_cycles, sequencer_reset | 0, at most 72, 0 | 0 failures, 66 cycles, 0 outputs | | sequencer, CI run of 34d18d7 |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0, 0, at most 0 | 5.403 ns, 0.101 ns, 0 | slow, fast Liberty | sequencer_flow, CI run of 34d18d7 |
+
+The model rows came later, and their figures below come from trial runs of the present design with
+`signoff sim signoff/bitline.toml model --corner CORNER` (two mismatch samples a corner, compared columns
+extracted, sense and cell blocks on their schematics), not from that CI run.
+
+| row | limit | worst figure | where | bench |
+|---|---|---|---|---|
+| model_ber | at most 0.1 | 0.0175 | ss, sample 1, 1.62 V 0 C against 1.8 V 27 C | model, 2 samples a corner |
+| model_access | at most 15% | 9.40% | tt, sample 2 (11.47% at fs in a trial outside the row's corner) | model, 2 samples at tt |
+| hamming_between (stretch) | 0.45 to 0.55 | 0.506 to 0.510 | every corner | model |
+| model_agreement (own row) | at least 0.8 | 0.729 (0.729 to 0.833) | fs, sample 2 | model, open item |
 
 read_power is met with a margin of 0.9%. The drawn column's wiring had raised it from 0.254 mW (schematic
 column) to 0.426 mW; narrower, wider-spaced sae lanes and an accumulator clock gated by acc_load brought it
@@ -182,6 +193,12 @@ ratios are array 0.61 against a budget of 0.5, array_puf 0.37 against 0.33 and c
 the whole sign-off is about 0.71 of the first cut's against 0.6, so these budgets are missed and stand in
 the list of open items. The note on simulation time gives
 the runs and the attempts.
+
+The model bench is a command bench that writes and runs its own decks (note on the model bench). One run
+took 575 to 640 CPU-s at tt and ss in the trial runs of section 3, while two of the first cut's column_puf
+samples ran beside them in 67 and 74 s, so a run costs about 8.6 such samples against a budget of 4; the
+budget stands in the list of open items with its three attempts. Its die deck and the compared columns'
+offset deck take most of it.
 
 ## 7 Records outside CI
 
