@@ -95,8 +95,27 @@ offsets (28.5, 20.5 and 7.5 mV, and -16.5 mV for column 4) line up with those
 runs of equal bits, so the latch, which hangs on the bitlines until sae with
 its tail and head switches off, very likely pushes the contention before sae.
 The model applies the offset at sae only, where the split is already hundreds
-of millivolts, so it cannot show this. The row model_agreement stands in the
-list of open items with this as its first attempt.
+of millivolts, so it cannot show this. Over the twelve trial runs at the five
+corners, 110 of the resolved decisions went against the model, and in 87 of
+them the transistors' bit followed the sign of the column's offset, where a
+positive offset is one that needs BL above BLB for a 1 at sae. The push
+before sae thus has the opposite sign to the amplifier's own bias at sae, and
+the transistors' bits correlate with the offset by 0.36, the model's by
+-0.07. This is the row's first attempt.
+
+A second attempt looked for a coupling that block runs can give. A copy of
+the nominal deck at 1.8 V, 27 C held a schematic column without mismatch
+whose sense amplifier had a source of known voltage in series with the gate
+of its left latch NMOS (run by hand, outside the bench). A shift of +10 mV,
+which the sense block's offset search reads as +7.5 mV, moved the column's
+split at sae from -46 to -566 mV, and -10 mV moved it to +410 mV. A latch
+NMOS mismatch therefore pushes the contention the same way as its bias at
+sae, while across the mismatch dies the bits follow the offset the other way,
+so other devices of the amplifier, whose mismatch the static offset sums with
+the latch pair's, must set the push before sae. One static offset cannot
+carry both. The row stays in the list of open items with its two attempts;
+the next is a coupling for each device pair of the amplifier, measured the
+same way, with the offset search done for each pair of every die.
 
 3 Run time
 ==========
