@@ -626,21 +626,23 @@ def compared_currents(dies, name, column, row, fill):
     return current, current
 
 
-def offsets_deck(run, conditions, fills):
-    """Offsets of the compared columns' amplifiers at the PUF common mode.
+def offsets_deck(run, conditions, fills, drives):
+    """Offsets and pushes of the compared columns' amplifiers.
 
     The deck opens with the die deck's own column lines under the same seed,
     so its columns are the same dies. It checks that by repeating the die
     deck's read currents of every row through the same pins. Each bisection
     step is a transient of its own from an operating point at the tested
-    split, as in the sense block's search.
+    split, as in the sense block's search. The push runs on the columns'
+    own bitlines, with the precharge off and the wordlines low.
     """
     columns = [f"xd{d}" for d in range(COMPARED)]
     lines = deck_start(run, "model: compared columns, sense offsets at the PUF common mode", run.header)
-    lines += column_instances(columns, range(ROWS))
+    lines += [model_sense.SEARCH_OPTION] + column_instances(columns, range(ROWS))
     lines += ["Vdd vdd 0 1.8", "Ebench vbench 0 vdd 0 1", "Vcm cm 0 0.6", "Vmid mid 0 1.2",
               "Epchb pchb 0 vdd 0 1", "Vwen wen 0 0", "Vd d 0 0", "Vcheck check 0 0"]
     lines += [line.replace(" sae0 ", " sae ") for line in model_sense.sae_drivers(1)]
+    lines += model_sense.push_sources()
     lines += mb.title("Output loads")
     for name in columns:
         lines += mb.q_load(f"q_{name}")
@@ -662,6 +664,7 @@ def offsets_deck(run, conditions, fills):
                   f"Rblb{d} src_blb{d} {name}.blb {model_sense.R_BIAS}"]
         for side in ("bl", "blb"):
             lines.append(f"Bp{side}{d} 0 {name}.{side} I = V(check) * {PIN_BITLINE_S:g} * (V(mid) - V({name}.{side}))")
+        lines += model_sense.push_bitlines(d, f"{name}.bl", f"{name}.blb")
     saved = [f"v({name}.xsense_sense_bl) v({name}.xsense_sense_blb)" for name in columns]
     saved += [f"v({name}.bl) v({name}.blb)" for name in columns] + ["v(mid)"]
     lines += [""] + save_lines(saved) + ["", ".control"]
@@ -680,6 +683,8 @@ def offsets_deck(run, conditions, fills):
                           "let current = current - base",
                           f'echo "@ {name} check {d} {row} = $&current"']
         lines += ["destroy all", "alter vcheck = 0", f"alter @esae_in[gain] = {vdd}", f"alter vcm = {v_cm:.5g}"]
+        lines += model_sense.push_control(name, vdd, drives[name],
+                                          [(d, f"{column}.bl", f"{column}.blb") for d, column in enumerate(columns)])
 
         # bisection of every column at once, the side read on the latch nodes
         stop = model_sense.OFFSET_STOP_NS[name]
@@ -697,8 +702,8 @@ def offsets_deck(run, conditions, fills):
 
 
 def compared_offsets(records, dies, conditions, fills):
-    """{(condition, column): offset} and the rms share by which the two decks'
-    read currents differ, after the same-die check."""
+    """{(condition, column): offset}, {(condition, column): push} and the rms
+    share by which the two decks' read currents differ, after the same-die check."""
     edge = model_sense.OFFSET_RANGE_V * (1 - 0.5 ** model_sense.OFFSET_STEPS) - 1e-6
     offsets, differences = {}, []
     for name, *_ in conditions:
@@ -714,7 +719,11 @@ def compared_offsets(records, dies, conditions, fills):
     if rms > SAME_DIE_SHARE:
         fail(f"the read currents of the offsets deck differ from the die deck's by {rms:.2%} rms, "
              "so the two decks do not hold the same dies")
-    return offsets, rms
+    try:
+        pushes = model_sense.read_pushes(records, [c[:3] for c in conditions], range(COMPARED))
+    except ValueError as error:
+        fail(f"compared pushes: {error}")
+    return offsets, pushes, rms
 
 
 # ==============================================================================
@@ -806,7 +815,7 @@ def condition_lines(run, n, tag):
             f"v_swing {n['vdd'] / 2:.6g}", f"v_read {n['v_read']:.6g}"]
 
 
-def column_lines(run, n, column, v_os, sigma_n, timing, currents):
+def column_lines(run, n, column, v_os, sigma_n, timing, currents, push):
     """One column of a parameter file: C_eff split by the extracted wire difference."""
     half_difference = (run.c_bl - run.c_blb) / 2
     c_bl, c_blb = n["c_eff"] + half_difference, n["c_eff"] - half_difference
@@ -814,7 +823,7 @@ def column_lines(run, n, column, v_os, sigma_n, timing, currents):
         if i0 <= 0 or i1 <= 0:
             fail(f"a read current of column {column} is not positive")
     lines = [f"column {column} {c_bl:.6g} {c_blb:.6g} {v_os:.6g} {sigma_n:.6g} "
-             f"{timing['tau_sa']:.6g} {timing['t_0']:.6g}"]
+             f"{timing['tau_sa']:.6g} {timing['t_0']:.6g} {push:.6g}"]
     return lines + [f"cell {column} {r} {i0:.6g} {i1:.6g}" for r, (i0, i1) in enumerate(currents)]
 
 
@@ -875,9 +884,17 @@ def main():
         noise = model_sense.read_noise(run.ngspice("noise", model_sense.noise_deck(run, CONDITIONS, v_cm)),
                                        CONDITIONS)
         amplifiers = DIES * COLUMNS
-        offsets = model_sense.read_offsets(
-            run.ngspice("offsets", model_sense.offsets_deck(run, CONDITIONS, v_cm, amplifiers)),
-            CONDITIONS, amplifiers)
+        drives = {}
+        for name, vdd, _ in CONDITIONS:
+            n = nominal[name]
+            drives[name] = model_sense.push_drive(n["c_eff"], vdd, n["v_trip"], n["t_lin"], n["v_cm"],
+                                                  n["t_se"], n["tau_c"])
+            drives[name]["c_extra"] = n["c_eff"] - (run.c_bl + run.c_blb) / 2
+            if drives[name]["c_extra"] <= 0:
+                fail(f"{name}: C_eff {n['c_eff']:.4g} F is below the extracted wire")
+        records = run.ngspice("offsets", model_sense.offsets_deck(run, CONDITIONS, v_cm, amplifiers, drives))
+        offsets = model_sense.read_offsets(records, CONDITIONS, amplifiers)
+        pushes = model_sense.read_pushes(records, CONDITIONS, range(amplifiers))
     except ValueError as error:
         fail(f"sense decks: {error}")
     cells = {}
@@ -888,8 +905,9 @@ def main():
                        for name, vdd, temp in CONDITIONS if name in judged_conditions]
     dies_lines, fills = dies_deck(run, compared, deck_conditions, reads_at=run.own)
     dies = run.ngspice("dies", dies_lines)
-    own_offsets, same_die = compared_offsets(
-        run.ngspice("compared_offsets", offsets_deck(run, deck_conditions, fills)), dies, deck_conditions, fills)
+    own_offsets, own_pushes, same_die = compared_offsets(
+        run.ngspice("compared_offsets", offsets_deck(run, deck_conditions, fills, drives)),
+        dies, deck_conditions, fills)
 
     # ---- Model dies over the five conditions ------------------------------------
     responses, splits = {}, {}
@@ -902,7 +920,8 @@ def main():
                 currents = [(get(cells, name, "i0", die, c, r), get(cells, name, "i1", die, c, r))
                             for r in range(ROWS)]
                 params += column_lines(run, n, c, offsets[(name, die * COLUMNS + c)],
-                                       noise[name]["sigma_n"], timing[name], currents)
+                                       noise[name]["sigma_n"], timing[name], currents,
+                                       pushes[(name, die * COLUMNS + c)])
             per_die.append(run_model(run, params, model_challenges, 100 * index + die + 1, f"{name}_{die}"))
         responses[name] = np.array([p[0] for p in per_die])
         splits[name] = np.array([p[1] for p in per_die])
@@ -916,7 +935,7 @@ def main():
             d = c % COMPARED
             currents = [compared_currents(dies, name, d, r, fills[r]) for r in range(ROWS)]
             params += column_lines(run, n, c, own_offsets[(name, d)], noise[name]["sigma_n"],
-                                   timing[name], currents)
+                                   timing[name], currents, own_pushes[(name, d)])
         bits, split, access = run_model(run, params, compared, 900 + index, f"compared_{name}")
         compared_bits[name] = bits[:, :COMPARED].T
         compared_split[name] = split[:, :COMPARED].T
@@ -988,6 +1007,9 @@ def main():
     for name in judged_conditions:
         for d in range(COMPARED):
             print(f"v_os_mv_compared_{name}_{d} = {own_offsets[(name, d)] * 1e3:.4g}")
+            print(f"push_mv_compared_{name}_{d} = {own_pushes[(name, d)] * 1e3:.4g}")
+    own_pushes_mv = [pushes[(run.own, k)] * 1e3 for k in range(amplifiers)]
+    print(f"push_mv_sigma = {np.std(own_pushes_mv):.4g}")
     print(f"same_die_rms_pct = {same_die * 100:.3g}")
     for deck, seconds in run.cpu.items():
         print(f"cpu_s_{deck} = {seconds:.1f}")

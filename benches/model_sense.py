@@ -38,6 +38,29 @@ OFFSET_STOP_NS = {"ref":      1.1,
                   "v198_t0":  0.85,
                   "v198_t85": 0.85}
 
+# ---- Push in a balanced contention --------------------------------------------
+# Held at VDD with sense enable low from the operating point, the bitlines are
+# then pulled down together by equal sinks, each
+# carrying half the nominal contention current, until their mean reaches the
+# PUF common mode. The split p(t) that the amplifier makes of that is referred
+# to the end of the linear phase through the contention's regeneration,
+#   V_push = p(t_SE) e^-(t_SE - t_lin)/tau_c + (1/tau_c) int p(t) e^-(t - t_lin)/tau_c dt
+# over t_lin to t_SE, so that dV0 + V_push grows by the gain like the cells' split.
+# On the compared columns at tt, a sense enable pulse followed by 3.4 or 20 ns
+# of precharge before the release gave the same split within 1%.
+PUSH_RELEASE_NS = 5.0
+PUSH_EDGE_NS = 0.05
+PUSH_STEP_MAX_PS = 50       # 20 ps moved the push by 0.4%
+PUSH_HOLD_S = 1e-3          # conductance of the hold and of the common-mode sink
+
+# A shunt of 1 Tohm on every node gives the latch's floating head and tail an
+# operating point of their own for every search step. Without it each step's
+# operating point went through gmin stepping, and one step on a drawn column
+# with a slow sense inverter failed at its first time point. With it, the
+# compared columns' search at 1.62 V, 0 C gave the same offsets in a fifth of
+# the time. It carries 1.8 pA at most, against the nA of the latch's leakage.
+SEARCH_OPTION = ".option rshunt=1e12"
+
 # ---- Noise sweep -------------------------------------------------------------
 NOISE_SWEEP = "dec 20 1e3 1e12"
 NOISE_FLOOR_SHARE = 0.5     # least plausible sigma_n, as a share of the bitline kT/C
@@ -152,20 +175,94 @@ def figure(records, key):
 
 
 # ==============================================================================
+# Push in a balanced contention
+# ==============================================================================
+def push_drive(c_eff, vdd, v_trip, t_lin, v_cm, t_se, tau_c):
+    """Sink current on each bitline, the mean level at which it stops, and the
+    times through which the push is referred to t_lin.
+
+    Both sinks together carry the nominal contention current 2 C_eff (VDD -
+    V_trip) / t_lin, so the bitlines' mean falls as fast as in the nominal run.
+    """
+    if not (c_eff > 0 and 0 < t_lin < t_se and tau_c > 0 and 0 < v_cm < vdd and v_trip < vdd):
+        raise ValueError(f"push drive from C_eff {c_eff}, t_lin {t_lin}, t_SE {t_se}, tau_c {tau_c}, "
+                         f"V_cm {v_cm} at {vdd} V")
+    return {"i_half": c_eff * (vdd - v_trip) / t_lin, "v_cm": v_cm, "t_lin": t_lin,
+            "t_se": t_se, "tau_c": tau_c}
+
+
+def push_sources():
+    """Mode, hold and sink controls; every push source is off while pmode is 0."""
+    end = PUSH_RELEASE_NS + PUSH_EDGE_NS
+    return title("Push controls") + [
+        "Vpmode pmode 0 0",
+        f"Vhold hold 0 pwl(0 1 {PUSH_RELEASE_NS:g}n 1 {end:g}n 0)",
+        f"Vsink sink 0 pwl(0 0 {PUSH_RELEASE_NS:g}n 0 {end:g}n 1)",
+        "Vihalf ihalf 0 0", "Vvcmt vcmt 0 0", ""]
+
+
+def push_bitlines(tag, bl, blb):
+    """Hold at VDD, then equal sinks set by the pair's mean level."""
+    mean = f"(V({bl}) + V({blb})) / 2"
+    lines = []
+    for side, node in (("bl", bl), ("blb", blb)):
+        lines += [f"Bph{side}{tag} 0 {node} I = V(pmode) * V(hold) * {PUSH_HOLD_S:g} * (V(vdd) - V({node}))",
+                  f"Bps{side}{tag} {node} 0 I = V(pmode) * V(sink) * "
+                  f"min(V(ihalf), {PUSH_HOLD_S:g} * ({mean} - V(vcmt)))"]
+    return lines
+
+
+def push_control(name, vdd, drive, pairs):
+    """The push transient of one condition, for each (tag, bl, blb)."""
+    at = PUSH_RELEASE_NS + drive["t_lin"] * 1e9
+    se = PUSH_RELEASE_NS + drive["t_se"] * 1e9
+    tau = drive["tau_c"] * 1e9
+    lines = ["alter vpmode = 1", "alter @esae_in[gain] = 0",
+             f"alter vihalf = {drive['i_half']:.5g}", f"alter vvcmt = {drive['v_cm']:.5g}",
+             f"tran 5p {se + 0.02:.5g}n 0 {PUSH_STEP_MAX_PS:g}p",
+             f"let weight = exp(-(time * 1e9 - {at:.5g}) / {tau:.5g}) * (time * 1e9 ge {at:.5g})"]
+    for tag, bl, blb in pairs:
+        lines += [f"let push = v({bl}) - v({blb})", "let weighted = integ(push * weight)",
+                  f"meas tran p_se find push at={se:.5g}n", f"meas tran i_se find weighted at={se:.5g}n",
+                  f"let v_push = p_se * {math.exp(-(se - at) / tau):.6g} + i_se / {drive['tau_c']:.6g}",
+                  f'echo "@ {name} push {tag} = $&v_push"']
+    return lines + ["destroy all", "alter vpmode = 0", f"alter @esae_in[gain] = {vdd}"]
+
+
+def read_pushes(records, conditions, tags):
+    """{(condition, tag): push in volts}; a push as large as the swing fails."""
+    pushes = {}
+    for name, vdd, _ in conditions:
+        for tag in tags:
+            value = figure(records, (name, "push", str(tag)))
+            if abs(value) >= vdd / 2:
+                raise ValueError(f"{name}: push of {tag} is {value * 1e3:.0f} mV, a decision, not a push")
+            pushes[(name, tag)] = value
+    return pushes
+
+
+# ==============================================================================
 # Offsets at the PUF common mode
 # ==============================================================================
-def offsets_deck(run, conditions, v_cm, amplifiers, stop_ns=None):
+def offsets_deck(run, conditions, v_cm, amplifiers, drives, stop_ns=None):
+    """Offsets and pushes of the model dies' amplifiers.
+
+    Each amplifier carries the drawn column's wiring, and its bitlines are made
+    up to C_eff of the condition, so that the push meets the column's load.
+    """
     stop_ns = stop_ns or OFFSET_STOP_NS
     lines = deck_start(run, "model: sense amplifier offsets at the PUF common mode", run.header)
-    lines += output_load()
+    lines += [SEARCH_OPTION] + output_load()
     lines += ["Vdd vdd 0 1.8", "Vcm cm  0 0.6", ""]
-    lines += sae_drivers(amplifiers)
+    lines += sae_drivers(amplifiers) + push_sources()
 
     # Each amplifier is its own instance, so it draws its own mismatch.
     lines += title("Amplifiers")
     for k in range(amplifiers):
-        lines += [f"Vd{k} d{k} 0 0"] + amplifier(run, k, buffer_of(k), f"d{k}")
+        lines += [f"Vd{k} d{k} 0 0"] + amplifier(run, k, buffer_of(k), f"d{k}", wired=True)
+        lines += [f"Cpx{k} bl{k} 0 1f", f"Cpxb{k} blb{k} 0 1f"] + push_bitlines(k, f"bl{k}", f"blb{k}")
     latch = [f"v(xamp{k}.sense_bl) v(xamp{k}.sense_blb)" for k in range(amplifiers)]
+    latch += [f"v(bl{k}) v(blb{k})" for k in range(amplifiers)]
     lines += [""] + save_lines(latch) + ["", ".control"]
 
     # Bisection on every amplifier at once. Each step is a transient of its own
@@ -174,8 +271,12 @@ def offsets_deck(run, conditions, v_cm, amplifiers, stop_ns=None):
     # on the latch nodes, because at the PUF common mode both outputs rise
     # while the latch is still unresolved.
     for name, vdd, temp in conditions:
-        lines += set_condition(vdd, temp) + [f"alter vcm = {v_cm[name]:.5g}",
-                                             f"let step = {OFFSET_RANGE_V / 2:g}"]
+        extra = drives[name]["c_extra"]
+        lines += set_condition(vdd, temp) + [f"alter vcm = {v_cm[name]:.5g}"]
+        for k in range(amplifiers):
+            lines += [f"alter cpx{k} = {extra:.5g}", f"alter cpxb{k} = {extra:.5g}"]
+        lines += push_control(name, vdd, drives[name], [(k, f"bl{k}", f"blb{k}") for k in range(amplifiers)])
+        lines += [f"let step = {OFFSET_RANGE_V / 2:g}"]
         lines += [f"let split{k} = 0" for k in range(amplifiers)]
         lines += [f"repeat {OFFSET_STEPS}"]
         lines += [f"  alter vd{k} = $&split{k}" for k in range(amplifiers)]

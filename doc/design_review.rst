@@ -222,7 +222,9 @@ into the design.
      - Row model_access on both samples at tt; a trial with a slip in the
        drawn sense path (note on the model access trial).
      - Built. Trial runs at tt and ss: access_error_pct 3.7 to 10.9%
-       (transistors 1.44 ns at tt, sample 1, model 1.39 ns).
+       (transistors 1.44 ns at tt, sample 1, model 1.39 ns). Trial with the
+       drawn sae inverter NMOS at L = 1.5 um in a copy: 26.2 and 29.8% at tt,
+       so the row fails (note on the model access trial).
    * - R16
      - G from a charge injected while the wordline rises and stopped once the
        common mode has fallen 150 mV, on a nominal column whose challenge holds
@@ -234,8 +236,9 @@ into the design.
        the transistors' and the model's dV at sae.
      - Built. At tt, 1.8 V, 27 C: G = 54, C_eff = 40.9 fF against 15.3 fF of
        drawn wire, sigma_n = 0.66 mV against a bitline kT/C of 0.74 mV. The
-       cells' own trip mismatch is not in dV0; the model misses about a fifth
-       of the resolved decisions, repeatably on the same die (R17).
+       cells' own trip mismatch is not in dV0. dV0 carries each amplifier's
+       push, measured on its own die in a balanced contention with no
+       challenge (note on the model bench, section 1).
    * - R17
      - The die deck holds six compared columns and four disjoint four-row
        challenges at the reference and the own condition (1.62 V, 0 C beside
@@ -243,9 +246,9 @@ into the design.
        fails below 24 judged decisions and below a share of 0.65, and prints
        flips_transistor and flips_model.
      - Row model_agreement (own, 0.8) at every corner.
-     - Built. Trial runs at tt and ss: 45 to 47 decisions judged, agreement
-       0.745 to 0.809, so the row stands in the list of open items with its
-       attempt.
+     - Built. Trial runs at tt and sf with the push in dV0: 47 to 48
+       decisions judged, agreement 0.787 to 0.917, so the row stands in the
+       list of open items after three recorded attempts.
    * - R18
      - The loads of the 15 columns that a one-column bench leaves out are the
        drawn column's wire plus the gate capacitance on each line, with the

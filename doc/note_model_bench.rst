@@ -14,9 +14,9 @@ reference (1.8 V, 27 C) and the four supply and temperature corners.
 
 The following table lists the decks of one run.
 
-==================  ==================================================  ===========  =========================================
+==================  ==================================================  ===========  ==================================================
 deck                holds                                               conditions   gives
-==================  ==================================================  ===========  =========================================
+==================  ==================================================  ===========  ==================================================
 nominal             control, five wl_drivers, three extracted columns,  all five     t_WL, t_SE of an evaluation and a read,
                     a capacitance column and a cell, no mismatch                     V_trip, t_lin, C_eff, G, the PUF common
                                                                                      mode, the read split and its common mode
@@ -24,12 +24,12 @@ timing              16 schematic sense amplifiers with the drawn        all five
                     column's wiring, no mismatch
 noise               one schematic sense amplifier, bitlines biased      all five     sigma_n and the bitline kT/C (estimate)
                     through 100 kohm
-offsets             64 schematic sense amplifiers (four model dies)     all five     offsets at the PUF common mode
+offsets             64 schematic sense amplifiers (four model dies)     all five     offsets at the PUF common mode, pushes
 cells0 to cells3    256 cells' read devices a model die                 all five     512 read currents a die
 dies                six extracted compared columns, control, 16         two          their read currents, their decisions and
                     wl_drivers                                                       BL - BLB at sae, the far row's read access
-compared_offsets    the same six columns at the head of the netlist     two          their offsets, and a check of the die
-==================  ==================================================  ===========  =========================================
+compared_offsets    the same six columns at the head of the netlist     two          their offsets and pushes, and a check of the die
+==================  ==================================================  ===========  ==================================================
 
 The die deck holds the compared columns, each its own die, with control and a
 wl_driver for every row. It runs the reference and the corner's own
@@ -46,6 +46,16 @@ kit draws mismatch in netlist order, so the compared columns open both decks
 with the same lines under the same seed. Every run checks that both decks
 hold the same dies: row 0 of each compared column must read the same current
 in both within 3%, or the bench fails.
+
+Both offset decks carry a shunt of 1 Tohm on every node (``.option
+rshunt``), which gives the latch's floating head and tail an operating point
+of their own for each search step. In a trial with a slipped drawn sense
+inverter (note on the model access trial) one step of the compared search
+failed at its first time point without it; with it, that search at 1.62 V,
+0 C gave the same offsets in 90 s against 442 s, and the compared offset
+deck of a whole run took 125 to 156 CPU-s against 207 s. A series pair of
+controlled sources on the sense enable input, tried for a pulse before the
+push, made a search step at sf fail the same way and was left out.
 
 The model's access time is built from block runs only: t_SE of a read from the
 nominal deck, the read split I t_SE / C_eff clipped at the split that the
@@ -113,9 +123,52 @@ NMOS mismatch therefore pushes the contention the same way as its bias at
 sae, while across the mismatch dies the bits follow the offset the other way,
 so other devices of the amplifier, whose mismatch the static offset sums with
 the latch pair's, must set the push before sae. One static offset cannot
-carry both. The row stays in the list of open items with its two attempts;
-the next is a coupling for each device pair of the amplifier, measured the
-same way, with the offset search done for each pair of every die.
+carry both.
+
+The third attempt measures the push itself, on each die, in a block run that
+holds no challenge. With the wordlines low and sense enable low, the
+bitlines are held at VDD and then pulled down together by equal sinks that
+carry half the nominal contention current each (2 C_eff (VDD - V_trip) /
+t_lin in all) until their mean reaches the PUF common mode. Whatever split
+the column makes of that is its own. It is referred to the end of the linear
+phase through the contention's regeneration,
+
+  V_push = p(t_SE) exp(-(t_SE - t_lin) / tau_c)
+           + (1 / tau_c) * integral from t_lin to t_SE of p(t) exp(-(t - t_lin) / tau_c) dt,
+
+and the model adds it to dV0. The compared columns' pushes come from their
+offset deck, on the same dies; the model dies' from their sense block deck,
+whose amplifiers now carry the drawn column's wiring and bitlines made up to
+C_eff. Run by hand on the compared columns of tt, sample 1, the split at
+t_lin was +52, +39, +11, +11, -32 and -18 mV, in the order of the columns'
+offsets (28.5, 20.5, 7.5, 7.5, -16.5, -10.5 mV); the same with the precharge
+devices off and pins holding the bitlines gave the same within 2%, so the
+push is the amplifier's and not the precharge's.
+
+Over the four trial runs of the present bench (tt and sf, samples 1 and 2),
+the compared columns' V_push was 2.2 times their offset plus 15 mV
+(correlation 0.78, standard deviation 41 mV), while the schematic sense
+blocks' V_push had a standard deviation of 16 to 20 mV. A first version of the
+attempt took the split at t_lin alone (agreement 0.809 and 0.830 at tt);
+referring the whole push through the regeneration gave the figures below
+(the first attempt's sf runs are among the figures of section 2, not
+listed by sample here).
+
+=============  ==========  ==========  ==========  ==========
+agreement      tt, 1       tt, 2       sf, 1       sf, 2
+=============  ==========  ==========  ==========  ==========
+offset at sae  0.787       0.809       -           -
+with V_push    0.872       0.787       0.917       0.792
+=============  ==========  ==========  ==========  ==========
+
+The push lifts the agreement of the sample 1 dies, whose columns carry large
+pushes of both signs, and leaves sample 2 about where it was: there the
+misses are on columns with pushes of 5 to 60 mV that the transistors do not
+follow in every challenge. The row stays in the list of open items after
+these three attempts, with the figures of the CI run in the README. The
+larger offsets and pushes of the drawn columns against the schematic blocks
+also mean that the model dies, whose amplifiers are schematic, carry less
+of both than the drawn macro would; this is not in the BER figures.
 
 3 Run time
 ==========

@@ -81,20 +81,20 @@ The spacing is therefore 50 ps, and the record below halves it to 25 ps.
 
 The decks with every step limit halved (breakpoints every 25 ps, largest
 step 1 ns) are written by ``benches/make_benches.py --step-scale 0.5``, as
-``make convergence`` does. On 2026-12-23 the commands of that target were
-run with the present design (the drawn column with the symmetric bitcell
-and the narrowed sae lanes, gated accumulator clock): ``signoff sim
-signoff/bitline.toml column_puf array_puf --corner tt,ss --out
-build/records/chosen`` and the same benches of the halved decks into
+``make convergence`` does. On 2026-12-24 that target was run (``make
+convergence JOBS=3``) on the design of commit 08c8a10, whose column_puf and
+array_puf decks carry the loads of the 15 columns left out of column_puf from
+the drawn column and drive array_puf from the sequencer's RTL through
+d_cosim: ``signoff sim signoff/bitline.toml column_puf array_puf --corner
+tt,ss --out build/records/chosen``, the same benches of the halved decks into
 ``build/records/halved_runs``, then ``python3 -m bitline.convergence
 build/records/halved_runs/spec build/records/chosen/spec``. A decision is
 judged where \|BL - BLB\| at sae is 40 mV or more in both runs.
 
 The sign-off's array_puf run has no mismatch, so its 16 columns are equal
-and split by 5 to 6 mV at tt and under 1 mV at ss: none is judged. Sample 1
-of array_puf with mismatch was therefore run by hand in both decks, from
-copies of the two run folders with ``MC_MM_SWITCH=1`` and tool note 2.16's
-``.spiceinit`` (``build/records/apmm``).
+and split by 7 mV at tt and by less than 0.5 mV at ss: none is judged. The
+hand run of array_puf with mismatch that an earlier record made (section 7)
+was not repeated on the sequencer-driven deck.
 
 .. list-table::
    :header-rows: 1
@@ -106,35 +106,26 @@ copies of the two run folders with ``MC_MM_SWITCH=1`` and tool note 2.16's
      - largest shift of BL - BLB
    * - column_puf, 20 dies at tt
      - 80
-     - 79
+     - 80
      - 0
-     - 89.5 mV (sample 18, third evaluation, -308 against -397 mV)
+     - 139.1 mV (sample 3, fourth evaluation, +239 against +100 mV)
    * - column_puf, 20 dies at ss
      - 80
-     - 59
+     - 67
      - 0
-     - 109.1 mV (sample 2, first evaluation, -513 against -622 mV)
+     - 46.9 mV (sample 14, fourth evaluation, -678 against -631 mV)
    * - array_puf, no mismatch, tt and ss
      - 32
      - 0
-     - 0
+     - 0 judged; 16 unjudged at ss
      - 0.4 mV
-   * - array_puf, sample 1 with mismatch, tt
-     - 16
-     - 15
-     - 0
-     - 45.7 mV (column 15, -36 against -81 mV)
-   * - array_puf, sample 1 with mismatch, ss
-     - 16
-     - 14
-     - 0
-     - 37.2 mV
 
-Every judged decision was unchanged, and so was every response word of
-array_puf (0x26A6 at tt and 0xA6A6 at ss with mismatch, 0xFFFF at tt and
-0x0000 at ss without). One column_puf decision under 40 mV changed: sample
-13 at tt, second evaluation, +68 mV and 1 with the chosen step against
-+36 mV and 0 halved. Section 7 lists every decision.
+Every judged decision was unchanged, and so was every column_puf bit,
+judged or not. At ss without mismatch the 16 equal columns of array_puf sit
+at 0 mV at sae in both runs, and their bit was 1 with the halved step and 0
+with the chosen step (response word 0xFFFF against 0x0000); at tt the word was
+0xFFFF in both. A balanced column with no mismatch is undecided by design,
+and its bit there follows the solver. Section 7 lists every decision.
 
 2 History of a balanced evaluation
 ==================================
@@ -337,56 +328,56 @@ The printed output of ``python3 -m bitline.convergence`` for the runs of
 section 1.2, halved runs first. Each entry is BL - BLB at sae in mV and the
 response bit, halved step / chosen step; array_puf lists its 16 columns.
 
-Sign-off decks (column_puf with 20 dies a corner, array_puf without mismatch):
+Sign-off decks of 2026-12-24 (column_puf with 20 dies a corner, array_puf without mismatch):
 
 ::
 
     run                          decisions judged changed shift mV  dv_mv and bit, first / second
-    array_puf/ss                        16      0       0      0.0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0  0:0/0:0
-    array_puf/tt                        16      0       0      0.4  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1  5:1/6:1
-    column_puf/ss_sample_1               4      4       0     15.7  -765:0/-767:0  -228:0/-228:0  -86:0/-87:0  -183:0/-167:0
-    column_puf/ss_sample_10              4      3       0     11.6  -473:0/-485:0  -765:0/-765:0  778:1/778:1  20:1/19:1
-    column_puf/ss_sample_11              4      1       0      3.1  40:1/39:1  -34:0/-33:0  -40:0/-41:0  124:1/128:1
-    column_puf/ss_sample_12              4      3       0      6.6  -773:0/-773:0  11:1/4:1  -753:0/-753:0  -116:0/-112:0
-    column_puf/ss_sample_13              4      2       0      2.0  210:1/210:1  40:0/39:0  -1:0/-3:0  765:1/766:1
-    column_puf/ss_sample_14              4      4       0     38.8  -745:0/-745:0  90:1/87:1  -138:0/-132:0  -441:0/-402:0
-    column_puf/ss_sample_15              4      3       0     29.8  -33:1/-34:1  -58:1/-60:1  270:1/300:1  -748:0/-748:0
-    column_puf/ss_sample_16              4      4       0     57.8  -772:0/-772:0  -164:0/-173:0  276:1/334:1  243:1/261:1
-    column_puf/ss_sample_17              4      2       0      3.0  -69:0/-69:0  -6:0/-3:0  -767:0/-767:0  -28:0/-26:0
-    column_puf/ss_sample_18              4      2       0      4.2  -761:0/-760:0  -92:0/-93:0  34:1/33:1  8:0/3:0
-    column_puf/ss_sample_19              4      3       0     19.9  -85:0/-92:0  43:1/44:1  -29:1/-21:1  -359:0/-339:0
-    column_puf/ss_sample_2               4      4       0    109.1  -622:0/-513:0  793:1/793:1  809:1/810:1  58:0/63:0
-    column_puf/ss_sample_20              4      3       0     53.7  -750:0/-754:0  498:1/444:1  -18:1/-22:1  707:1/703:1
-    column_puf/ss_sample_3               4      3       0      3.0  -761:0/-761:0  -760:0/-763:0  -159:0/-161:0  21:0/20:0
-    column_puf/ss_sample_4               4      2       0      2.2  31:1/32:1  -157:0/-159:0  -30:1/-29:1  743:1/741:1
-    column_puf/ss_sample_5               4      4       0     16.1  98:1/115:1  -751:0/-751:0  53:1/52:1  -135:0/-140:0
-    column_puf/ss_sample_6               4      3       0     36.7  -64:0/-72:0  7:0/8:0  172:1/183:1  583:1/620:1
-    column_puf/ss_sample_7               4      3       0     16.9  573:1/572:1  -340:0/-357:0  -4:1/-2:1  769:1/770:1
-    column_puf/ss_sample_8               4      3       0      6.8  6:1/6:1  -201:0/-204:0  61:1/62:1  -544:0/-538:0
-    column_puf/ss_sample_9               4      3       0     20.5  588:1/609:1  -7:1/-8:1  225:1/232:1  117:1/116:1
-    column_puf/tt_sample_1               4      4       0      7.3  -936:0/-935:0  -917:0/-918:0  -673:0/-666:0  -921:0/-922:0
-    column_puf/tt_sample_10              4      4       0     20.0  -866:0/-846:0  -944:0/-945:0  938:1/938:1  843:1/855:1
-    column_puf/tt_sample_11              4      4       0     12.6  373:1/371:1  -491:0/-503:0  -620:0/-632:0  860:1/863:1
-    column_puf/tt_sample_12              4      4       0     28.6  -933:0/-933:0  878:1/876:1  -926:0/-926:0  -751:0/-722:0
-    column_puf/tt_sample_13              4      3       0     31.4  917:1/915:1  36:0/68:1  -764:0/-752:0  930:1/930:1
-    column_puf/tt_sample_14              4      4       0      4.4  -912:0/-913:0  875:1/879:1  -873:0/-878:0  -895:0/-895:0
-    column_puf/tt_sample_15              4      4       0     13.7  224:1/237:1  97:1/93:1  928:1/929:1  -918:0/-918:0
-    column_puf/tt_sample_16              4      4       0      2.1  -948:0/-948:0  -937:0/-939:0  909:1/910:1  924:1/926:1
-    column_puf/tt_sample_17              4      4       0     33.4  -822:0/-831:0  -537:0/-504:0  -933:0/-934:0  -851:0/-851:0
-    column_puf/tt_sample_18              4      4       0     89.5  -931:0/-932:0  -924:0/-924:0  -397:0/-308:0  874:1/874:1
-    column_puf/tt_sample_19              4      4       0     85.1  -885:0/-889:0  866:1/875:1  -329:0/-244:0  -928:0/-928:0
-    column_puf/tt_sample_2               4      4       0     88.0  -936:0/-936:0  945:1/945:1  972:1/971:1  302:1/215:1
-    column_puf/tt_sample_20              4      4       0      5.1  -959:0/-959:0  921:1/922:1  838:1/843:1  925:1/925:1
-    column_puf/tt_sample_3               4      4       0     50.7  -935:0/-935:0  -953:0/-953:0  -930:0/-931:0  102:1/51:1
-    column_puf/tt_sample_4               4      4       0     21.5  874:1/876:1  -878:0/-877:0  783:1/762:1  911:1/912:1
-    column_puf/tt_sample_5               4      4       0      3.6  877:1/876:1  -902:0/-902:0  834:1/838:1  -864:0/-863:0
-    column_puf/tt_sample_6               4      4       0     30.6  -860:0/-866:0  -238:0/-268:0  884:1/887:1  914:1/914:1
-    column_puf/tt_sample_7               4      4       0     32.9  944:1/945:1  -906:0/-906:0  527:1/560:1  959:1/958:1
-    column_puf/tt_sample_8               4      4       0      6.9  906:1/913:1  -906:0/-907:0  902:1/904:1  -930:0/-929:0
-    column_puf/tt_sample_9               4      4       0     74.0  947:1/947:1  444:1/370:1  930:1/930:1  881:1/884:1
+    array_puf/ss                        16      0       0      0.0  0:1/0:0  0:1/0:0  0:1/0:0  0:1/0:0  0:1/0:0  0:1/0:0  0:1/0:0  0:1/0:0  0:1/0:0  0:1/0:0  0:1/0:0  0:1/0:0  0:1/0:0  0:1/0:0  0:1/0:0  0:1/0:0
+    array_puf/tt                        16      0       0      0.4  7:1/7:1  7:1/7:1  7:1/7:1  7:1/7:1  7:1/7:1  7:1/7:1  7:1/7:1  7:1/7:1  7:1/7:1  7:1/7:1  7:1/7:1  7:1/7:1  7:1/7:1  7:1/7:1  7:1/7:1  7:1/7:1
+    column_puf/ss_sample_1               4      4       0      9.7  -787:0/-787:0  -372:0/-377:0  -108:0/-107:0  -203:0/-213:0
+    column_puf/ss_sample_10              4      4       0      7.9  -164:0/-156:0  -781:0/-781:0  794:1/794:1  54:1/58:1
+    column_puf/ss_sample_11              4      3       0      2.9  64:1/63:1  -31:0/-32:0  -53:0/-54:0  147:1/150:1
+    column_puf/ss_sample_12              4      3       0      5.1  -784:0/-784:0  1:1/-2:1  -771:0/-771:0  -128:0/-123:0
+    column_puf/ss_sample_13              4      3       0      8.0  250:1/244:1  56:0/61:0  8:0/16:0  784:1/785:1
+    column_puf/ss_sample_14              4      4       0     46.9  -762:0/-762:0  107:1/105:1  -101:0/-93:0  -678:0/-631:0
+    column_puf/ss_sample_15              4      3       0     19.3  -11:1/-11:1  -40:1/-41:1  313:1/333:1  -764:0/-764:0
+    column_puf/ss_sample_16              4      4       0      7.2  -784:0/-784:0  -161:0/-169:0  300:1/303:1  307:1/312:1
+    column_puf/ss_sample_17              4      2       0      0.7  -80:0/-80:0  -2:0/-2:0  -785:0/-785:0  -22:0/-23:0
+    column_puf/ss_sample_18              4      3       0      3.5  -777:0/-777:0  -89:0/-91:0  62:1/65:1  22:0/18:0
+    column_puf/ss_sample_19              4      3       0     19.8  -117:0/-117:0  56:1/59:1  12:1/15:1  -671:0/-691:0
+    column_puf/ss_sample_2               4      4       0      3.1  -733:0/-735:0  804:1/804:1  821:1/821:1  106:0/103:0
+    column_puf/ss_sample_20              4      3       0      2.6  -790:0/-789:0  762:1/764:1  -7:1/-4:1  767:1/767:1
+    column_puf/ss_sample_3               4      3       0      5.9  -774:0/-774:0  -794:0/-795:0  -207:0/-210:0  29:0/23:0
+    column_puf/ss_sample_4               4      4       0      3.3  63:1/60:1  -204:0/-205:0  -53:1/-51:1  768:1/768:1
+    column_puf/ss_sample_5               4      4       0      6.7  82:1/88:1  -766:0/-765:0  67:1/66:1  -159:0/-161:0
+    column_puf/ss_sample_6               4      3       0      5.9  -58:0/-62:0  -2:0/-3:0  215:1/221:1  722:1/722:1
+    column_puf/ss_sample_7               4      3       0      8.0  784:1/786:1  -607:0/-599:0  -6:1/-8:1  788:1/782:1
+    column_puf/ss_sample_8               4      3       0     17.8  -6:1/-7:1  -319:0/-337:0  90:1/87:1  -734:0/-734:0
+    column_puf/ss_sample_9               4      4       0     18.0  739:1/730:1  -42:0/-47:0  309:1/298:1  192:1/210:1
+    column_puf/tt_sample_1               4      4       0     10.9  -962:0/-963:0  -946:0/-947:0  -878:0/-867:0  -954:0/-951:0
+    column_puf/tt_sample_10              4      4       0     10.3  -871:0/-860:0  -966:0/-966:0  962:1/961:1  910:1/912:1
+    column_puf/tt_sample_11              4      4       0     41.9  861:1/855:1  -621:0/-579:0  -861:0/-855:0  906:1/904:1
+    column_puf/tt_sample_12              4      4       0      1.0  -953:0/-953:0  914:1/914:1  -949:0/-948:0  -865:0/-866:0
+    column_puf/tt_sample_13              4      4       0     46.9  949:1/948:1  108:1/61:1  -897:0/-900:0  954:1/954:1
+    column_puf/tt_sample_14              4      4       0      1.4  -936:0/-936:0  916:1/916:1  -908:0/-910:0  -924:0/-923:0
+    column_puf/tt_sample_15              4      4       0     41.0  843:1/837:1  662:1/621:1  951:1/951:1  -940:0/-939:0
+    column_puf/tt_sample_16              4      4       0      0.6  -962:0/-962:0  -959:0/-960:0  931:1/931:1  948:1/948:1
+    column_puf/tt_sample_17              4      4       0     72.5  -925:0/-926:0  -731:0/-658:0  -956:0/-956:0  -910:0/-908:0
+    column_puf/tt_sample_18              4      4       0     14.8  -952:0/-952:0  -954:0/-954:0  258:1/244:1  945:1/947:1
+    column_puf/tt_sample_19              4      4       0     90.0  -931:0/-933:0  939:1/940:1  556:1/646:1  -952:0/-952:0
+    column_puf/tt_sample_2               4      4       0     43.0  -962:0/-961:0  968:1/968:1  997:1/997:1  818:1/861:1
+    column_puf/tt_sample_20              4      4       0      3.0  -980:0/-980:0  948:1/948:1  931:1/934:1  947:1/947:1
+    column_puf/tt_sample_3               4      4       0    139.1  -952:0/-952:0  -975:0/-975:0  -957:0/-957:0  239:1/100:1
+    column_puf/tt_sample_4               4      4       0      6.0  923:1/923:1  -923:0/-921:0  811:1/805:1  934:1/934:1
+    column_puf/tt_sample_5               4      4       0      5.2  911:1/906:1  -925:0/-924:0  906:1/904:1  -906:0/-905:0
+    column_puf/tt_sample_6               4      4       0     15.2  -913:0/-915:0  -704:0/-689:0  925:1/924:1  939:1/938:1
+    column_puf/tt_sample_7               4      4       0     40.5  969:1/969:1  -929:0/-928:0  779:1/820:1  979:1/979:1
+    column_puf/tt_sample_8               4      4       0      2.1  942:1/944:1  -942:0/-942:0  939:1/939:1  -955:0/-955:0
+    column_puf/tt_sample_9               4      4       0     57.0  973:1/972:1  88:1/145:1  953:1/953:1  918:1/917:1
     changed decisions with |BL-BLB| of 40 mV or more: 0
 
-array_puf, sample 1 with mismatch, run by hand:
+array_puf, sample 1 with mismatch, run by hand on the deck before the sequencer (an earlier record):
 
 ::
 

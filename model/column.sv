@@ -23,6 +23,7 @@ module column #(
   real v_os;                 // sense offset at the PUF common mode
   real sigma_n;              // sense noise, .noise estimate
   real tau_sa, t_0;          // sense regeneration and output delay
+  real v_push;               // amplifier's own split at t_lin, balanced contention
 
   // ---- Condition figures, shared by the columns ---------------------------------
   real vdd, v_trip;          // supply, cells' trip level on the bitlines
@@ -44,7 +45,7 @@ module column #(
   // ---- Contention ----------------------------------------------------------------
   // dI  = sum over rows holding 1 of I1 - sum over rows holding 0 of I0
   // t_lin = 2 C_BL (VDD - V_trip) / sum of the active currents
-  // dV0 = dI t_lin / C_BL + (VDD - V_trip) dC / C_BL
+  // dV0 = dI t_lin / C_BL + (VDD - V_trip) dC / C_BL + V_push
   // dV  = dV0 exp((t_SE - t_lin) / tau_c), clipped to the swing
   function automatic real split_at_sae(input logic [15:0] rows);
     real d_i, i_total, t_lin, dv0, dv;
@@ -63,7 +64,7 @@ module column #(
     end
     if (i_total <= 0.0) return 0.0;
     t_lin = 2.0 * c_bl * (vdd - v_trip) / i_total;
-    dv0 = d_i * t_lin / c_bl + (vdd - v_trip) * (c_bl - c_blb) / c_bl;
+    dv0 = d_i * t_lin / c_bl + (vdd - v_trip) * (c_bl - c_blb) / c_bl + v_push;
     dv = (t_se > t_lin) ? dv0 * $exp((t_se - t_lin) / tau_c) : dv0;
     return clip(dv);
   endfunction
@@ -129,12 +130,12 @@ module column #(
 
   // ---- Figures from +model_params=FILE ------------------------------------------------
   // Lines are "name value" for the condition, and for each column
-  // "column C c_bl c_blb v_os sigma_n tau_sa t_0" and "cell C ROW i_zero i_one",
+  // "column C c_bl c_blb v_os sigma_n tau_sa t_0 v_push" and "cell C ROW i_zero i_one",
   // all in SI units. Each column keeps its own lines.
   task automatic load(input string path);
     integer fd, n, index, row;
     string  name, rest;
-    real    value, v1, v2, v3, v4, v5, v6;
+    real    value, v1, v2, v3, v4, v5, v6, v7;
     int     cells_read;
     logic   column_read;
     cells_read = 0;
@@ -143,10 +144,10 @@ module column #(
     if (fd == 0) $fatal(1, "model: can't open %s", path);
     while ($fscanf(fd, "%s", name) == 1) begin
       if (name == "column") begin
-        n = $fscanf(fd, "%d %f %f %f %f %f %f", index, v1, v2, v3, v4, v5, v6);
-        if (n != 7) $fatal(1, "model: bad column line in %s", path);
+        n = $fscanf(fd, "%d %f %f %f %f %f %f %f", index, v1, v2, v3, v4, v5, v6, v7);
+        if (n != 8) $fatal(1, "model: bad column line in %s", path);
         if (index == INDEX) begin
-          c_bl = v1; c_blb = v2; v_os = v3; sigma_n = v4; tau_sa = v5; t_0 = v6;
+          c_bl = v1; c_blb = v2; v_os = v3; sigma_n = v4; tau_sa = v5; t_0 = v6; v_push = v7;
           column_read = 1'b1;
         end
       end else if (name == "cell") begin

@@ -58,6 +58,60 @@ def test_offset_one_step_inside_the_edge_passes():
     assert ms.read_offsets(records, CONDITIONS, 2)[("ref", 1)] == pytest.approx(-inside)
 
 
+# ---- Push -----------------------------------------------------------------------
+def push_records():
+    return {("ref", "push", "0"): 0.0518, ("ref", "push", "1"): -0.0184,
+            ("v162_t0", "push", "0"): 0.0612, ("v162_t0", "push", "1"): -0.0023}
+
+
+def test_push_known_answer():
+    pushes = ms.read_pushes(push_records(), CONDITIONS, range(2))
+    assert pushes == {("ref", 0): 0.0518, ("ref", 1): -0.0184,
+                      ("v162_t0", 0): 0.0612, ("v162_t0", 1): -0.0023}
+
+
+def test_push_missing_value_fails():
+    records = push_records()
+    del records[("ref", "push", "1")]
+    with pytest.raises(ValueError, match="missing"):
+        ms.read_pushes(records, CONDITIONS, range(2))
+
+
+@pytest.mark.parametrize("value", ["5.2e-2V", float("nan"), None])
+def test_push_garbled_value_fails(value):
+    records = push_records()
+    records[("v162_t0", "push", "0")] = value
+    with pytest.raises(ValueError):
+        ms.read_pushes(records, CONDITIONS, range(2))
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_push_of_half_the_supply_is_a_decision(sign):
+    records = push_records()
+    records[("v162_t0", "push", "1")] = sign * 0.81
+    with pytest.raises(ValueError, match="decision"):
+        ms.read_pushes(records, CONDITIONS, range(2))
+    records[("v162_t0", "push", "1")] = sign * 0.80
+    assert ms.read_pushes(records, CONDITIONS, range(2))[("v162_t0", 1)] == sign * 0.80
+
+
+def test_push_drive_known_answer():
+    drive = ms.push_drive(40e-15, 1.8, 0.66, 0.15e-9, 0.74, 1.13e-9, 0.25e-9)
+    assert drive["i_half"] == pytest.approx(304e-6, rel=1e-9)
+    assert drive["v_cm"] == 0.74 and drive["t_lin"] == 0.15e-9 and drive["t_se"] == 1.13e-9
+
+
+@pytest.mark.parametrize("args", [(0.0, 1.8, 0.66, 0.15e-9, 0.74, 1.13e-9, 0.25e-9),
+                                  (40e-15, 1.8, 0.66, -0.15e-9, 0.74, 1.13e-9, 0.25e-9),
+                                  (40e-15, 1.8, 0.66, 0.15e-9, 1.9, 1.13e-9, 0.25e-9),
+                                  (40e-15, 1.8, 1.9, 0.15e-9, 0.74, 1.13e-9, 0.25e-9),
+                                  (40e-15, 1.8, 0.66, 1.2e-9, 0.74, 1.13e-9, 0.25e-9),
+                                  (40e-15, 1.8, 0.66, 0.15e-9, 0.74, 1.13e-9, 0.0)])
+def test_push_drive_refuses_impossible_figures(args):
+    with pytest.raises(ValueError, match="push drive"):
+        ms.push_drive(*args)
+
+
 # ---- Noise ---------------------------------------------------------------------
 def noise_records():
     return {("ref", "sigma_n"): 0.93e-3, ("ref", "ktc"): 0.735e-3,

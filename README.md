@@ -89,15 +89,15 @@ sense offset come from the schematic cells alone.
 | flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0, 0, at most 0 | 5.403 ns, 0.101 ns, 0 | slow, fast Liberty | sequencer_flow, CI run of 34d18d7 |
 
 The model rows came later, and their figures below come from trial runs of the present design with
-`signoff sim signoff/bitline.toml model --corner CORNER` (two mismatch samples a corner, compared columns
+`signoff sim signoff/bitline.toml model --corner tt,sf` (two mismatch samples a corner, compared columns
 extracted, sense and cell blocks on their schematics), not from that CI run.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
-| model_ber | at most 0.1 | 0.0175 | ss, sample 1, 1.62 V 0 C against 1.8 V 27 C | model, 2 samples a corner |
-| model_access | at most 15% | 9.40% | tt, sample 2 (11.47% at fs in a trial outside the row's corner) | model, 2 samples at tt |
-| hamming_between (stretch) | 0.45 to 0.55 | 0.506 to 0.510 | every corner | model |
-| model_agreement (own row) | at least 0.8 | 0.729 (0.729 to 0.833) | fs, sample 2 | model, open item |
+| model_ber | at most 0.1 | 0.0226 | tt, sample 2, 1.62 V 85 C against 1.8 V 27 C | model, 2 samples a corner |
+| model_access | at most 15% | 9.40% | tt, sample 2 (9.82% at sf in a trial outside the row's corner) | model, 2 samples at tt |
+| hamming_between (stretch) | 0.45 to 0.55 | 0.501 to 0.506 | tt and sf | model |
+| model_agreement (own row) | at least 0.8 | 0.787 (0.787 to 0.917) | tt, sample 2 | model, open item |
 
 read_power is met with a margin of 0.9%. The drawn column's wiring had raised it from 0.254 mW (schematic
 column) to 0.426 mW; narrower, wider-spaced sae lanes and an accumulator clock gated by acc_load brought it
@@ -205,10 +205,13 @@ offset deck take most of it.
 Longer runs are make targets whose results are kept in `doc/records.rst`: `make convergence` (every step
 limit halved), `make crossings` (array and array_puf at ss 1.98 V 0 C and ff 1.62 V 85 C) and
 `make puf_conditions` (column_puf's 20 dies at tt over the four supply and temperature corners). Their
-commands were run on 2026-12-23 on the present design (extracted column):
+commands were run on 2026-12-23 on the design of that day (extracted column), and the step-halving record
+again on 2026-12-24 with the present side loads and the sequencer-driven array_puf:
 
-- every step limit halved: none of 138 judged column_puf decisions (20 dies at tt and at ss) and none of
-  29 judged array_puf decisions (one die with mismatch at tt and at ss) changed;
+- every step limit halved (2026-12-24): none of 147 judged column_puf decisions (20 dies at tt and at ss)
+  and no column_puf bit changed; array_puf's 16 equal columns without mismatch are undecided at ss (0 mV
+  at sae) and their word changed there with the step, and the hand run of array_puf with mismatch was not
+  repeated on the sequencer-driven deck;
 - transistor bit error rate of 20 dies against 1.8 V and 27 C: 0.014 at 1.62 V 0 C, 0.037 at 1.98 V 0 C,
   0.026 at 1.62 V 85 C and 0.025 at 1.98 V 85 C, with 0.138 of the evaluations unresolved at 1.62 V 0 C and
   a share of 1s of 0.46 to 0.51;
