@@ -232,6 +232,9 @@ def main(argv=None):
         print(f"{name} = {value:.6g}")
     if args.table:
         print_table(couplings, rows=args.table)
+    # its own CPU time, for the run-time table of CI like every command bench
+    used = os.times()
+    print(f"cpu_s = {used.user + used.system:.2f}")
     return 0
 
 

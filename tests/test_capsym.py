@@ -97,6 +97,7 @@ def test_command_line():
     printed = dict(line.split(" = ") for line in done.stdout.splitlines())
     assert float(printed["worst_mismatch_pct"]) == pytest.approx(3.84615, rel=1e-5)
     assert float(printed["worst_coupling_pct"]) == pytest.approx(100 * 0.2 / 5.2, rel=1e-5)
+    assert 0 <= float(printed["cpu_s"]) < 60
 
     done = subprocess.run([sys.executable, "-m", "bitline.capsym"], cwd=ROOT, capture_output=True, text=True,
                           env={"PATH": "/usr/bin:/bin"})
