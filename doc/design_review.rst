@@ -238,7 +238,10 @@ into the design.
        drawn wire, sigma_n = 0.66 mV against a bitline kT/C of 0.74 mV. The
        cells' own trip mismatch is not in dV0. dV0 carries each amplifier's
        push, measured on its own die in a balanced contention with no
-       challenge (note on the model bench, section 1).
+       challenge (note on the model bench, section 1). Over the ten runs of
+       the clean-clone CI run of e1e5565 the compared decisions flipped 9
+       times on the transistors and 3 times on the model, so the flips do not
+       show that the trip mismatch can be left out; it is not settled.
    * - R17
      - The die deck holds six compared columns and four disjoint four-row
        challenges at the reference and the own condition (1.62 V, 0 C beside
@@ -246,9 +249,9 @@ into the design.
        fails below 24 judged decisions and below a share of 0.65, and prints
        flips_transistor and flips_model.
      - Row model_agreement (own, 0.8) at every corner.
-     - Built. Trial runs at tt and sf with the push in dV0: 47 to 48
-       decisions judged, agreement 0.787 to 0.917, so the row stands in the
-       list of open items after three recorded attempts.
+     - Built. CI run of e1e5565 with the push in dV0: 45 to 48 decisions
+       judged a run, agreement 0.729 to 0.917, so the row stands in the list
+       of open items after three recorded attempts.
    * - R18
      - The loads of the 15 columns that a one-column bench leaves out are the
        drawn column's wire plus the gate capacitance on each line, with the

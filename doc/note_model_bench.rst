@@ -65,7 +65,11 @@ deck's read gives the transistors' access and nothing to the model.
 2 Figures
 =========
 
-The figures below come from trial runs of the present bench,
+The figures of the present bench, with the push of section 1, come from the
+clean-clone CI run of e1e5565 and stand in the README's results: worst BER
+0.0148 to 0.0289, hd_frac 0.501 to 0.509, access_error_pct 2.6 to 11.5%,
+agreement 0.729 to 0.917 on 45 to 48 judged decisions, and 682 to 829 CPU-s
+a run. The figures below come from trial runs of the bench before the push,
 ``signoff sim signoff/bitline.toml model --corner tt,ss`` (samples 1 and 2,
 compared columns extracted, sense and cell blocks on their schematics), four
 runs at once on one machine.

@@ -88,16 +88,21 @@ sense offset come from the schematic cells alone.
 | sequencer_bench, sequencer_cycles, sequencer_reset | 0, at most 72, 0 | 0 failures, 66 cycles, 0 outputs | | sequencer, CI run of 34d18d7 |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0, 0, at most 0 | 5.403 ns, 0.101 ns, 0 | slow, fast Liberty | sequencer_flow, CI run of 34d18d7 |
 
-The model rows came later, and their figures below come from trial runs of the present design with
-`signoff sim signoff/bitline.toml model --corner tt,sf` (two mismatch samples a corner, compared columns
-extracted, sense and cell blocks on their schematics), not from that CI run.
+The model rows came later, and their figures below come from the clean-clone CI run of commit e1e5565 on
+2026-12-24 (the model bench on both mismatch samples of every corner, compared columns extracted, sense and
+cell blocks on their schematics), which ended SIGNOFF OPEN with model_agreement in the list of open items.
 
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
-| model_ber | at most 0.1 | 0.0226 | tt, sample 2, 1.62 V 85 C against 1.8 V 27 C | model, 2 samples a corner |
-| model_access | at most 15% | 9.40% | tt, sample 2 (9.82% at sf in a trial outside the row's corner) | model, 2 samples at tt |
-| hamming_between (stretch) | 0.45 to 0.55 | 0.501 to 0.506 | tt and sf | model |
-| model_agreement (own row) | at least 0.8 | 0.787 (0.787 to 0.917) | tt, sample 2 | model, open item |
+| model_ber | at most 0.1 | 0.0289 (0.0148 to 0.0289) | ss, sample 2, worst condition against 1.8 V 27 C | model, 2 samples a corner |
+| model_access | at most 15% | 9.40% | tt, sample 2 (2.6 to 11.5% at the other corners, outside the row's corner) | model, 2 samples at tt |
+| hamming_between (stretch) | 0.45 to 0.55 | 0.501 to 0.509 | every corner | model |
+| model_agreement (own row) | at least 0.8 | 0.729 (0.729 to 0.917) | fs, sample 2 | model, open item |
+
+The same run judged 45 to 48 decisions a run and counted 0 to 3 flips between the reference and the own
+condition on the transistors and 0 to 3 on the model. The planted fault on the schematic sae inverter
+failed model_access, and a slip of the drawn sae inverter in a copy moved it to 26 to 30% at tt (note on
+the model access trial).
 
 read_power is met with a margin of 0.9%. The drawn column's wiring had raised it from 0.254 mW (schematic
 column) to 0.426 mW; narrower, wider-spaced sae lanes and an accumulator clock gated by acc_load brought it
@@ -171,21 +176,30 @@ column_read, column_puf) are written by `benches/make_benches.py` and print thei
 Every deck lets the solver's step grow to 2 ns where nothing moves, and a breakpoint source holds it near
 12 ps (at most 20 ps) from 0.4 ns to 3.4 ns after the rising clock edge of every evaluation and of every
 column_read access. Halving every step limit left each PUF decision with \|BL - BLB\| of 40 mV or more at sae
-unchanged (section 7). The table gives the runs of each bench in the sign-off and their CPU time in the CI
-run of section 3, where up to six runs shared 8 cores.
+unchanged (section 7). The table gives the runs of each bench in the sign-off and their CPU time in the clean-clone CI run of
+commit e1e5565 on 2026-12-24, where up to six runs shared 8 cores.
 
 | bench | runs | CPU time | slowest run | `minutes` |
 |---|---|---|---|---|
-| array | 5 corners | 64.6 min | 818 s | 45 |
-| array_puf | 5 corners | 34.8 min | 441 s | 30 |
-| column_read | 2, plus 2 for the planted fault | 0.3 min | 8 s | 30 |
-| cell_margins | 5 corners x 200 samples | 10.3 min | 1.7 s | 30 |
-| column_puf | 5 corners x 20 samples | 131.4 min | 110 s | 30 |
-| sense_offset | 5 corners x 100 samples | 1.4 min | 0.4 s | 30 |
+| array | 5 corners | 45.9 min | 594 s | 60 |
+| array_puf | 5 corners | 53.2 min | 676 s | 60 |
+| column_read | 2, plus 2 for the planted fault | 0.1 min | 3 s | 30 |
+| cell_margins | 5 corners x 200 samples | 6.9 min | 0.8 s | 30 |
+| column_puf | 5 corners x 20 samples | 69.6 min | 59 s | 30 |
+| sense_offset | 5 corners x 100 samples | 1.1 min | 0.2 s | 30 |
+| model | 5 corners x 2 samples | 125.7 min | 829 s | 60 |
+| sequencer | 1 | 0.2 min | 10 s | 30 |
+| sequencer_flow | 1 | 3.3 min | 196 s | 30 |
 | row_path | none in the sign-off (control and row timing, run by hand) | | | |
 
-The sign-off of `signoff/bitline.toml` took 2,900 s of wall time and 243 CPU-minutes, and the whole CI run
-2,920 s, with six runs at once because of memory.
+The sign-off of `signoff/bitline.toml` took 4,252 s of wall time and 306 CPU-minutes, and the whole CI run
+4,268 s, with six runs at once because of memory. That run exited 1 only because the run-time reader
+found no CPU time in the column configuration's capsym command, which now prints it.
+
+The one-column benches carry for the 15 columns they leave out the drawn column's wire and the gate
+capacitance on sae, pchb, wen and every wordline (sums in `benches/make_benches.py`). With them, wordline
+to sae at tt is 1.153 ns in the array and 1.048 to 1.230 ns over column_puf's 20 dies (trial runs of the
+note on the side loads, extracted column).
 
 The first cut's decks (commit da447c2) and the new ones were run side by side on one machine at tt. The
 ratios are array 0.61 against a budget of 0.5, array_puf 0.37 against 0.33 and column_puf 0.54 against
@@ -195,10 +209,10 @@ the list of open items. The note on simulation time gives
 the runs and the attempts.
 
 The model bench is a command bench that writes and runs its own decks (note on the model bench). One run
-took 575 to 640 CPU-s at tt and ss in the trial runs of section 3, while two of the first cut's column_puf
-samples ran beside them in 67 and 74 s, so a run costs about 8.6 such samples against a budget of 4; the
-budget stands in the list of open items with its three attempts. Its die deck and the compared columns'
-offset deck take most of it.
+took 575 to 640 CPU-s at tt and ss in trial runs before the push decks, while two of the first cut's
+column_puf samples ran beside them in 67 and 74 s, so a run cost about 8.6 such samples against a budget of
+4; with the push decks its runs took 682 to 829 CPU-s in the CI run above. The budget stands in the list of
+open items with its three attempts. Its die deck and the two offset decks take most of it.
 
 ## 7 Records outside CI
 
