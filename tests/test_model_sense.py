@@ -15,23 +15,38 @@ import model_sense as ms   # noqa: E402
 CONDITIONS = (("ref", 1.8, 27), ("v162_t0", 1.62, 0))
 
 
-# ---- Offsets -------------------------------------------------------------------
+# ---- Offsets and pushes ---------------------------------------------------------
+# Per-amplifier figures of the two search decks, read by the same rules
+VALUES = {"v_os": (0.0125, -0.0035, 0.0155, -0.0005), "push": (0.0518, -0.0184, 0.0612, -0.0023)}
+READERS = {"v_os": lambda records: ms.read_offsets(records, CONDITIONS, 2),
+           "push": lambda records: ms.read_pushes(records, CONDITIONS, range(2))}
+KEYS = (("ref", 0), ("ref", 1), ("v162_t0", 0), ("v162_t0", 1))
+
+
+def amplifier_records(kind):
+    return {(name, kind, str(k)): value for (name, k), value in zip(KEYS, VALUES[kind])}
+
+
 def offset_records():
-    return {("ref", "v_os", "0"): 0.0125, ("ref", "v_os", "1"): -0.0035,
-            ("v162_t0", "v_os", "0"): 0.0155, ("v162_t0", "v_os", "1"): -0.0005}
+    return amplifier_records("v_os")
 
 
-def test_offsets_known_answer():
-    offsets = ms.read_offsets(offset_records(), CONDITIONS, 2)
-    assert offsets == {("ref", 0): 0.0125, ("ref", 1): -0.0035,
-                       ("v162_t0", 0): 0.0155, ("v162_t0", 1): -0.0005}
+def push_records():
+    return amplifier_records("push")
 
 
-def test_offsets_missing_value_fails():
-    records = offset_records()
-    del records[("v162_t0", "v_os", "1")]
+@pytest.mark.parametrize("kind", ["v_os", "push"])
+def test_amplifier_figures_known_answer(kind):
+    assert READERS[kind](amplifier_records(kind)) == dict(zip(KEYS, VALUES[kind]))
+
+
+@pytest.mark.parametrize("kind", ["v_os", "push"])
+@pytest.mark.parametrize("key", [("v162_t0", "1"), ("ref", "0")])
+def test_amplifier_figures_missing_value_fails(kind, key):
+    records = amplifier_records(kind)
+    del records[(key[0], kind, key[1])]
     with pytest.raises(ValueError, match="missing"):
-        ms.read_offsets(records, CONDITIONS, 2)
+        READERS[kind](records)
 
 
 @pytest.mark.parametrize("value", ["0.01.5", float("nan"), float("inf"), None])
@@ -59,24 +74,6 @@ def test_offset_one_step_inside_the_edge_passes():
 
 
 # ---- Push -----------------------------------------------------------------------
-def push_records():
-    return {("ref", "push", "0"): 0.0518, ("ref", "push", "1"): -0.0184,
-            ("v162_t0", "push", "0"): 0.0612, ("v162_t0", "push", "1"): -0.0023}
-
-
-def test_push_known_answer():
-    pushes = ms.read_pushes(push_records(), CONDITIONS, range(2))
-    assert pushes == {("ref", 0): 0.0518, ("ref", 1): -0.0184,
-                      ("v162_t0", 0): 0.0612, ("v162_t0", 1): -0.0023}
-
-
-def test_push_missing_value_fails():
-    records = push_records()
-    del records[("ref", "push", "1")]
-    with pytest.raises(ValueError, match="missing"):
-        ms.read_pushes(records, CONDITIONS, range(2))
-
-
 @pytest.mark.parametrize("value", ["5.2e-2V", float("nan"), None])
 def test_push_garbled_value_fails(value):
     records = push_records()
