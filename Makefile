@@ -7,7 +7,7 @@ SIM     := signoff sim $(CONFIG)
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all test signoff benches layout cosim convergence crossings puf_conditions array array_puf column_read column_puf cell_margins sense_offset row_path model sequencer sequencer_flow
+.PHONY: all test check signoff benches layout cosim convergence crossings puf_conditions schematic access_temperature plots array array_puf column_read column_puf cell_margins sense_offset row_path pin_timing model sequencer sequencer_flow
 
 # ---- Main job: the whole macro at typical ----------------------------------------
 all: array
@@ -21,6 +21,30 @@ test:
 signoff: layout cosim
 	signoff run $(CONFIG)
 
+# ---- Tests and sign-off: the test command of CI --------------------------------
+# A whole-macro run holds about 3 GB, because every device carries its own
+# mismatch model, so the parallel runs are limited by memory as well as cores.
+CONFIGS      := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+SIGNOFF_JOBS ?= $(shell awk -v cores=$$(nproc) '/^MemTotal/ { jobs = int(int($$2 / 1048576) * 10 / 35); \
+                  if (jobs > cores) jobs = cores; if (jobs < 1) jobs = 1; print jobs }' /proc/meminfo)
+
+check: layout cosim
+	$(PYTHON) -m pytest -q tests
+	@echo "sign-off runs at once: $(SIGNOFF_JOBS)"
+	@status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  start=$$(date +%s); \
+	  signoff run $$config -j $(SIGNOFF_JOBS) || status=1; \
+	  echo "---- $$name: run times (wall $$(( $$(date +%s) - start )) s) ----"; \
+	  if [ -d build/signoff/$$name/spec ]; then \
+	    $(PYTHON) -m bitline.runtimes build/signoff/$$name/spec || status=1; \
+	  fi; \
+	done; \
+	echo "---- signoff/pending ----"; \
+	cat signoff/pending; \
+	exit $$status
+
 layout:
 	$(MAKE) -C layout
 
@@ -30,7 +54,7 @@ cosim:
 
 
 # ---- One bench at one corner ----------------------------------------------------
-array array_puf column_read column_puf cell_margins sense_offset row_path model: layout cosim
+array array_puf column_read column_puf cell_margins sense_offset row_path pin_timing model: layout cosim
 	$(SIM) $@ --corner $(CORNER)
 
 sequencer sequencer_flow:
@@ -64,3 +88,30 @@ puf_conditions: layout
 	test -d $(REFERENCE) || $(SIM) column_puf --corner tt -j $(JOBS) --out $(RECORDS)/puf_nominal > $(RECORDS)/puf_nominal.log
 	$(SIM) column_puf --corner tt --at vdd=1.62,1.98 --at temp=0,85 -j $(JOBS) --out $(RECORDS)/puf_corners > $(RECORDS)/puf_corners.log
 	$(PYTHON) -m bitline.bitflips $(REFERENCE) $(RECORDS)/puf_corners/spec | tee $(RECORDS)/puf_conditions.txt
+
+# Schematic column in place of the extracted one, at the sign-off's corners,
+# for the datasheet's schematic figures
+schematic: layout cosim
+	mkdir -p $(RECORDS)
+	$(SIM) array array_puf column_puf --corner tt,ss,ff,sf,fs --schematic -j $(JOBS) --out $(RECORDS)/schematic > $(RECORDS)/schematic.log
+	$(SIM) column_read --corner ss --at temp=0,85 --schematic --out $(RECORDS)/schematic_read > $(RECORDS)/schematic_read.log
+
+# Access time at ss and 1.62 V over the temperature range, extracted and schematic
+ACCESS_TEMPS := 0,15,30,45,60,75,85
+access_temperature: layout
+	mkdir -p $(RECORDS)
+	$(SIM) column_read --corner ss --at temp=$(ACCESS_TEMPS) -j $(JOBS) --out $(RECORDS)/access_temperature > $(RECORDS)/access_temperature.log
+	$(SIM) column_read --corner ss --at temp=$(ACCESS_TEMPS) --schematic -j $(JOBS) --out $(RECORDS)/access_temperature_schematic > $(RECORDS)/access_temperature_schematic.log
+
+# ---- Datasheet plots ---------------------------------------------------------------
+# SPEC is the spec folder of a whole sign-off run and LABEL names that run. The
+# access, schematic and condition records above must exist.
+SPEC  ?= build/signoff/bitline/spec
+LABEL ?= sign-off run in $(SPEC)
+plots:
+	$(PYTHON) -m bitline.plots --out doc --label "$(LABEL)" \
+	  --access $(RECORDS)/access_temperature/spec --access-schematic $(RECORDS)/access_temperature_schematic/spec \
+	  --puf $(SPEC) --puf-schematic $(RECORDS)/schematic/spec \
+	  --ber-model $(SPEC) --ber-reference $(REFERENCE) --ber-conditions $(RECORDS)/puf_corners/spec
+	$(MAKE) -C layout png
+

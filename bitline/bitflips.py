@@ -25,12 +25,15 @@ _RUN = re.compile(r"^(?P<corner>[a-z]+)_(?:(?P<condition>.+)_)?sample_(?P<sample
 def runs(spec, corner="tt", bench="column_puf"):
     """Run logs of one bench and process corner by (condition, sample)."""
     found = {}
-    for log in sorted(Path(spec).glob(f"{bench}/*/run.log")):
-        match = _RUN.match(log.parent.name)
+    for folder in sorted(path for path in Path(spec).glob(f"{bench}/*") if path.is_dir()):
+        match = _RUN.match(folder.name)
         if not match:
-            raise ValueError(f"{log.parent}: not a sample run")
+            raise ValueError(f"{folder}: not a sample run")
         if match["corner"] != corner:
             continue
+        log = folder / "run.log"
+        if not log.is_file():
+            raise FileNotFoundError(f"{folder}: no run.log")
         found[(match["condition"] or "", int(match["sample"]))] = log
     if not found:
         raise FileNotFoundError(f"{spec}: no {bench} run logs at {corner}")

@@ -13,11 +13,14 @@ RUNS_A and RUNS_B are the spec folders of two `signoff sim` runs. Every run
 folder under the first must have its twin under the second.
 """
 
+import re
 import sys
 from dataclasses import dataclass
 from pathlib import Path
 
 from bitline.spiceout import read_figures
+
+_SPLIT_LINE = re.compile(r"^\s*dv_mv_\d+\s*=", re.MULTILINE)
 
 THRESHOLD_MV = 40.0
 
@@ -52,6 +55,11 @@ def read_decisions(path):
                     key=lambda name: int(name.rsplit("_", 1)[1]))
     if not splits:
         raise ValueError(f"{path}: no dv_mv_ figures")
+
+    # read_figures drops a line whose value is not a number, so count the lines
+    printed = len(_SPLIT_LINE.findall(path.read_text(errors="replace")))
+    if printed != sum(len(figures[name]) for name in splits):
+        raise ValueError(f"{path}: a dv_mv_ line holds no number")
     word = None
     if "response" in figures:
         word = _single(figures, "response", path)

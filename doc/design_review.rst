@@ -33,8 +33,11 @@ schematic or the extracted column.
        edge, 5.1 ns before the falling edge.
      - array bench: the inputs change on the falling edge, row 15 is written
        and row 0 read next, and evaluation follows the last write-and-load
-       at once (rows checkerboard, puf_eval).
-     - Built and run at every corner in the sign-off run.
+       at once (rows checkerboard, puf_eval). The pin timing bench finds the
+       setup and hold of every searched input at each corner.
+     - Built and run at every corner in the sign-off run. The setup and hold
+       at the pins are in the datasheet (section on setup and hold), from
+       the pin timing record.
    * - R3
      - The sequencer launches every macro-side output on the falling edge.
      - array bench driven by the sequencer's RTL; flow slack rows.
@@ -81,7 +84,8 @@ schematic or the extracted column.
        in ``signoff/bitline.toml``.
      - Built. signoff labels every figure of a bench that still holds
        schematic blocks (control, wl_driver) "on the schematic", while the
-       column in it is the extracted one.
+       column in it is the extracted one. The datasheet gives both, the
+       schematic figures from ``make schematic`` (records, section 8).
 
 2 Cases from the second review
 ==============================
@@ -117,7 +121,8 @@ Both cases below hold for the plan and were taken into the design.
        sequencer shifts the bits in in this order, its testbench checks every
        row's fill word and the accumulators against the challenge, and a
        planted swap of the two bits (``tests/faults/sequencer_bit_order.patch``)
-       fails it. The datasheet is not written; the rule stands in its entry.
+       fails it. The datasheet gives the order in its section on the
+       challenge and response bit order.
 
 3 Findings of the review of the remaining plan
 ==============================================

@@ -221,63 +221,32 @@ contention (note on read power, attempt 1).
 ===========================================
 
 The commands of ``make puf_conditions`` ran column_puf's 20 dies at tt at
-1.62 V and 1.98 V, 0 C and 85 C on 2026-12-23 (``signoff sim
-signoff/bitline.toml column_puf --corner tt --at vdd=1.62,1.98 --at
-temp=0,85 --out build/records/puf_corners``, present design, extracted
-column), and ``python3 -m bitline.bitflips build/records/chosen/spec
-build/records/puf_corners/spec`` compared each response with the same die
-at 1.8 V and 27 C in the tt run of section 1.2. The dies are the same
-because the deck is the same and only the supply and temperature change
+1.8 V and 27 C (``build/records/puf_nominal``) and at 1.62 V and 1.98 V, 0 C
+and 85 C (``build/records/puf_corners``) on 2026-12-24 on commit 6bd9007
+(extracted column, three runs at once), and ``python3 -m bitline.bitflips``
+compared each response with the same die at 1.8 V and 27 C. The dies are the
+same because the deck is the same and only the supply and temperature change
 (tool note 1.13). A response counts as an error where it differs, judged
-only where \|BL - BLB\| at sae is 40 mV or more at both conditions; four
+only where |BL - BLB| at sae is 40 mV or more at both conditions; four
 evaluations a die.
 
-.. list-table::
-   :header-rows: 1
+==========================  ======  ======  ===============  ===========  ============
+condition                   judged  errors  bit error rate   unresolved   share of 1s
+==========================  ======  ======  ===============  ===========  ============
+1.8 V, 27 C (reference)                                      0.000        0.512
+1.62 V, 0 C                 75      1       0.013            0.062        0.475
+1.98 V, 0 C                 80      2       0.025            0.000        0.487
+1.62 V, 85 C                80      4       0.050            0.000        0.463
+1.98 V, 85 C                80      1       0.013            0.000        0.500
+==========================  ======  ======  ===============  ===========  ============
 
-   * - condition
-     - judged
-     - errors
-     - bit error rate
-     - unresolved (under 40 mV)
-     - share of 1s
-   * - 1.8 V, 27 C (reference)
-     -
-     -
-     -
-     - 0.000
-     - 0.487
-   * - 1.62 V, 0 C
-     - 69
-     - 1
-     - 0.014
-     - 0.138
-     - 0.487
-   * - 1.98 V, 0 C
-     - 80
-     - 3
-     - 0.037
-     - 0.000
-     - 0.475
-   * - 1.62 V, 85 C
-     - 78
-     - 2
-     - 0.026
-     - 0.025
-     - 0.463
-   * - 1.98 V, 85 C
-     - 80
-     - 2
-     - 0.025
-     - 0.000
-     - 0.512
-
-The worst transistor bit error rate is 0.037 (3 of 80) at 1.98 V and 0 C.
-Low supply and cold leave the most evaluations unresolved (11 of 80 under
-40 mV). The earlier, partial record (first drawn bitcell, before the
-column_puf deck wrote every fired row again) had no error in 113 judged
-responses at 0 C; its dies entered later evaluations holding earlier
-outcomes, so the two records are not comparable.
+The worst transistor bit error rate is 0.050 (4 of 80) at 1.62 V and 85 C.
+Low supply and cold leave the most evaluations unresolved (5 of 80 under
+40 mV). The reference run gives the same responses as the tt column_puf runs
+of the sign-off, whose deck and dies are the same. An earlier record of
+2026-12-23, before the loads standing for the other columns were corrected
+(note on the side loads), gave 0.014 to 0.037 with up to 11 of 80
+unresolved.
 
 5 Crossings of the whole macro
 ==============================
@@ -397,3 +366,119 @@ mismatch). Both gave no PUF fault and the response word 0xFFFF, with BL - BLB
 at sae of 7.07 mV (chosen steps) and 6.71 mV (halved). This is a check of the
 nominal run only; the halved runs on mismatch samples above were made on the
 deck before the sequencer.
+
+
+9 Access time over temperature
+==============================
+
+The commands of ``make access_temperature`` ran column_read at ss and 1.62 V
+at seven temperatures on 2026-12-24 on commit 6bd9007, with the extracted
+column (``build/records/access_temperature``) and with the schematic column
+(``build/records/access_temperature_schematic``). The figure is the far row's
+read, wordline 50% to q 50%, the worse of a 1 and a 0.
+
+===========  =========  =========
+temperature  extracted  schematic
+===========  =========  =========
+0 C          2.267 ns   2.051 ns
+15 C         2.264 ns   2.050 ns
+30 C         2.258 ns   2.047 ns
+45 C         2.251 ns   2.044 ns
+60 C         2.249 ns   2.044 ns
+75 C         2.249 ns   2.046 ns
+85 C         2.249 ns   2.048 ns
+===========  =========  =========
+
+The access time moves by less than 20 ps over the range. sae is timed by
+the control block's delay chain, and the bitline split at sae (1.2 to 1.4 V)
+is far above what the latch needs, so the cells' read current, which falls
+with temperature, hardly shows. The 0 C and 85 C figures equal
+those of the sign-off's column_read runs to the last digit.
+
+11 Control and row timing
+=========================
+
+``signoff sim signoff/bitline.toml row_path --corner tt,ss,ff,sf,fs --out
+build/records/row_path`` ran the row path bench (decoder, control and three
+wl_drivers on their schematics, with the lumped loads written in the deck
+before the column was drawn) on 2026-12-24 on commit 6bd9007. Every run gave
+no row or control error.
+
+======  ==========  ==========  ==============  ==============
+corner  clk to wl   wl to sae   end of pulse    write overlap
+                    (read)      after clk       of wl and wen
+======  ==========  ==========  ==============  ==============
+tt      0.419 ns    1.010 ns    3.255 ns        2.387 ns
+ss      0.654 ns    1.594 ns    4.887 ns        3.615 ns
+ff      0.318 ns    0.760 ns    2.492 ns        1.822 ns
+sf      0.500 ns    1.376 ns    4.468 ns        3.312 ns
+fs      0.531 ns    1.257 ns    3.892 ns        2.878 ns
+======  ==========  ==========  ==============  ==============
+
+The deck's sae load is the estimate made before the drawn column's wiring
+was known, so its wordline to sae is shorter than that of the whole-macro
+bench (1.153 ns at tt in the CI run), which the datasheet quotes.
+
+10 Setup and hold at the pins
+=============================
+
+``signoff sim signoff/bitline.toml pin_timing --corner tt,ss,ff,sf,fs -j 5
+--out build/records/pin_timing`` ran the pin timing bench on 2026-12-24 on
+the design of commit 6bd9007 with the bench as committed (extracted columns,
+control, row decoder and wl_drivers on their schematics, no mismatch). Each
+run made 109 transients of one cycle and took 6 to 7 minutes of wall time
+with seven runs sharing the machine. Every search bracketed its boundary
+(``unbracketed_searches = 0`` at every corner). The figures, in ns, are the
+last passing point of each search.
+
+==================  ======  ======  ======  ======  ======
+figure              tt      ss      ff      sf      fs
+==================  ======  ======  ======  ======  ======
+setup_a0_ns         0.059   0.021   0.058   0.073   0.021
+hold_a0_ns          1.071   1.728   0.801   1.447   1.342
+setup_a3_ns         0.020   -0.039  0.014   0.015   -0.017
+hold_a3_ns          1.084   1.763   0.820   1.467   1.375
+setup_re_ns         -0.897  -1.452  -0.664  -1.222  -1.155
+hold_re_ns          1.503   2.377   1.139   1.964   1.893
+setup_we_ns         -2.122  -3.282  -1.608  -3.009  -2.561
+hold_we_ns          0.407   0.606   0.323   0.447   0.577
+setup_d_ns          -2.143  -3.242  -1.619  -2.966  -2.673
+hold_d_ns           2.577   3.951   1.941   3.521   3.131
+setup_acc_load_ns   0.073   0.088   0.033   0.090   0.073
+hold_acc_load_ns    0.132   0.242   0.092   0.122   0.221
+==================  ======  ======  ======  ======  ======
+
+An earlier version of the deck, which differed only in how a search that
+fails at both ends is stopped, was run at tt with the breakpoint tick at
+50 ps instead of 100 ps and the transient's steps halved. Ten figures moved
+by less than 5 ps, and hold_a3 (1.084 to 1.106 ns) and setup_we (-2.122 to
+-2.143 ns) by one bisection step.
+
+8 Schematic column
+==================
+
+The commands of ``make schematic`` ran array, array_puf and column_puf at
+every corner, and column_read at ss at 0 and 85 C, with the schematic column
+in place of the extracted one (``signoff sim --schematic``) on 2026-12-24 on
+commit 6bd9007, four runs at once (``build/records/schematic`` and
+``schematic_read``). The datasheet gives the figures beside the sign-off's.
+The following table gives the whole-macro runs.
+
+======  ============  ===========  ==================  ==========  ============
+corner  bit errors    read power   wordline to sae     PUF faults  response
+                                   (read, row 15)                  (no mismatch)
+======  ============  ===========  ==================  ==========  ============
+tt      0             0.2263 mW    1.020 ns            0           0xFFFF
+ss      0             0.1719 mW    1.523 ns            0           0xFFFF
+ff      0             0.3283 mW    0.791 ns            0           0xFFFF
+sf      32 (0 at      0.1757 mW    1.448 ns            0           0x0000
+        20 ps)
+fs      0             0.1796 mW    1.254 ns            0           0xFFFF
+======  ============  ===========  ==================  ==========  ============
+
+The 32 bit errors at sf are two writes that fell back at the end of the pulse
+at the deck's coarse step. The same deck with every step at 20 ps, run by
+hand with the sign-off's ngspice settings, gave no bit error (note on array
+writes at the coarse step). column_puf gave 1.000 of its evaluations at
+40 mV or more at every corner, sense enable within 1.955 ns of the wordline
+(ss, die 7), and access times of 2.051 ns (0 C) and 2.048 ns (85 C).

@@ -61,3 +61,10 @@ def test_no_resolved_response_fails(tmp_path):
     write_run(others, "tt_temp_0_sample_1", [(-10, 0)])
     with pytest.raises(ValueError, match="no response resolved"):
         tally(runs(reference), runs(others))["temp_0"].ber
+
+
+def test_run_without_log_fails(tmp_path):
+    write_run(tmp_path, "tt_sample_1", [(900, 1)])
+    (tmp_path / "column_puf" / "tt_sample_2").mkdir()
+    with pytest.raises(FileNotFoundError, match="no run.log"):
+        runs(tmp_path)

@@ -70,3 +70,10 @@ def test_log_without_decisions_fails():
 def test_different_evaluations_fail():
     with pytest.raises(ValueError, match="different evaluations"):
         compare([Decision("0", 50.0, 1)], [Decision("1", 50.0, 1)])
+
+
+def test_garbled_split_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("dv_mv_0 = 120.5\nresponse_0 = 1\ndv_mv_1 = 1.2.3\nresponse_1 = 0\n")
+    with pytest.raises(ValueError, match="holds no number"):
+        read_decisions(log)

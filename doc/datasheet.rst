@@ -1,0 +1,596 @@
+=====================================================
+sutra-bitline: 16 x 16 SRAM macro with a bitline PUF
+=====================================================
+
+1 Description
+=============
+
+sutra-bitline is a 16-word by 16-bit 6T SRAM macro in SKY130 for 1.62 to
+1.98 V and 0 to 85 C at 50 MHz. Besides reading and writing, it works as a
+strong physical unclonable function (PUF) by bitline contention, after
+"Bitline PUF: Building Native Challenge-Response PUF Capability into Any SRAM"
+(Holcomb and Fu, sections 3 and 5). An accumulator flip-flop in each row marks
+the rows of a challenge, an evaluation fires all their wordlines at once, and
+the mismatch of the cells that fight on each bitline pair decides that
+column's response bit.
+
+Every analog block is a hand-written SPICE subcircuit on the kit's
+``sky130_fd_pr__nfet_01v8`` and ``pfet_01v8``. Each accumulator is the kit's
+``sky130_fd_sc_hd__dfrtp_1`` taken as transistors. The column is drawn in
+Magic, and its extracted netlist (C only) stands in every bench that holds it.
+A test-mode sequencer in SystemVerilog shifts a challenge in, loads the rows
+and shifts the response out, and a real-number model of the column gives the
+PUF's bit error rate over supply and temperature.
+
+The address is decoded into 16 row selects. Each row's wl_driver holds the
+accumulator, the row gate and the wordline driver. The control block makes
+every access a self-timed pulse from the rising edge of clk.
+
+::
+
+        clk re we eval acc_load acc_rstb                    d[15:0]
+            |                                                  |
+  a[3:0] -> row_decoder -> sel[15:0] -> 16 x wl_driver -> wl[15:0] -> 16 x column -> q[15:0]
+                                        (accumulator,             (16 bitcells, precharge,
+                                         row gate, driver)         write driver, sense amplifier,
+            |                                                      output latch)
+         control -> pchb, wlen, wen, sae, rdwr --------------------------^
+
+The following table lists the blocks, one subcircuit a file in ``cells/``.
+
+============  ================================================================
+block         contents
+============  ================================================================
+bitcell       access 0.55/0.15, pull-down 1.1/0.15, pull-up 0.42/0.3 (um)
+precharge     two PMOS to vdd and one equalizing PMOS
+write_driver  inverter pair on d, passed to BL and BLB while wen
+sense_amp     latch with PMOS and NMOS isolation, outputs gated by sae
+column        16 cells, precharge, write driver, sense amplifier, NOR output
+              latch
+row_decoder   two 2-to-4 predecoders, a NAND2 and an inverter a row
+wl_driver     accumulator clocked only with acc_load, D gate, row gate,
+              wordline driver
+control       mode decode, delay chain, pchb, wlen, wen and sae pulses
+sram16x16     top level
+============  ================================================================
+
+2 Pins
+======
+
+The macro has the following pins. Every input is combinational into the
+control block or the row path, so each must be steady around the rising edge
+of clk as section 5.2 gives.
+
+===========  =========  ===========================================================
+pin          direction  function
+===========  =========  ===========================================================
+clk          input      clock, 50 MHz; every access starts on its rising edge
+a[3:0]       input      row address
+d[15:0]      input      write data, one bit a column
+re           input      read
+we           input      write
+eval         input      PUF evaluation of every row marked in its accumulator
+acc_load     input      sets the addressed row's accumulator on the rising edge;
+                        also enables the accumulators' clock
+acc_rstb     input      clears every accumulator while low (asynchronous)
+q[15:0]      output     read data or response bit, held until the next read or
+                        evaluation
+vdd, vss     supply     1.62 to 1.98 V
+===========  =========  ===========================================================
+
+3 Operating conditions
+======================
+
+The macro is specified over the following conditions.
+
+==================  ===================================================
+quantity            range
+==================  ===================================================
+supply vdd          1.62 to 1.98 V
+temperature         0 to 85 C
+clock               50 MHz (20 ns), inputs changing on the falling edge
+q load              one ``sky130_fd_sc_hd__buf_1`` and 5 fF
+==================  ===================================================
+
+Every row is judged at the process corners below. The corner sets the
+process, the supply and the temperature together.
+
+======  =========================  ======  =====  =====================
+corner  process                    supply  temp   chosen for
+======  =========================  ======  =====  =====================
+tt      typical                    1.8 V   27 C   typical
+ss      slow NMOS, slow PMOS       1.62 V  0 C    headroom, access time
+ff      fast NMOS, fast PMOS       1.98 V  85 C   leakage, read disturb
+sf      fast NMOS, slow PMOS       1.62 V  85 C   read stability
+fs      slow NMOS, fast PMOS       1.62 V  0 C    write margin
+======  =========================  ======  =====  =====================
+
+4 Operation
+===========
+
+A cycle is 20 ns, and the inputs change on the falling edge of clk. In each
+mode the access starts on the rising edge. A read (re) or an evaluation
+(eval) raises the wordlines, fires sae after a delay chain and lowers the
+wordlines with it. A write (we) holds the wordline and the write drivers to
+the end of the pulse. Precharge restarts at the end of the pulse, and the
+sense result is held in the column's output latch until the next read or
+evaluation.
+
+The accumulators are cleared by acc_rstb and set on a rising edge where their
+row is addressed with acc_load high. Their clock is gated by acc_load, so
+they are clocked only in load cycles. A write with acc_load both writes a row
+and marks it. During eval every marked row's wordline fires.
+
+The modes re, we and eval are meant to be used one at a time. Where two are
+high in one cycle the macro gives eval priority over we and we priority over
+re: re with we writes, and eval with we evaluates and writes nothing.
+
+An evaluation leaves every fired cell holding the column's response, so a
+row must be written again before it takes part in the next challenge. The
+sequencer of section 5.3 does so.
+
+5 Timing
+========
+
+5.1 Access
+----------
+
+The table below gives the internal timing of an access. clk to wordline and
+the end of the pulse come from the row path bench with estimated loads
+(record R5, section 11, schematic blocks). Wordline to sae comes from the
+whole-macro bench (read) and column_puf (evaluation) of the CI run
+(section 12, extracted column).
+
+=====================================  ======  ======  ======  ======  ======
+quantity                               tt      ss      ff      sf      fs
+=====================================  ======  ======  ======  ======  ======
+clk 50% to wordline 50% (ns)           0.419   0.654   0.318   0.500   0.531
+wordline 50% to sae 50%, read of       1.153   1.821   0.866   1.538   1.403
+row 15, whole macro (ns)
+wordline 50% to sae 50%, evaluation,   1.230   1.963   0.921   1.688   1.530
+worst of 20 dies (ns)
+end of the pulse after clk (ns)        3.255   4.887   2.492   4.468   3.892
+=====================================  ======  ======  ======  ======  ======
+
+The access time, from wordline 50% to q 50% for the far row, is 2.267 ns at
+ss, 1.62 V and 0 C and 2.249 ns at 85 C (CI run, extracted column) against
+the specification's 5 ns. It hardly moves with temperature, because sae is
+timed by the control block's delay chain and not by the bitline. Figure 1
+gives it over the whole temperature range at ss (record R2).
+
+.. figure:: access_temperature.png
+
+   Figure 1. Access time at ss and 1.62 V against temperature, extracted and
+   schematic column (record R2).
+
+5.2 Setup and hold at the pins
+------------------------------
+
+Every input is combinational into the control block or the row path, so each
+must be steady from its setup time before the rising edge of clk until its
+hold time after it. The pin_timing bench (record R4) finds each boundary by
+bisection to 20 ps on a slice of the macro: the row decoder, the control
+block, the wl_drivers of three rows and two extracted columns holding
+complementary data, with every input through a kit buffer. A read passes
+when both columns return the right word, a write when both cells hold the
+new value, a load when the addressed accumulator is set and the others stay
+clear, and in every case no other row's wordline may rise above 10% of VDD.
+Setup and hold are taken between the 50% points of clk and of the input at
+the pins, and a negative setup means the input may arrive that long after
+the edge.
+
+The following table gives the figures at each corner and the values
+specified, which are the worst corner plus at least 0.05 ns, rounded up to
+0.1 ns. Halving the bench's step limits at tt moved two of the twelve
+figures by one bisection step (21 ps), which the 0.05 ns covers.
+
+==========  =======  ======  ======  ======  ======  ======  =========
+input       figure   tt      ss      ff      sf      fs      specified
+==========  =======  ======  ======  ======  ======  ======  =========
+a[3:0]      setup    0.059   0.021   0.058   0.073   0.021   0.2 ns
+            hold     1.084   1.763   0.820   1.467   1.375   1.9 ns
+d[15:0]     setup    -2.143  -3.242  -1.619  -2.966  -2.673  -1.5 ns
+            hold     2.577   3.951   1.941   3.521   3.131   4.1 ns
+re          setup    -0.897  -1.452  -0.664  -1.222  -1.155  -0.6 ns
+            hold     1.503   2.377   1.139   1.964   1.893   2.5 ns
+we          setup    -2.122  -3.282  -1.608  -3.009  -2.561  -1.5 ns
+            hold     0.407   0.606   0.323   0.447   0.577   0.7 ns
+acc_load    setup    0.073   0.088   0.033   0.090   0.073   0.2 ns
+            hold     0.132   0.242   0.092   0.122   0.221   0.3 ns
+==========  =======  ======  ======  ======  ======  ======  =========
+
+The address figures are the worse of a0 (first predecoder) and a3 (second
+predecoder), each moved alone; a1, a2, eval and acc_rstb were not searched.
+acc_load also gates the accumulators' clock, so it must not rise while clk is
+high, where it would give the accumulators a rising edge of their own. In
+normal use every input changes on the falling edge, which leaves 10 ns of
+setup and 10 ns of hold at 50 MHz, well above every figure in the table. The
+sequencer launches all its macro outputs there.
+
+5.3 Test-mode sequence
+----------------------
+
+The sequencer (``rtl/sequencer.sv``) drives the macro pins for one PUF
+evaluation. It shifts the challenge in on tdi, writes and marks the rows,
+evaluates once and shifts the response out on tdo. It launches every macro
+input on the falling edge of clk, half a cycle before the macro uses it, and
+captures q on the falling edge after the evaluation. A run takes 66 cycles
+from the rising edge that sees start, against the specification's 72. The
+cycles are numbered by the rising edge of clk, with start seen on edge 1.
+
+=========  =========  ==============================================================
+edges      state      macro pins at that edge
+=========  =========  ==============================================================
+1          idle       start seen, no access
+2 to 33    shift in   one challenge bit a cycle on tdi; acc_rstb low at edge 2
+34 to 49   write      row n = edge - 34 written with its fill bit in every column,
+                      its accumulator set unless its off bit is 1
+50         evaluate   eval; q captured on the falling edge after it
+51         capture    response bit 0 (column 0) on tdo
+52 to 66   shift out  response bits 1 to 15 on tdo, done with bit 15
+=========  =========  ==============================================================
+
+The self-checking Icarus testbench and the reset test pass with no failure,
+and the sequencer goes through the ORFS sky130hd flow at 50 MHz with a setup
+slack of 5.403 ns, a hold slack of 0.101 ns and no routing violation (CI run,
+slow and fast Liberty).
+
+5.4 Challenge and response bit order
+------------------------------------
+
+Each row takes a value c of 0 to 3. The high bit turns the row's wordline off
+at evaluation, and the low bit is the row's fill value, written into every
+column of the row before it. A challenge is unbiased when its active rows hold
+as many 0s as 1s. In serial form on tdi the off bit comes first, then the fill
+bit, row 0 first, so bit 2n is row n's off bit and bit 2n + 1 its fill bit.
+The response leaves on tdo column 0 first. ``bitline/challenges.py`` draws
+and packs challenges in this order.
+
+6 Electrical results
+====================
+
+6.1 Rows of the specification
+-----------------------------
+
+The table below gives each row of the specification at every corner it is
+judged at, with the worst figure's margin to its limit. The figures marked
+extracted come from the CI run (section 12), where the extracted column stands
+in every bench and control, wl_driver, row_decoder and the cell benches stay
+on their schematics. Those marked schematic come from record R1, the same
+benches with the schematic column.
+
+======================  ============  =========  ========  ========  ========  ========  ========  ==========
+row                     limit         column     tt        ss        ff        sf        fs        margin
+======================  ============  =========  ========  ========  ========  ========  ========  ==========
+function_tt,            0 bits        extracted  0                                                 met
+checkerboard                          schematic  0         0         0         0 (a)     0
+puf_eval_tt, puf_eval   0 faults      extracted  0         0         0         0         0         met
+                                      schematic  0         0         0         0         0
+access_time, far row,   at most 5 ns  extracted            2.267                                   2.73 ns
+ss 1.62 V, 0 C / 85 C                                      / 2.249
+                                      schematic            2.051
+                                                           / 2.048
+puf_differential,       at least      extracted  1.000     0.838     1.000     1.000     0.988     0.325
+share of evaluations    0.5125        schematic  1.000     1.000     1.000     1.000     1.000
+with 40 mV or more
+sense_enable_delay,     at most 3 ns  extracted  1.230     1.963     0.921     1.688     1.530     1.04 ns
+worst of 20 dies                      schematic  1.226     1.955     0.917     1.681     1.523
+read_power, 50 MHz      at most       extracted  0.3965                                            0.0035 mW
+back-to-back reads      0.4 mW        schematic  0.2263
+======================  ============  =========  ========  ========  ========  ========  ========  ==========
+
+(a) With every solver step at 20 ps. The array deck's own steps gave 32 bit
+errors here, from two writes that the coarse step let fall back at the end
+of the pulse (note on array writes at the coarse step); the extracted
+column's 0 at sf also holds at 20 ps. The other corners were run with the
+deck's steps only.
+
+The median |BL - BLB| at sae that puf_differential stands for is 934 mV at
+tt, 207 mV at ss, 1173 mV at ff, 888 mV at sf and 732 mV at fs on the
+extracted column, and 787 to 1264 mV on the schematic column. The drawn
+wiring adds about 15 fF to each bitline and about 13 fF to sae in every
+column, which is why the extracted column reads about 0.2 ns slower and
+draws 0.17 mW more in back-to-back reads than the schematic one.
+
+The logic rows are met as follows (CI run): the sequencer's self-checking
+testbench with no failure (sequencer_bench), 66 cycles a run against at most
+72 (sequencer_cycles), no unknown output after reset (sequencer_reset), and
+in the ORFS flow at 50 MHz a setup slack of 5.403 ns, a hold slack of
+0.101 ns and no routing violation (flow_setup_slack, flow_hold_slack,
+flow_route_violations).
+
+6.2 Cell margins
+----------------
+
+The cell margins are taken from the schematic cell alone, as mean minus four
+sigma of 200 mismatch samples at 1.62 V at each corner's process and
+temperature (CI run).
+
+The following table gives each corner's mean, sigma and mean minus four
+sigma. The limits are 50 mV on the read static noise margin and 200 mV on
+the write-trip bitline voltage.
+
+======  =============  =============  =============  ==============  ==============  ==============
+corner  read SNM mean  read SNM       mean -         write trip      write trip      mean -
+                       sigma          4 sigma        mean            sigma           4 sigma
+======  =============  =============  =============  ==============  ==============  ==============
+tt      350.8 mV       13.37 mV       297.3 mV       621.8 mV        33.91 mV        486.1 mV
+ss      375.1 mV       13.43 mV       321.4 mV       580.7 mV        34.02 mV        444.6 mV
+ff      307.2 mV       13.37 mV       253.7 mV       670.1 mV        33.18 mV        537.4 mV
+sf      282.9 mV       13.12 mV       230.4 mV       726.6 mV        32.28 mV        597.5 mV
+fs      399.2 mV       14.12 mV       342.7 mV       516.9 mV        34.52 mV        378.8 mV
+======  =============  =============  =============  ==============  ==============  ==============
+
+The worst read margin is 230.4 mV at sf and the worst write margin 378.8 mV
+at fs, 180.4 mV and 178.8 mV above their limits.
+
+6.3 Sense amplifier
+-------------------
+
+The sense amplifier's input offset, found by a search on the schematic sense
+block with 100 mismatch samples a corner (CI run), has a standard deviation
+of 6.68 mV at tt, 6.52 mV at ss, 6.85 mV at ff, 6.64 mV at sf and 6.67 mV at
+fs, against the stretch goal of 10 mV. On the drawn column the model bench
+finds offsets about 2.3 times larger (section 8).
+
+6.4 Power
+---------
+
+Back-to-back reads at 50 MHz at tt, 1.8 V and 27 C draw 0.3965 mW from the
+macro's own supply (CI run, array bench, extracted columns), against the
+specification's 0.4 mW. The same reads draw 0.477 mW at ss with 1.98 V and
+0 C (record on the crossings in the records of the design, section 5,
+2026-12-23).
+
+6.5 Stability and start-up
+--------------------------
+
+Stability and start-up analysis do not apply. The macro has no linear
+feedback amplifier (the sense amplifier is a latch clocked by sae) and no
+bias circuit or reference, so it has no loop to compensate and no second
+operating point to start from. Every internal node is driven from vdd or vss
+by logic or precharge within the first cycle.
+
+7 PUF figures
+=============
+
+A response bit is the sign of the column's contention as the sense
+amplifier resolves it. An evaluation counts as resolved where |BL - BLB| at
+sae is 40 mV or more, and only resolved evaluations are judged for bit
+errors on the transistors.
+
+7.1 Responses on the transistors
+--------------------------------
+
+The following table gives column_puf's evaluations in the CI run: 20 dies a
+corner, each with four unbiased four-row challenges, on the extracted column.
+
+======  ===========  ==================  ==============  ============
+corner  evaluations  median |BL - BLB|   under 40 mV     share of 1s
+======  ===========  ==================  ==============  ============
+tt      80           934 mV              0 (0.000)       0.512
+ss      80           207 mV              13 (0.163)      0.450
+ff      80           1173 mV             0 (0.000)       0.500
+sf      80           888 mV              0 (0.000)       0.500
+fs      80           732 mV              1 (0.013)       0.425
+======  ===========  ==================  ==============  ============
+
+Figure 2 shows the distribution. At ss the late-firing, slow cells leave the
+widest band near zero, and those evaluations are decided by the amplifier's
+offset and noise rather than by the cells.
+
+7.2 Bit error rate over supply and temperature
+----------------------------------------------
+
+The specification judges the bit error rate between 1.8 V at 27 C and each
+supply and temperature corner on the model. The model's figures come from
+the model bench of the CI run (four model dies of 16 columns and 200
+unbiased four-row challenges a run, 10 runs: five corners, two samples).
+The transistor figures come from record R3, column_puf's 20 dies at tt over
+the same conditions, compared with the same dies at 1.8 V and 27 C.
+
+================  ==========================  ==========================================
+condition         model, range of 10 runs     transistors, tt (errors / judged)
+================  ==========================  ==========================================
+1.62 V, 0 C       0.0095 to 0.0289            0.013 (1 / 75)
+1.98 V, 0 C       0.0046 to 0.0148            0.025 (2 / 80)
+1.62 V, 85 C      0.0041 to 0.0226            0.050 (4 / 80)
+1.98 V, 85 C      0.0070 to 0.0221            0.013 (1 / 80)
+================  ==========================  ==========================================
+
+Every figure meets the specification's 0.10. The transistor figures rest on
+75 to 80 judged responses a condition, so one error moves them by about
+0.013, and at 1.62 V and 85 C the transistors' 0.050 (4 of 80) lies above the
+model's range. Section 8 gives the likely reason.
+
+7.3 Uniqueness and unresolved share
+-----------------------------------
+
+The mean fractional Hamming distance between the responses of different
+model dies to the same challenges is 0.501 to 0.509 over the ten runs (model, CI run), against the
+stretch band of 0.45 to 0.55. The share of the model's evaluations at
+1.8 V and 27 C that stay under 40 mV is from 0.0003 (ff) to 0.26 (ss) of the model dies' evaluations, by corner. On the transistors the
+share under 40 mV is given by corner in section 7.1 and is 0.062 (5 of 80) at
+1.62 V and 0 C at tt (record R3).
+
+.. figure:: puf_differential.png
+
+   Figure 2. BL - BLB at sae over every column_puf evaluation (20 dies, four
+   challenges each) by corner.
+
+.. figure:: puf_ber.png
+
+   Figure 3. Response bit error rate against 1.8 V and 27 C for each supply and
+   temperature condition, from the model (CI run) and from the transistors
+   (record R3).
+
+8 Column model
+==============
+
+The model (``model/column.sv``, one instance a column in ``model/sram16x16.sv``)
+takes a die's figures from block runs at the same corner and condition and
+decides each access in Icarus. Its figures are a read current for each cell
+and stored value (I0 pulling BL, I1 pulling BLB, 512 a die), the extracted
+bitline capacitances, the amplifier's offset V_os, push V_push and noise
+sigma_n, and the timing of the control block. For an evaluation with the
+active rows A, it computes
+
+::
+
+  dI    = sum over rows of A holding 1 of I1 - sum over rows of A holding 0 of I0
+  t_lin = 2 C_BL (VDD - V_trip) / sum over A of the active currents
+  dV0   = dI t_lin / C_BL + (VDD - V_trip) (C_BL - C_BLB) / C_BL + V_push
+  dV    = dV0 exp((t_SE - t_lin) / tau_c), clipped to the latch's swing
+  q     = 1 where dV - V_os + sigma_n n > 0, n a standard normal draw
+
+and for a read, whose split dV = I t_SE / C_BL is clipped at the split
+V_read that a nominal read reaches at sae, the access time from wordline to q
+
+::
+
+  t_acc = t_SE + tau_SA ln((VDD / 2) / min(|dV - V_os|, V_read)) + t_0
+
+with q changing t_WL + t_acc after the rising edge of clk.
+
+The block runs are the model bench's decks (``benches/model.py``): a nominal
+deck for t_WL, t_SE, V_trip, t_lin, C_eff and the contention gain that sets
+tau_c, a timing deck for tau_SA and t_0, a noise deck for sigma_n (an estimate
+from ``.noise``, as the amplifier is clocked), an offsets deck of 64 schematic
+amplifiers for V_os and V_push, and four cell decks of 256 read devices each.
+The model dies are drawn from those blocks. The bench runs at every corner on
+two mismatch samples, and each run also simulates six extracted columns of
+its own as transistors, whose decisions and far-row access the model repeats
+from their own figures.
+
+The following table gives the model's rows in the CI run.
+
+===================  ==============  =====================================  =====================
+row                  limit           figure                                 status
+===================  ==============  =====================================  =====================
+model_ber            at most 0.10    0.0289 (ss, sample 2)                               met
+model_access         at most 15%     9.40% (tt, sample 2)                               met
+hamming_between      0.45 to 0.55    0.501 to 0.509                                met (stretch)
+model_agreement      at least 0.8    0.729 to 0.917                               not met (own row)
+===================  ==============  =====================================  =====================
+
+model_agreement is the project's own row. It counts the share of the
+transistor decisions (|BL - BLB| of 40 mV or more at sae, 45 to 48 a run)
+that the model repeats. The dies of sample 1 agree in 0.79 to 0.92 of them,
+those of sample 2 in 0.73 to 0.84. The misses lie on columns whose amplifier
+pushes the contention before sae by more than the model's V_push holds, and
+three attempts are recorded in the note on the model bench. On the same dies
+the drawn column's amplifier offsets are about 2.3 times those of the
+schematic sense block (standard deviation 14.6 mV against 6.3 mV) and its
+pushes 2 to 2.6 times, while the model dies carry schematic amplifiers, so
+the model's bit error rate very likely understates that of the drawn macro.
+The planted longer sense inverter (``tests/faults/sense_inverter_length.patch``,
+schematic) fails model_access in the CI run's faults check.
+
+9 Layout
+========
+
+The column is drawn by ``layout/column.tcl`` from the kit's device generators:
+sixteen cells on a mirrored pitch, then precharge, write driver, sense
+amplifier and output latch on the same pitch. BL and BLB run as one mirrored
+pair on metal2 from the top cell to the sense amplifier's isolation, and both
+latch pairs are cross-quads. ``make layout`` writes the GDS and refuses it on
+any Magic DRC error. The row decoder, the wl_drivers and the control block
+are not drawn, so the macro's area is not given.
+
+The following table gives the drawn column's figures from the CI run's
+``signoff run signoff/column.toml`` (extracted layout).
+
+====================================  ===============  =========================================
+check                                 limit            figure
+====================================  ===============  =========================================
+DRC, kit's KLayout deck and Magic     no violation     no violation
+LVS against ``cells/column.spice``    match            137 devices and 23 ports match
+area                                                   450.5 um2 (4.82 um wide)
+wiring capacitance                                     181.2 fF
+cap_symmetry (own row)                at most 1%       0.062% (C(BL) 15.34 fF, C(BLB) 15.33 fF)
+cap_coupling (own row)                at most 1%       0.544% (latch pair)
+access_time_drawn                     at most 5 ns     2.270 ns at ss, 0 C
+====================================  ===============  =========================================
+
+cap_symmetry compares C(BL) with C(BLB) and C(sense_bl) with C(sense_blb), and
+cap_coupling compares each node's coupling to every net with its mirror
+node's coupling to the mirror image of that net. The planted via stack on BLB
+(``tests/faults/blb_via_stack.patch``) gives 6.90% on cap_symmetry and
+fails it in the same run.
+
+.. figure:: column_layout.png
+
+   Figure 4. The drawn column, turned on its side: sixteen cells on the left,
+   periphery on the right.
+
+10 Rows not met
+===============
+
+The following rows and budgets are not met. Each stands in the project's
+list of open items (``signoff/pending``) with its reason, and no limit was
+eased for any of them.
+
+=======================  ==========================================================
+item                     reason and best figure
+=======================  ==========================================================
+model_agreement          own row, at least 0.8: the model repeats 0.729 to 0.917 of the
+                         resolved transistor decisions (CI run). Three attempts
+                         are recorded in the note on the model bench.
+access_time_drawn        the sign-off tool judges this row of the drawn column
+                         only where every block of its bench is drawn, and the
+                         read bench also holds control and wl_driver, which the
+                         specification leaves on their schematics. The same
+                         figure on the extracted column gates as access_time
+                         (2.270 ns at ss, 0 C here, section 6.1), so the item is kept
+                         open as a fault of the tool.
+array step               the array bench's writes and reads run at solver steps
+                         up to 2 ns, and on the schematic column at sf two writes
+                         fell back at that step (section 6.1); the extracted
+                         sign-off pass holds at 20 ps at sf, and the other
+                         corners are not shown converged yet.
+run-time budgets         the model bench, array, array_puf, column_puf and the
+                         whole sign-off miss their budgets against the first cut
+                         (architecture, section 4); the ratios and the attempts
+                         are in the note on simulation time and the note on the
+                         model bench.
+=======================  ==========================================================
+
+11 Records outside CI
+=====================
+
+The following runs outside CI give figures of this datasheet. Each is a make
+target, and its results and commands are kept in the records of the design
+(sections named below). R1 to R5 were run on 2026-12-24 on commit 6bd9007,
+whose circuits, benches and model are those of the CI run.
+
+====  ==========================  ==================================================  =====================
+run   make target                 what it holds                                       records, section
+====  ==========================  ==================================================  =====================
+R1    ``make schematic``          array, array_puf and column_puf at every corner     8
+                                  and column_read at ss, 0 and 85 C, with the
+                                  schematic column
+R2    ``make access_temperature`` column_read at ss and 1.62 V from 0 to 85 C in      9
+                                  steps of 15 C (85 C last), extracted and
+                                  schematic
+R3    ``make puf_conditions``     column_puf's 20 dies at tt at 1.8 V and 27 C and    4
+                                  at 1.62 and 1.98 V, 0 and 85 C
+R4    ``make pin_timing``         setup and hold searches at tt, ss and ff            10
+R5    ``make row_path``           control and row timing at every corner              11
+====  ==========================  ==================================================  =====================
+
+The convergence record (every step limit halved, section 1) and the
+crossings of the whole macro (ss at 1.98 V and 0 C, ff at 1.62 V and 85 C,
+section 5) stand as recorded there.
+
+12 Sources of the figures
+========================
+
+Every figure above that is not marked as a record comes from one run of
+``.ci/run`` on a clean clone of commit @@COMMIT@@ on 2026-12-24 on this
+machine (8 cores, up to six sign-off runs at once), which ended @@VERDICT@@.
+In that run the extracted column stands in every bench that holds it, while
+control, wl_driver, row_decoder and the cell and sense block benches stay on
+their schematics. The sign-off tool labels every figure of a bench that still
+holds schematic blocks "on the schematic", also where its column is the
+extracted one. The plots were made by ``make plots`` (``bitline/plots.py``)
+from that run's spec folder and records R1 to R3.

@@ -1,0 +1,2 @@
+* column_read, run never finished
+.end
