@@ -586,8 +586,14 @@ section 5) stand as recorded there.
 ========================
 
 Every figure above that is not marked as a record comes from one run of
-``.ci/run`` on a clean clone of commit @@COMMIT@@ on 2026-12-24 on this
-machine (8 cores, up to six sign-off runs at once), which ended @@VERDICT@@.
+``.ci/run`` on a clean clone of commit 277fa7d on 2026-12-24 on this
+machine (8 cores, up to six sign-off runs at once), whose circuits, benches
+and model are those of this datasheet. Its macro sign-off ended SIGNOFF OPEN
+with model_agreement the only failing row. Its column configuration was
+disturbed by an earlier, stopped run writing into the same folder, so the
+drawn column's figures come from ``signoff run signoff/column.toml`` on a
+fresh clone of the same commit the same day, which ended SIGNOFF OPEN with
+the ``tool:`` item alone.
 In that run the extracted column stands in every bench that holds it, while
 control, wl_driver, row_decoder and the cell and sense block benches stay on
 their schematics. The sign-off tool labels every figure of a bench that still
