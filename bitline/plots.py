@@ -20,6 +20,7 @@ from pathlib import Path
 
 from bitline.bitflips import runs, tally
 from bitline.convergence import THRESHOLD_MV
+from bitline.spiceout import figure_lines, parse_value, read_values
 
 ACCESS_LIMIT_NS = 5.0
 ACCESS_VDD      = 1.62
@@ -40,48 +41,15 @@ COLORS = {"tt": "tab:blue", "ss": "tab:orange", "ff": "tab:green", "sf": "tab:pu
 _TEMPERATURE_RUN = re.compile(r"^(?P<corner>[a-z]+)_temp_(?P<temp>-?\d+(?:\.\d+)?)$")
 _SAMPLE_RUN = re.compile(r"^(?P<corner>[a-z]+)_sample_(?P<sample>\d+)$")
 _SPLIT = re.compile(r"^dv_mv_(\d+)$")
-_LINE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 
 
 # ---- Log readers ---------------------------------------------------------------
 
-def _parse(text, name, path):
-    try:
-        value = float(text)
-    except ValueError:
-        raise ValueError(f"{path}: garbled {name} = {text!r}") from None
-    if not math.isfinite(value):
-        raise ValueError(f"{path}: {name} = {text} is not finite")
-    return value
-
-
-def read_values(path, names):
-    """Values of the named name = value lines of a log, each printed once."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such file")
-    found = {}
-    for line in path.read_text(errors="replace").splitlines():
-        match = _LINE.match(line)
-        if match and match.group(1) in names:
-            if match.group(1) in found:
-                raise ValueError(f"{path}: {match.group(1)} printed more than once")
-            found[match.group(1)] = _parse(match.group(2), match.group(1), path)
-    missing = [name for name in names if name not in found]
-    if missing:
-        raise ValueError(f"{path}: no {missing[0]} line")
-    return found
-
-
 def read_splits(path, count=EVALUATIONS):
     """BL - BLB at sae in mV of every evaluation of one column_puf run."""
-    path = Path(path)
-    if not path.is_file():
-        raise FileNotFoundError(f"{path}: no such file")
     indices = set()
-    for line in path.read_text(errors="replace").splitlines():
-        match = _LINE.match(line)
-        split = match and _SPLIT.match(match.group(1))
+    for name, _ in figure_lines(path):
+        split = _SPLIT.match(name)
         if split:
             indices.add(int(split.group(1)))
     if indices - set(range(count)):
@@ -166,8 +134,8 @@ def condition_name(text):
     settings = dict(zip(parts[0::2], parts[1::2]))
     if len(parts) != 4 or set(settings) != {"vdd", "temp"}:
         raise ValueError(f"{text}: not a supply and temperature condition")
-    vdd = _parse(settings["vdd"], "vdd", text)
-    temperature = _parse(settings["temp"], "temp", text)
+    vdd = parse_value(settings["vdd"], "vdd", text)
+    temperature = parse_value(settings["temp"], "temp", text)
     for name, (condition_vdd, condition_temperature) in CONDITIONS.items():
         if math.isclose(vdd, condition_vdd) and math.isclose(temperature, condition_temperature):
             return name

@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 _NAME = re.compile(r"^[A-Za-z_@#][\w()\[\]@#.:,+\-/]*$")
-_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$")
+_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.]*)\s*=\s*(.*?)\s*$")
 
 
 # ---- wrdata ------------------------------------------------------------------
@@ -71,14 +71,46 @@ def _is_number(text):
 
 # ---- Figures in a log ----------------------------------------------------------
 
-def read_figures(path):
-    """Collect name = value lines of a log as name to list of values."""
+def figure_lines(path):
+    """(name, text) of every name = text line of a log."""
     path = Path(path)
     if not path.is_file():
         raise FileNotFoundError(f"{path}: no such file")
-    figures = {}
     for line in path.read_text(errors="replace").splitlines():
         match = _FIGURE.match(line)
-        if match and _is_number(match.group(2)):
-            figures.setdefault(match.group(1), []).append(float(match.group(2)))
+        if match:
+            yield match.group(1), match.group(2)
+
+
+def read_figures(path):
+    """Collect name = value lines of a log as name to list of values."""
+    figures = {}
+    for name, text in figure_lines(path):
+        if _is_number(text):
+            figures.setdefault(name, []).append(float(text))
     return figures
+
+
+def parse_value(text, name, where):
+    """A finite number, or an error naming where it was read."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise ValueError(f"{where}: garbled {name} = {text!r}") from None
+    if not math.isfinite(value):
+        raise ValueError(f"{where}: {name} = {text} is not finite")
+    return value
+
+
+def read_values(path, names):
+    """Values of the named lines of a log, each printed once as a finite number."""
+    found = {}
+    for name, text in figure_lines(path):
+        if name in names:
+            if name in found:
+                raise ValueError(f"{path}: {name} printed more than once")
+            found[name] = parse_value(text, name, path)
+    missing = [name for name in names if name not in found]
+    if missing:
+        raise ValueError(f"{path}: no {missing[0]} line")
+    return found

@@ -497,8 +497,9 @@ latch pairs are cross-quads. ``make layout`` writes the GDS and refuses it on
 any Magic DRC error. The row decoder, the wl_drivers and the control block
 are not drawn, so the macro's area is not given.
 
-The following table gives the drawn column's figures from the CI run's
-``signoff run signoff/column.toml`` (extracted layout).
+The following table gives the drawn column's figures from ``signoff run
+signoff/column.toml`` on a fresh clone of commit 277fa7d (section 12,
+extracted layout).
 
 ====================================  ===============  =========================================
 check                                 limit            figure
