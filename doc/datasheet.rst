@@ -498,8 +498,7 @@ any Magic DRC error. The row decoder, the wl_drivers and the control block
 are not drawn, so the macro's area is not given.
 
 The following table gives the drawn column's figures from ``signoff run
-signoff/column.toml`` on a fresh clone of commit 277fa7d (section 12,
-extracted layout).
+signoff/column.toml`` in the CI run (section 12, extracted layout).
 
 ====================================  ===============  =========================================
 check                                 limit            figure
@@ -587,14 +586,12 @@ section 5) stand as recorded there.
 ========================
 
 Every figure above that is not marked as a record comes from one run of
-``.ci/run`` on a clean clone of commit 277fa7d on 2026-12-24 on this
-machine (8 cores, up to six sign-off runs at once), whose circuits, benches
-and model are those of this datasheet. Its macro sign-off ended SIGNOFF OPEN
-with model_agreement the only failing row. Its column configuration was
-disturbed by an earlier, stopped run writing into the same folder, so the
-drawn column's figures come from ``signoff run signoff/column.toml`` on a
-fresh clone of the same commit the same day, which ended SIGNOFF OPEN with
-the ``tool:`` item alone.
+``.ci/run`` on a clean clone of commit c1d96ef on 2026-12-24 on this
+machine (8 cores, up to six sign-off runs at once, 3,714 s, exit 0). Both
+configurations ended SIGNOFF OPEN: the macro with model_agreement the only
+failing row, the drawn column with the ``tool:`` item alone. Every planted
+fault failed its row. The figures equal, to the last digit, those of the
+clean-clone CI run of 277fa7d, from which this datasheet was first written.
 In that run the extracted column stands in every bench that holds it, while
 control, wl_driver, row_decoder and the cell and sense block benches stay on
 their schematics. The sign-off tool labels every figure of a bench that still
