@@ -123,9 +123,12 @@ def pwl_levels(levels):
     return " ".join(f"{t:g}n {level(v)}" for t, v in points)
 
 
-def pwl_clock(cycles):
+def pwl_clock(cycles, held=()):
+    """The bench clock, low through the cycles named in held."""
     points = [(0.0, 0)]
     for cycle in range(cycles):
+        if cycle in held:
+            continue
         points += [(rise(cycle), 0), (rise(cycle) + EDGE_NS, 1),
                    (change(cycle + 1), 1), (change(cycle + 1) + EDGE_NS, 0)]
     return " ".join(f"{t:g}n {level(v)}" for t, v in points)
@@ -429,10 +432,10 @@ def macro_inputs():
     return names + [f"d{j}" for j in range(16)]
 
 
-def macro():
+def macro(clock="clk"):
     lines = title("Macro") + [
         ".include cells/sram16x16.spice",
-        "Xdut clk a0 a1 a2 a3 re we eval acc_load acc_rstb",
+        f"Xdut {clock} a0 a1 a2 a3 re we eval acc_load acc_rstb",
         "+ " + " ".join(f"d{j}" for j in range(16)),
         "+ " + " ".join(f"q{j}" for j in range(16)),
         "+ vdd 0 sram16x16"]
@@ -518,6 +521,10 @@ COSIM_VVP = "$ROOT/build/cosim/array_puf.vvp"
 START_CYCLE = 3          # reset in cycle 0, then two cycles of reset synchronizer
 BRIDGE_DELAY = "1p"
 BRIDGE_EDGE = "100p"
+# The macro's clock pin: control's 0.84/1.68 clock buffer (3.7 fF) and the
+# 0.42/0.42 gate of each wl_driver's clock NAND (1.3 fF, 16 of them) by the
+# gate capacitances per um above, and about 15 fF of wire along the rows.
+SEQUENCER_CLOCK_LOAD = "40f"
 XSPICE_TRTOL = 7         # ngspice's default trtol
 
 # The harness packs the macro inputs into its output vector in this order,
@@ -532,10 +539,11 @@ def sequencer_cycles(schedule, challenge):
     while len(schedule.cycles) < START_CYCLE:
         schedule.add("reset synchronizer")
     schedule.add("start")
+    shifts = []
     for k, bit in enumerate(to_bits(challenge)):
         row, part = divmod(k, 2)
-        schedule.add(f"shift in {bit}, row {row:2d} {'fill' if part else 'off'} bit"
-                     + (", accumulator reset" if k == 0 else ""))
+        shifts.append(schedule.add(f"shift in {bit}, row {row:2d} {'fill' if part else 'off'} bit"
+                                   + (", accumulator reset" if k == 0 else "")))
     for row, c in enumerate(challenge):
         schedule.add(f"sequencer writes row {row:2d} with {c & 1}s" + (" and loads it" if c < 2 else ""))
     evaluation = schedule.add("sequencer evaluates", TICK_EVAL_NS)
@@ -545,7 +553,7 @@ def sequencer_cycles(schedule, challenge):
         if j == 0:
             note = "sequencer takes q on the falling edge, " + note
         serial.append(schedule.add(note + (", done" if j == 15 else "")))
-    return evaluation, serial
+    return evaluation, serial, shifts
 
 
 def macro_word(levels):
@@ -594,6 +602,18 @@ def sequencer_rtl(challenge, bench_levels):
     return lines + [""]
 
 
+def held_text(cycles):
+    """Cycle ranges, as "4 to 35 and 53 to 68"."""
+    cycles, spans = sorted(cycles), []
+    for cycle in cycles:
+        if spans and cycle == spans[-1][1] + 1:
+            spans[-1][1] = cycle
+        else:
+            spans.append([cycle, cycle])
+    texts = [f"{a} to {b}" if b > a else f"{a}" for a, b in spans]
+    return "cycles " + (", ".join(texts[:-1]) + " and " + texts[-1] if len(texts) > 1 else texts[0])
+
+
 def array_puf(scale):
     challenge = list(draw(4, 1, ARRAY_SEED)[0])
     schedule = Schedule(macro_inputs())
@@ -601,7 +621,9 @@ def array_puf(scale):
     modes = []
 
     # the sequencer resets, writes and loads every row, and evaluates at once
-    evaluation, serial = sequencer_cycles(schedule, challenge)
+    evaluation, serial, shifts = sequencer_cycles(schedule, challenge)
+    # cycles in which the sequencer only shifts and the macro is not accessed
+    held = set(shifts) | set(serial)
     first_own = len(schedule.cycles)
     fills = {row: [c & 1] * 16 for row, c in enumerate(challenge)}
     inactive = [row for row, c in enumerate(challenge) if c >= 2]
@@ -632,9 +654,19 @@ def array_puf(scale):
               "* the rails, a changed inactive row, an output against the sign of BL-BLB",
               "* at sae where that split is 100 mV or more, or a response bit on tdo that",
               "* differs from q after evaluation or comes without done on the last one.", ""]
-    lines += schedule.table() + supplies() + macro()
+    lines += schedule.table() + supplies() + macro(clock="mclk")
     lines += sequencer_rtl(challenge, schedule.cycles[first_own:])
-    lines += title("Stimulus") + driver("clk", pwl_clock(len(schedule.cycles))) + [""]
+    lines += title("Stimulus") + [
+        "* The sequencer's clock runs every cycle. The macro's clock has the same",
+        "* edges but stays low through the cycles that only shift the challenge in or",
+        f"* the response out ({held_text(held)}). There the macro is not accessed,",
+        "* its inputs hold but for acc_rstb, which clears the accumulators in the first",
+        "* shift cycle without the clock, and nothing is judged; the reset and start",
+        "* cycles still clock it idle. Cseq_clk stands for the macro's clock pin on the",
+        "* sequencer's clock (control's clock buffer and 16 wl_driver gates, 25 fF,",
+        "* and wire), so that the sequencer sees the edge the macro sees."]
+    lines += driver("clk", pwl_clock(len(schedule.cycles))) + [f"Cseq_clk clk 0 {SEQUENCER_CLOCK_LOAD}"]
+    lines += driver("mclk", pwl_clock(len(schedule.cycles), held)) + [""]
     lines += schedule.step_control(scale)
 
     saved = [f"v(q{j})" for j in range(16)] + [f"v(xdut.wl{i})" for i in range(16)]

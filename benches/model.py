@@ -10,6 +10,8 @@ its supply and temperature conditions. Figures go to stdout as
 "name = value".
 """
 
+import fcntl
+import hashlib
 import math
 import os
 import re
@@ -97,13 +99,15 @@ class Run:
         if not own:
             fail(f"corner at {self.vdd} V {self.temp} C is none of the five conditions")
         self.own = own[0]
+        # Without mismatch no random draw reaches a device, so the nominal
+        # header carries no seed and is the same for every sample of a corner.
         self.nominal_header = self.dir / "header_nominal.spice"
-        self.nominal_header.write_text(re.sub(r"^\.param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0",
-                                              text, flags=re.M))
+        nominal = re.sub(r"^\.param MC_MM_SWITCH=1", ".param MC_MM_SWITCH=0", text, flags=re.M)
+        self.nominal_header.write_text(re.sub(r"^(\.option.*?)\s+seed=\S+", r"\1", nominal, flags=re.M))
         # KLU breaks .noise, so the noise deck takes the default solver
         self.noise_header = self.dir / "header_noise.spice"
-        self.noise_header.write_text(re.sub(r"^(\.option.*?)\s+klu\b", r"\1",
-                                            self.nominal_header.read_text(), flags=re.M))
+        noise = re.sub(r"^(\.option.*?)\s+klu\b", r"\1", self.nominal_header.read_text(), flags=re.M)
+        self.noise_header.write_text(re.sub(r"^\.option\s*\n", "", noise, flags=re.M))
         (self.dir / ".spiceinit").write_text(NGSPICE_INIT)
         caps = read_capacitance(self.netlist)
         if "bl" not in caps or "blb" not in caps:
@@ -124,23 +128,76 @@ class Run:
         """Seed of a die's cell deck: each die's deck has the same netlist."""
         return 1000 * (int(self.seed) if self.seed else 0) + 100 + die
 
-    def ngspice(self, name, lines, records=True):
+    def ngspice(self, name, lines, records=True, shared=False):
+        """Run a deck in this run's folder. A shared deck has no mismatch, so
+        it is the same for every sample of a corner: the first sample to reach
+        it runs it and the others take its log (see shared_log)."""
         deck = self.dir / f"{name}.sp"
-        deck.write_text("\n".join(lines) + "\n")
+        text = "\n".join(lines) + "\n"
+        deck.write_text(text)
         log = self.dir / f"{name}.log"
+        if not shared:
+            stdout, stderr, returncode = self._simulate(name, deck)
+            log.write_text(stdout + "\n---- stderr ----\n" + stderr)
+        else:
+            stdout, stderr, returncode = self.shared_log(name, deck, text, log)
+        bad = [line for line in (stdout + "\n" + stderr).splitlines()
+               if re.search(r"\berror\b|failed|interrupted|no such vector|timestep too small", line, re.I)
+               and "gmin" not in line.lower()]
+        if returncode != 0 or bad:
+            fail(f"{name}.sp failed: " + (bad[0] if bad else f"exit {returncode}"))
+        return parse_records(stdout, name) if records else stdout
+
+    def _simulate(self, name, deck):
         before = os.times()
         # notes on stderr would otherwise land inside the echoed figure lines
         result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
                                 stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
         after = os.times()
         self.cpu[name] = after.children_user - before.children_user + after.children_system - before.children_system
-        log.write_text(result.stdout + "\n---- stderr ----\n" + result.stderr)
-        bad = [line for line in (result.stdout + "\n" + result.stderr).splitlines()
-               if re.search(r"\berror\b|failed|interrupted|no such vector|timestep too small", line, re.I)
-               and "gmin" not in line.lower()]
-        if result.returncode != 0 or bad:
-            fail(f"{name}.sp failed: " + (bad[0] if bad else f"exit {result.returncode}"))
-        return parse_records(result.stdout, name) if records else result.stdout
+        return result.stdout, result.stderr, result.returncode
+
+    def shared_log(self, name, deck, text, log):
+        """Run a mismatch-free deck once for all samples of a corner.
+
+        The key is the deck and the text of every file it includes, without
+        comment lines and with this run's folder left out of the paths, so a
+        changed cell, header or corner gives a new key. The samples run at once, so the first to take
+        the lock simulates and the others wait for its log. A failed run is
+        never stored.
+        """
+        def netlist(source):
+            kept = [line for line in source.replace(str(self.dir), "<run>").splitlines()
+                    if not line.startswith("*")]
+            return "\n".join(kept).encode()
+
+        digest = hashlib.sha256(netlist(text))
+        for line in text.splitlines():
+            words = line.split()
+            if words[:1] == [".include"]:
+                included = Path(words[1])
+                if not included.is_file():
+                    fail(f"{name}.sp: included file {included} is missing")
+                digest.update(netlist(included.read_text()))
+        store = self.dir.parent / ".shared"
+        store.mkdir(exist_ok=True)
+        key = f"{name}_{digest.hexdigest()[:20]}"
+        kept = store / f"{key}.log"
+        with open(store / f"{key}.lock", "w") as lock:
+            fcntl.flock(lock, fcntl.LOCK_EX)
+            if kept.is_file():
+                self.cpu[name] = 0.0
+                stdout = kept.read_text()
+                log.write_text(f"* taken from {kept}, run by another sample of this corner\n" + stdout +
+                               "\n---- stderr ----\n")
+                return stdout, "", 0
+            stdout, stderr, returncode = self._simulate(name, deck)
+            log.write_text(stdout + "\n---- stderr ----\n" + stderr)
+            if returncode == 0:
+                partial = store / f"{key}.part"
+                partial.write_text(stdout)
+                partial.replace(kept)
+            return stdout, stderr, returncode
 
 
 def kit_subcircuits(names):
@@ -874,14 +931,14 @@ def main():
     judged_conditions = ["ref", other]
 
     # ---- Block runs -------------------------------------------------------------
-    nominal = nominal_figures(run.ngspice("nominal", nominal_deck(run, list(GAIN_CHALLENGE))))
+    nominal = nominal_figures(run.ngspice("nominal", nominal_deck(run, list(GAIN_CHALLENGE)), shared=True))
     v_cm = {name: nominal[name]["v_cm"] for name, _, _ in CONDITIONS}
     try:
         timing = model_sense.read_timing(
             run.ngspice("timing", model_sense.timing_deck(
                 run, CONDITIONS, {k: v["read_cm"] for k, v in nominal.items()},
-                {k: v["v_read"] for k, v in nominal.items()})), CONDITIONS)
-        noise = model_sense.read_noise(run.ngspice("noise", model_sense.noise_deck(run, CONDITIONS, v_cm)),
+                {k: v["v_read"] for k, v in nominal.items()}), shared=True), CONDITIONS)
+        noise = model_sense.read_noise(run.ngspice("noise", model_sense.noise_deck(run, CONDITIONS, v_cm), shared=True),
                                        CONDITIONS)
         amplifiers = DIES * COLUMNS
         drives = {}
