@@ -521,9 +521,9 @@ COSIM_VVP = "$ROOT/build/cosim/array_puf.vvp"
 START_CYCLE = 3          # reset in cycle 0, then two cycles of reset synchronizer
 BRIDGE_DELAY = "1p"
 BRIDGE_EDGE = "100p"
-# The macro's clock pin: control's 0.84/1.68 clock buffer (3.7 fF) and the
+# The macro's clock pin: control's 0.42/0.84 clock inverter (1.9 fF) and the
 # 0.42/0.42 gate of each wl_driver's clock NAND (1.3 fF, 16 of them) by the
-# gate capacitances per um above, and about 15 fF of wire along the rows.
+# gate capacitances per um above, and about 17 fF of wire along the rows.
 SEQUENCER_CLOCK_LOAD = "40f"
 XSPICE_TRTOL = 7         # ngspice's default trtol
 

@@ -201,3 +201,11 @@ attempt below was run by hand at tt, sample 1, in a run folder of a trial
    source stepping), the read currents come from pins inside the evaluation
    transient, and the offsets come from a deck of their own. The die deck at
    tt took 387 s for its two conditions.
+4. The nominal, timing and noise decks, which have no mismatch, run once for
+   the two samples of a corner, and the other sample takes their log (note on
+   simulation time, section 6.3). At tt in a trial ``signoff sim`` run of
+   2026-12-24 every figure equalled that of the clean-clone CI run of c1d96ef,
+   and the runs took 482.8 and 653.5 CPU-s against 542.9 and 642.9 there
+   (about 70 CPU-s saved a corner; the die deck alone varies by more between
+   runs). A run still costs several of the first cut's column_puf samples
+   against a budget of 4.

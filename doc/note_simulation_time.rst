@@ -145,3 +145,96 @@ these ratios lean against the present decks. They are given as measured
 and do not replace the quieter run of section 4; either way the three
 budgets are missed.
 
+
+6 Sign-off on two cores
+=======================
+
+6.1 Failure
+-----------
+
+A clean clone of commit 9b9bb9a (before the model bench) ran ``.ci/run`` in
+81 minutes on two cores of this machine (``taskset -c 0,1``) and in 27.5
+minutes on all eight; its decks took 126 CPU-minutes on eight cores and
+133.5 on two. The clean-clone CI run of c1d96ef took 264.2 CPU-minutes on
+eight cores, the model's 96.4 among them, so on two cores the sign-off would
+run past CI's two hours. The aim was decks that take no more CPU time with
+the model than 9b9bb9a's without it, with every row, corner, sample, fault
+and record kept and every PUF decision and \|BL - BLB\| at sae unchanged when
+the step is halved.
+
+6.2 Where the time goes
+-----------------------
+
+Runs of the CI run's own run folders, by hand with ``.option acct`` and the
+time points written out, at tt on 2026-12-24:
+
+.. list-table::
+   :header-rows: 1
+
+   * - deck
+     - time points
+     - where they fall
+   * - column_puf, sample 1
+     - 2,167 (4.2 Newton iterations each; device load 73% of the time)
+     - 1,316 in the four evaluation cycles (about 330 each, most of them in
+       the breakpoint window), 43 to 82 in each of the other twelve cycles
+   * - model die deck, sample 1
+     - 3,023 and 2,144 for the two conditions
+     - 590 in the pinned stretch of each condition, about 325 in each of the
+       ten evaluation and read windows, 58 to 86 in each other cycle
+   * - model offsets deck, sample 1
+     - 3,751 in 40 transients
+     - the 40 operating points took 14% of its Newton iterations
+   * - array_puf
+     - 6,235
+     - 2,693 in the 48 cycles that only shift (55 each), 85 in each write
+       and read cycle, 335 in the evaluation
+
+Every step is solved for every device, and the wl_drivers are most of the
+devices in the one-column decks: 12 of them hold 792 of column_puf's 1,140
+transistors (the kit's dfrtp_1 accumulator is 28 of each driver's 66, as
+the architecture fixes it), against 143 in the column.
+
+6.3 Attempts
+------------
+
+1. Breakpoints every 100 ps in place of 50 ps through the evaluation
+   windows (``TICK_EVAL_NS``), trial decks in a clone, column_puf's 20 dies
+   at tt and ss (``signoff sim ... column_puf --corner tt,ss``). The time
+   points of tt sample 1 fell from 2,167 to 1,679, but 2 of the 160 response
+   bits changed against the CI run of c1d96ef (ss sample 3, fourth
+   evaluation, +23.0 against +48.2 mV; ss sample 9, second evaluation, -46.6
+   against -28.0 mV) and \|BL - BLB\| at sae moved by up to 725 mV (tt sample
+   3, fourth evaluation, +100 against +825 mV). The step was not converged,
+   and the change was dropped.
+2. The model bench's nominal, timing and noise decks have no mismatch, and
+   the two samples of a corner gave the same figures from them to the last
+   digit in the CI run of c1d96ef. Their header now carries no seed, and the
+   first sample of a corner to reach each deck runs it while the other waits
+   for its log, keyed by the deck and the text of every file it includes
+   (``Run.shared_log`` in ``benches/model.py``). At tt the two samples
+   printed every figure of that CI run to the last digit, and their decks
+   took 464.9 and 635.0 CPU-s against 533.1 and 632.1, the second sample
+   running the shared decks (about 70 CPU-s a corner saved).
+3. array_puf holds the macro's clock low through the 48 cycles in which the
+   sequencer only shifts the challenge in or the response out; the
+   sequencer's own clock still runs, through its own kit buffer with 40 fF
+   standing for the macro's clock pin. The old and new decks ran side by
+   side at tt (with the halved runs below and the model runs of attempt 2 on
+   the same 8 cores): 596 CPU-s and 6,235 time points against 504 CPU-s and
+   5,709. The quiet cycles still take about 44 points each, most of them
+   regrowing the step after the breakpoints of the sequencer's clock. Every
+   judged figure held (0 PUF faults, 0 mode errors, response 0xFFFF on q and
+   on tdo at tt). The 16 equal columns without mismatch, which no row
+   judges, moved from 7.07 to 6.91 mV at tt, and at ss from 0.34 mV with a
+   response of 0x0000 to 0.34 mV with 0xFFFF: a balanced column is
+   undecided by design (records, section 1.2). The convergence record was
+   rerun for this deck (records, section 1.2).
+
+6.4 Result
+----------
+
+The two changes of attempts 2 and 3 save about 5.7 and 7.7 CPU-minutes of
+the 264.2, about 5%. The rest is set by the devices in every solved step and
+by the step that the PUF decisions need; the budget stays in the list of
+open items with the figures of the two-core run below.

@@ -127,6 +127,18 @@ with the chosen step (response word 0xFFFF against 0x0000); at tt the word was
 0xFFFF in both. A balanced column with no mismatch is undecided by design,
 and its bit there follows the solver. Section 7 lists every decision.
 
+Once array_puf held the macro's clock through the sequencer's shift cycles
+(commit 27c106e, note on simulation time, section 6), its part of the record
+was run again on 2026-12-24: ``signoff sim signoff/bitline.toml array_puf
+--corner tt,ss --out build/trial/new``, the halved deck of ``make_benches.py
+--step-scale 0.5`` through a copy of the configuration into
+``build/trial/halved_runs``, and ``python3 -m bitline.convergence
+build/trial/halved_runs/spec build/trial/new/spec``. None of the 32
+decisions was judged and none changed; every column split by 6.9 against
+6.6 mV at tt and by 0.34 against 0.31 mV at ss, the response was 0xFFFF in
+all four runs, and every run had 0 PUF faults and 0 mode errors. column_puf's
+decks did not change and were not run again.
+
 2 History of a balanced evaluation
 ==================================
 

@@ -90,6 +90,11 @@ unchanged (records, section 1). The writes and reads of the array bench have no 
 records (section 8) show one of its figures moving with the step on the schematic column, which stands in
 the list of open items.
 
+array_puf holds the macro's clock low through the 48 cycles in which the sequencer only shifts the challenge
+in or the response out, while the sequencer's own clock runs; the macro is not accessed there and nothing is
+judged. The model bench runs its nominal, timing and noise decks, which have no mismatch, once for the two
+samples of a corner. Both changes left every judged figure as it was (note on simulation time, section 6).
+
 The table gives the runs of each bench in the sign-off and their CPU time in the clean-clone CI run of
 commit c1d96ef on 2026-12-24, where up to six runs shared 8 cores. Its figures equal those of the
 CI run of 277fa7d to the last digit.
