@@ -592,9 +592,12 @@ configurations ended SIGNOFF OPEN: the macro with model_agreement the only
 failing row, the drawn column with the ``tool:`` item alone. Every planted
 fault failed its row. The figures equal, to the last digit, those of the
 clean-clone CI run of 277fa7d, from which this datasheet was first written.
-In that run the extracted column stands in every bench that holds it, while
+In the run of c1d96ef the extracted column stands in every bench that holds it, while
 control, wl_driver, row_decoder and the cell and sense block benches stay on
 their schematics. The sign-off tool labels every figure of a bench that still
 holds schematic blocks "on the schematic", also where its column is the
 extracted one. The plots were made by ``make plots`` (``bitline/plots.py``)
-from that run's spec folder and records R1 to R3.
+from the spec folder of the run of c1d96ef and records R1 to R3. The
+clean-clone CI run of bc25a04 on two cores of this machine on the same day
+(``taskset -c 0,1``, 10,722 s, exit 0) printed the same worst figure for
+every row of the README's results table (section 3).

@@ -236,5 +236,23 @@ the architecture fixes it), against 143 in the column.
 
 The two changes of attempts 2 and 3 save about 5.7 and 7.7 CPU-minutes of
 the 264.2, about 5%. The rest is set by the devices in every solved step and
-by the step that the PUF decisions need; the budget stays in the list of
-open items with the figures of the two-core run below.
+by the step that the PUF decisions need.
+
+``.ci/run`` on a clean clone of commit bc25a04, which holds both changes, ran
+on two cores of this machine (``taskset -c 0,1``, two sign-off runs at once)
+on 2026-12-24 and exited 0 with both configurations SIGNOFF OPEN and the
+same worst figure for every row as the CI run of c1d96ef. Its decks took
+281.7 CPU-minutes, the model's 109.6, column_puf's 71.9, array's 44.9 and
+array_puf's 44.5 among them; the sign-off of the macro took 10,682 s of
+wall time and the whole run 10,722 s, about 179 minutes against CI's 120.
+Against 9b9bb9a's 133.5 CPU-minutes and 81 minutes on two cores the decks
+take 2.1 times the CPU time. That run and this one were on different boots
+of the machine, and so was the 8-core run of c1d96ef: column_puf, whose deck
+is the same in c1d96ef and bc25a04, took 71.9 CPU-minutes here against 61.6
+there, so only the side-by-side figures of section 6.3 measure the changes.
+The target is missed after three recorded attempts, and the best figure
+stands in the list of open items (``budget_signoff``). The work left would
+touch what the design or its checks fix: the wl_driver's dfrtp_1
+accumulator is the architecture's, fewer columns compared would drop
+decisions, device bypass changes how every device is solved, and coarser
+evaluation windows were shown unconverged in attempt 1.

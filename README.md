@@ -95,25 +95,34 @@ in or the response out, while the sequencer's own clock runs; the macro is not a
 judged. The model bench runs its nominal, timing and noise decks, which have no mismatch, once for the two
 samples of a corner. Both changes left every judged figure as it was (note on simulation time, section 6).
 
-The table gives the runs of each bench in the sign-off and their CPU time in the clean-clone CI run of
-commit c1d96ef on 2026-12-24, where up to six runs shared 8 cores. Its figures equal those of the
-CI run of 277fa7d to the last digit.
+The table gives the runs of each bench in the sign-off, their CPU time, slowest run and wall time in the
+clean-clone CI run of commit bc25a04 on 2026-12-24 on two cores (`taskset -c 0,1`, two runs at once), and
+beside them the CPU time of the clean-clone CI run of commit c1d96ef on the same day on 8 cores (up to six
+runs at once), before the two changes above. The two CI runs printed the same worst figure for every row of
+section 3.
 
-| bench | runs | CPU time | slowest run | `minutes` |
-|---|---|---|---|---|
-| array | 5 corners | 44.7 min | 548 s | 60 |
-| array_puf | 5 corners | 50.6 min | 641 s | 60 |
-| column_read | 2, plus 2 for the planted fault | 0.1 min | 3.9 s | 30 |
-| cell_margins | 5 corners x 200 samples | 7.2 min | 0.7 s | 30 |
-| column_puf | 5 corners x 20 samples | 61.6 min | 51 s | 30 |
-| sense_offset | 5 corners x 100 samples | 0.8 min | 0.2 s | 30 |
-| model | 5 corners x 2 samples | 96.4 min | 662 s | 60 |
-| sequencer | 1 | 0.1 min | 5.7 s | 30 |
-| sequencer_flow | 1 | 2.8 min | 167 s | 30 |
-| row_path, pin_timing | none in the sign-off (records) | | | |
+| bench | runs | CPU time, 2 cores | slowest run | wall, 2 cores | CPU time, c1d96ef, 8 cores | `minutes` |
+|---|---|---|---|---|---|---|
+| array | 5 corners | 44.9 min | 617 s | 2,810 s | 44.7 min | 60 |
+| array_puf | 5 corners | 44.5 min | 572 s | 1,735 s | 50.6 min | 60 |
+| column_read | 2, plus 2 for the planted fault | 0.1 min | 3.4 s | 8 s | 0.1 min | 30 |
+| cell_margins | 5 corners x 200 samples | 6.9 min | 0.8 s | 535 s | 7.2 min | 30 |
+| column_puf | 5 corners x 20 samples | 71.9 min | 74 s | 2,302 s | 61.6 min | 30 |
+| sense_offset | 5 corners x 100 samples | 0.8 min | 0.2 s | 430 s | 0.8 min | 30 |
+| model | 5 corners x 2 samples | 109.6 min | 699 s | 3,455 s | 96.4 min | 60 |
+| sequencer | 1 | 0.1 min | 6.4 s | 6 s | 0.1 min | 30 |
+| sequencer_flow | 1 | 2.9 min | 172 s | 123 s | 2.8 min | 30 |
+| row_path, pin_timing | none in the sign-off (records) | | | | | |
 
-The sign-off of `signoff/bitline.toml` took 264.2 CPU-minutes and 3,697 s of wall time, and the whole CI
-run 3,714 s; it exited 0 with both configurations SIGNOFF OPEN.
+On two cores the sign-off of `signoff/bitline.toml` took 281.7 CPU-minutes and 10,682 s of wall time
+(its planted faults 1,229 s of it), that of `signoff/column.toml` 15 s, and the whole CI run 10,722 s
+(179 minutes), past CI's limit of two hours; it exited 0 with both configurations SIGNOFF OPEN. The
+8-core run of c1d96ef took 264.2 CPU-minutes, and its whole CI run 3,714 s. The two runs were not side
+by side (another boot of the machine, two runs at once against six), and column_puf, whose deck did not
+change between them, took 71.9 CPU-minutes against 61.6, so the difference of the totals does not measure
+the two changes; their side-by-side savings are in the note on simulation time, section 6. A clean clone
+of commit 9b9bb9a, before the model bench, took 133.5 CPU-minutes and 81 minutes of wall time on two
+cores on an earlier boot of this machine; meeting that figure stands in the list of open items.
 
 The one-column benches carry for the 15 columns they leave out the drawn column's wire and the gate
 capacitance on sae, pchb, wen and every wordline (sums in `benches/make_benches.py`, note on the side loads).
