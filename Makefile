@@ -7,7 +7,7 @@ SIM     := signoff sim $(CONFIG)
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all test check signoff benches layout cosim convergence crossings puf_conditions schematic access_temperature plots array array_puf column_read column_puf cell_margins sense_offset row_path pin_timing model sequencer sequencer_flow
+.PHONY: all test check signoff benches layout cosim convergence array_convergence pulse_edges crossings puf_conditions schematic access_temperature plots array array_puf column_read column_puf cell_margins sense_offset row_path pin_timing model sequencer sequencer_flow
 
 # ---- Main job: the whole macro at typical ----------------------------------------
 all: array
@@ -65,16 +65,39 @@ sequencer sequencer_flow:
 RECORDS := build/records
 JOBS    ?= 3
 
-# PUF decisions with every step limit halved, at tt and ss. CHOSEN may name the
-# spec folder of a sign-off run, which holds the same dies with the chosen steps.
+# column_puf's PUF decisions with every step limit halved, at tt and ss. CHOSEN
+# may name the spec folder of a sign-off run, which holds the same dies with the
+# chosen steps. array_puf's are in array_convergence.
 CHOSEN ?= $(RECORDS)/chosen/spec
 convergence: layout cosim
 	mkdir -p $(RECORDS)/halved
 	$(PYTHON) benches/make_benches.py --step-scale 0.5 --out $(RECORDS)/halved
-	sed -e 's#"benches/\(column_puf\|array_puf\)\.sp"#"$(RECORDS)/halved/\1.sp"#' $(CONFIG) > $(RECORDS)/halved/halved.toml
-	test -d $(CHOSEN) || $(SIM) column_puf array_puf --corner tt,ss -j $(JOBS) --out $(RECORDS)/chosen > $(RECORDS)/chosen.log
-	signoff sim $(RECORDS)/halved/halved.toml column_puf array_puf --corner tt,ss -j $(JOBS) --out $(RECORDS)/halved_runs > $(RECORDS)/halved_runs.log
+	sed -e 's#"benches/column_puf\.sp"#"$(RECORDS)/halved/column_puf.sp"#' $(CONFIG) > $(RECORDS)/halved/halved.toml
+	test -d $(CHOSEN) || $(SIM) column_puf --corner tt,ss -j $(JOBS) --out $(RECORDS)/chosen > $(RECORDS)/chosen.log
+	signoff sim $(RECORDS)/halved/halved.toml column_puf --corner tt,ss -j $(JOBS) --out $(RECORDS)/halved_runs > $(RECORDS)/halved_runs.log
 	$(PYTHON) -m bitline.convergence $(RECORDS)/halved_runs/spec $(CHOSEN) | tee $(RECORDS)/convergence.txt
+
+# Whole macro at the five corners with every step limit halved and reltol
+# tightened once: every word read and PUF decision must stay the same, and the
+# step taken over every write and read edge must halve. ARRAY_CHOSEN may name the
+# spec folder of a sign-off run, which holds the same decks with the chosen steps.
+ARRAY_CHOSEN  ?= $(RECORDS)/array_chosen/spec
+ARRAY_RELTOL  ?= 1e-4
+ARRAY_CORNERS ?= tt,ss,ff,sf,fs
+array_convergence: layout cosim
+	mkdir -p $(RECORDS)/array_halved
+	$(PYTHON) benches/make_benches.py --step-scale 0.5 --reltol $(ARRAY_RELTOL) --out $(RECORDS)/array_halved
+	sed -e 's#"benches/\(array\|array_puf\)\.sp"#"$(RECORDS)/array_halved/\1.sp"#' $(CONFIG) > $(RECORDS)/array_halved/halved.toml
+	test -d $(ARRAY_CHOSEN) || $(SIM) array array_puf --corner $(ARRAY_CORNERS) -j $(JOBS) --out $(RECORDS)/array_chosen > $(RECORDS)/array_chosen.log
+	signoff sim $(RECORDS)/array_halved/halved.toml array array_puf --corner $(ARRAY_CORNERS) -j $(JOBS) --out $(RECORDS)/array_halved_runs > $(RECORDS)/array_halved_runs.log
+	$(PYTHON) -m bitline.convergence $(RECORDS)/array_halved_runs/spec $(ARRAY_CHOSEN) | tee $(RECORDS)/array_convergence.txt
+	$(PYTHON) -m bitline.steps --halved $(RECORDS)/array_halved_runs/spec $(ARRAY_CHOSEN) | tee -a $(RECORDS)/array_convergence.txt
+
+# Pulse edges of a write and a read at the five corners, from which
+# benches/make_benches.py places the step windows of array and array_puf
+pulse_edges: layout cosim
+	mkdir -p $(RECORDS)
+	$(SIM) pulse_edges --corner tt,ss,ff,sf,fs -j $(JOBS) --out $(RECORDS)/pulse_edges > $(RECORDS)/pulse_edges.log
 
 # Whole macro at the crossings of the supply and temperature ranges
 crossings: layout cosim

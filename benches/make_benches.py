@@ -2,15 +2,16 @@
 # ==============================================================================
 # make_benches.py  writes the cycle-driven benches of the macro
 # ==============================================================================
-"""Write benches/column_read.sp, column_puf.sp, array.sp and array_puf.sp.
+"""Write benches/column_read.sp, column_puf.sp, array.sp, array_puf.sp and pulse_edges.sp.
 
 Each deck is built from a cycle table, which it prints as a comment at its
 top. Run `make benches` after editing this file. `--step-scale 0.5` writes
-the same decks with every step limit halved into another folder, for the
-time-step convergence record.
+the same decks with every step limit halved into another folder, and
+`--reltol` adds a tighter reltol, for the time-step convergence records.
 """
 
 import argparse
+import math
 import sys
 from pathlib import Path
 
@@ -28,14 +29,47 @@ EVAL_WINDOW_NS = 6.0     # wordlines judged from clk rise over this window
 
 # ---- Step control --------------------------------------------------------------
 # The step may grow to TMAX_NS where nothing moves. Through every sense window
-# a breakpoint source holds it near a quarter of the breakpoint spacing, since
-# ngspice restarts at a tenth of the spacing after each breakpoint. Reads of the
-# array benches split the bitlines by several hundred millivolts and take the
-# solver's own step.
+# a breakpoint source holds it fine. After a breakpoint ngspice restarts near a
+# fifteenth of the spacing and doubles its step, so the largest step is about
+# half the spacing: 35 ps breakpoints give at most 18 ps, and the 50 ps of the
+# model's decks up to 26 ps.
 TSTEP_NS = 0.25
 TMAX_NS = 2.0
 WINDOW_NS = (0.4, 3.4)   # from clk rise: wordline, contention, sae and latch at ss
-TICK_EVAL_NS = 0.05      # contention windows
+TICK_EVAL_NS = 0.05      # contention windows of the model's decks
+TICK_SENSE_NS = 0.035    # sense windows of column_read, column_puf and array_puf
+
+# ---- Step windows at the pulse edges of writes and reads -------------------------
+# Error control takes steps near 0.5 ns through the pulse ends of a write or a
+# read, where a wordline can then fall early and a settled cell jump back, so
+# array and array_puf hold the step near 12 ps (at most 20 ps) over each edge
+# below. The edges move with the corner (a write ends 2.5 ns after clk at ff and
+# 4.9 ns at ss), so each deck carries the windows of all five corners and keeps
+# those of the corner it is given, which it tells by the kit's nfet threshold
+# shift. Offsets are in ns after the clk pin's 50% rise at each corner's own
+# supply and temperature, from the pulse_edges bench at a 5 ps step (records,
+# section 12). The first figure of each corner is that rise after the nominal edge.
+PULSE_EDGES_NS = {
+    #      clk pin   write: wen fall  wl fall  pchb rise  pchb fall   read: sae rise  wl fall  pchb rise  pchb fall
+    "tt": (0.179,    2.803,  2.996,  0.296,  3.215,   1.508,  1.615,  0.296,  3.213),
+    "ss": (0.245,    4.228,  4.512,  0.435,  4.796,   2.319,  2.485,  0.434,  4.792),
+    "ff": (0.156,    2.147,  2.294,  0.234,  2.471,   1.158,  1.230,  0.234,  2.469),
+    "sf": (0.200,    3.815,  4.064,  0.356,  4.429,   1.982,  2.115,  0.355,  4.426),
+    "fs": (0.202,    3.385,  3.607,  0.363,  3.827,   1.848,  1.979,  0.363,  3.824),
+}
+EDGE_NAMES = {"write": ("wen_fall", "wl_fall", "pchb_rise", "pchb_fall"),
+              "read": ("sae_rise", "wl_fall", "pchb_rise", "pchb_fall")}
+# sw_vth0_sky130_fd_pr__nfet_01v8 of each corner, as the kit's parameter files set it
+CORNER_NFET_SHIFT = {"tt": 0.0, "ss": 0.015, "ff": -0.015, "sf": -0.027, "fs": 0.027}
+EDGE_LEAD_NS = 0.08      # window opens this long before an edge
+EDGE_TRAIL_NS = 0.12     # and closes this long after it
+TICK_EDGE_NS = TICK_SENSE_NS
+# Between the precharge release and the last edge the delay chain's slow taps set
+# every pulse end. Left to error control, a 384 ps step there let a wordline fall
+# 0.5 ns early at tt, so that stretch is held under 100 ps by 250 ps breakpoints.
+TICK_CHAIN_NS = 0.25
+EDGE_STEP_MAX_PS = 20.0  # largest step allowed within EDGE_CHECK_PS of an edge
+EDGE_CHECK_PS = 50.0
 
 # ---- Challenges ----------------------------------------------------------------
 ARRAY_SEED = 2026        # draw(4, 1, 2026): the array_puf bench's challenge
@@ -91,6 +125,16 @@ OTHER_COLUMNS_LOAD = {
 # 34.1 + 15 x 1.116 = 50.8 fF.
 OTHER_ROWS_LOAD = "51f"
 ROW_INPUTS = ("clk", "eval", "acc_load", "acc_rstb", "wlen", "rdwr")
+
+# ---- Row accumulators in the one-column benches -------------------------------
+# The accumulator's output is a steady level through every access of column_read,
+# column_puf and the model's decks, so those benches drive each wordline from
+# wl_gate and stand a kit buf_1, near the dfrtp_1's output stage, in for the
+# flip-flop. Its level changes only in cycles that do not evaluate. With no
+# accumulator in the bench, clk, acc_load and acc_rstb reach no row: clk keeps
+# the load of all 16 rows, and acc_load and acc_rstb are not driven at all.
+GATE_INPUTS = ("eval", "wlen", "rdwr")
+ACCUMULATOR_CELL = "sky130_fd_sc_hd__buf_1"
 
 GENERATED = "* Generated by benches/make_benches.py; edit the generator, not this file."
 
@@ -164,8 +208,10 @@ class Schedule:
         self.cycles = []
         self.notes = []
         self.windows = []      # (cycle, tick spacing) of every sense window
+        self.accesses = []     # (cycle, mode, row) of every write, read and evaluation
 
-    def add(self, note="idle", tick=None, **levels):
+    def add(self, note="idle", tick=None, access=None, **levels):
+        """One cycle. access is (mode, row) where the bench's own levels do not tell it."""
         row = {name: 0 for name in self.names}
         row["acc_rstb"] = 1
         for key, value in levels.items():
@@ -174,14 +220,37 @@ class Schedule:
             row[key] = value
         self.cycles.append(row)
         self.notes.append(note)
+        cycle = len(self.cycles) - 1
         if tick:
-            self.windows.append((len(self.cycles) - 1, tick))
-        return len(self.cycles) - 1
+            self.windows.append((cycle, tick))
+        if access is None:
+            mode = "eval" if row.get("eval") else "write" if row.get("we") else "read" if row.get("re") else None
+            address_bits = [row.get(f"a{b}") for b in range(4)]
+            selected = None if None in address_bits else sum(bit << b for b, bit in enumerate(address_bits))
+            access = (mode, selected) if mode else None
+        if access:
+            self.accesses.append((cycle, *access))
+        return cycle
 
-    def drivers(self):
+    def drivers(self, undriven=()):
         lines = driver("clk", pwl_clock(len(self.cycles)))
         for name in self.names:
-            lines += driver(name, pwl_levels([row[name] for row in self.cycles]))
+            if name not in undriven:
+                lines += driver(name, pwl_levels([row[name] for row in self.cycles]))
+        return lines
+
+    def accumulators(self, selects):
+        """Accumulator levels: set from a cycle that loads the row, cleared by a reset."""
+        lines = []
+        for name in selects:
+            state, levels = 0, []
+            for row in self.cycles:
+                if not row["acc_rstb"]:
+                    state = 0
+                if row["acc_load"] and row[name]:
+                    state = 1
+                levels.append(state)
+            lines += accumulator(name.replace("sel", "acc"), pwl_levels(levels))
         return lines
 
     def stop_ns(self):
@@ -196,23 +265,101 @@ class Schedule:
             lines.append(f"*   {cycle:5d}  {rise(cycle):6g} ns  {note}")
         return lines + [""]
 
-    def step_control(self, scale):
-        """Breakpoints only: the source drives no circuit."""
-        if not self.windows:
-            return []
-        points = []
-        for cycle, tick in self.windows:
-            spacing = tick * scale
-            count = int(round((WINDOW_NS[1] - WINDOW_NS[0]) / spacing))
-            start = rise(cycle) + WINDOW_NS[0]
-            points += [start + k * spacing for k in range(count + 1)]
-        body = " ".join(f"{t:.4f}n 0" for t in points)
-        return title("Step control") + [
-            "* Breakpoints only, across every sense window. Vstep drives no circuit.",
-            f"Vstep step 0 pwl({body})", ""]
+    def step_control(self, scale, edges=False):
+        """Breakpoints only: the sources drive no circuit."""
+        lines = []
+        if self.windows:
+            points = []
+            for cycle, tick in self.windows:
+                spacing = tick * scale
+                count = int(round((WINDOW_NS[1] - WINDOW_NS[0]) / spacing))
+                start = rise(cycle) + WINDOW_NS[0]
+                points += [start + k * spacing for k in range(count + 1)]
+            body = " ".join(f"{t:.4f}n 0" for t in points)
+            lines += ["* Breakpoints only, across every sense window. Vstep drives no circuit.",
+                      f"Vstep step 0 pwl({body})", ""]
+        if edges:
+            lines += ["* Breakpoints over the pulse edges of every write and read, one source a",
+                      "* corner. The sources of the other corners start after the run ends."]
+            for corner, shift in CORNER_NFET_SHIFT.items():
+                body = " ".join(f"{t:.4f}n 0" for t in self.edge_points(corner, scale))
+                lines += [f".param late_{corner} = {{abs(sw_vth0_sky130_fd_pr__nfet_01v8 - ({shift:g})) < 1e-4 ? 0 : 1}}",
+                          f"Vedge_{corner} edge_{corner} 0 pwl({body}) td={{late_{corner}}}"]
+            lines.append("")
+        return title("Step control") + lines if lines else []
+
+    def edge_windows(self, corner):
+        """(start, end, spacing) in ns of the step windows of every access at one corner."""
+        clk_pin, *offsets = PULSE_EDGES_NS[corner]
+        named = {"write": offsets[:4], "read": offsets[4:]}
+        fixed = {cycle for cycle, _ in self.windows}
+        windows = []
+        for cycle, mode, _ in self.accesses:
+            edges = sorted(clk_pin + edge for edge in named["write" if mode == "write" else "read"])
+            spans = [(edge - EDGE_LEAD_NS, edge + EDGE_TRAIL_NS, TICK_EDGE_NS) for edge in edges]
+            spans.append((edges[0] - EDGE_LEAD_NS, edges[-1] + EDGE_TRAIL_NS, TICK_CHAIN_NS))
+            for start, end, spacing in spans:
+                # the sense window of an evaluation already covers its early edges
+                if cycle in fixed:
+                    start = max(start, WINDOW_NS[1])
+                if end > start:
+                    windows.append((rise(cycle) + start, rise(cycle) + end, spacing))
+        return windows
+
+    def edge_points(self, corner, scale):
+        """Breakpoints of the windows, the fine ones taking precedence."""
+        windows = self.edge_windows(corner)
+        fine = []
+        for start, end, _ in sorted(w for w in windows if w[2] < TICK_CHAIN_NS):
+            if fine and start <= fine[-1][1] + TICK_EDGE_NS:
+                fine[-1][1] = max(fine[-1][1], end)
+            else:
+                fine.append([start, end])
+        chain = [w for w in windows if w[2] == TICK_CHAIN_NS]
+        points = set()
+        for start, end, spacing in [(a, b, TICK_EDGE_NS) for a, b in fine] + chain:
+            step = spacing * scale
+            count = int(math.ceil((end - start) / step - 1e-9))
+            for k in range(count + 1):
+                point = start + k * step
+                if spacing < TICK_CHAIN_NS or not any(a - step < point < b + step for a, b in fine):
+                    points.add(round(point, 4))
+        return sorted(points)
+
+    def edge_checks(self, wordline="v(xdut.wl{row})", prefix="xdut."):
+        """Control lines that print the time of every pulse edge that the windows cover."""
+        lines = ["* pulse edges of every write, read and evaluation, for the step check",
+                 f'echo "edges_expected = {4 * len(self.accesses)}"']
+        for cycle, mode, row in self.accesses:
+            names = EDGE_NAMES["write" if mode == "write" else "read"]
+            for name in names:
+                net, edge = name.rsplit("_", 1)
+                node = wordline.format(row=row) if net == "wl" else f"v({prefix}{net})"
+                lines += [f"meas tran edge when {node}=$&half {edge}=1 td={change(cycle):g}n",
+                          'echo "edge_s = $&edge"']
+        return lines + ["set wr_vecnames", "set wr_singlescale", "wrdata times.txt v(vdd)", ""]
 
     def tran(self, scale):
         return f"tran {TSTEP_NS:g}n {self.stop_ns():g}n 0 {TMAX_NS * scale:g}n"
+
+
+def accumulator(name, pwl):
+    """The level of a row accumulator: PWL into a kit buf_1 on the macro's supply."""
+    return [f"Vsrc_{name} src_{name} 0 pwl({pwl})",
+            f"Xacc_{name} src_{name} 0 0 vdd vdd {name} {ACCUMULATOR_CELL}"]
+
+
+def gate_sideloads(rows_present=1):
+    """Row loads of a bench whose rows are wl_gates: every row on clk, the rest elsewhere."""
+    lines = title("Loads standing for the other 15 columns and rows")
+    for net, cap in OTHER_COLUMNS_LOAD.items():
+        if net != "wl":
+            lines.append(f"Cother_{net} {net} 0 {cap}")
+    unit = float(OTHER_ROWS_LOAD.rstrip("f")) / 15
+    lines.append(f"Cother_clk clk 0 {unit * 16:.3g}f")
+    for net in GATE_INPUTS:
+        lines.append(f"Cother_{net} {net} 0 {unit * (16 - rows_present):.3g}f")
+    return lines
 
 
 def column_sideloads(rows_present=1):
@@ -241,27 +388,32 @@ def rows_text(rows):
 # ==============================================================================
 def column_read(scale):
     far = 15
-    inputs = ["sel", "re", "we", "eval", "acc_load", "acc_rstb", "d"]
+    inputs = ["sel", "re", "we", "eval", "d"]
     schedule = Schedule(inputs)
-    schedule.add("accumulator reset", sel=1, acc_rstb=0)
-    schedule.add("write 1 to row 15", sel=1, we=1, d=1)
-    read_one = schedule.add("read row 15", TICK_EVAL_NS, sel=1, re=1)
+    # The output latch holds the last word, so each timed read follows a read
+    # of the other value and q switches in it.
     schedule.add("write 0 to row 15", sel=1, we=1, d=0)
-    read_zero = schedule.add("read row 15", TICK_EVAL_NS, sel=1, re=1)
+    schedule.add("read row 15, q to 0", TICK_SENSE_NS, sel=1, re=1)
+    schedule.add("write 1 to row 15", sel=1, we=1, d=1)
+    read_one = schedule.add("read row 15, q rises", TICK_SENSE_NS, sel=1, re=1)
+    schedule.add("write 0 to row 15", sel=1, we=1, d=0)
+    read_zero = schedule.add("read row 15, q falls", TICK_SENSE_NS, sel=1, re=1)
     schedule.add()
 
     wordlines = ["0"] * 16
     wordlines[far] = "wl"
-    lines = header("column_read: access time of the far row, wl 50% to sense output 50%")
+    lines = header("column_read: access time of the far row, wl 50% to q 50% at the pin")
+    lines += ["* The accumulator is cleared through every cycle. Its kit buffer stands in",
+              "* for the flip-flop, whose output does not move in this bench.", ""]
     lines += schedule.table() + supplies()
     lines += title("Circuit") + [
         "Xcontrol clk re we eval pchb wlen wen sae rdwr vdd 0 control",
-        "Xrow sel clk acc_load acc_rstb eval rdwr wlen wl vdd 0 wl_driver"]
+        "Xrow sel acc eval rdwr wlen wl vdd 0 wl_gate"]
     lines += column_instance(wordlines)
     lines += q_load("q")
     lines.append(f"Cother_wl wl 0 {OTHER_COLUMNS_LOAD['wl']}")
-    lines += column_sideloads()
-    lines += [""] + title("Stimulus") + schedule.drivers() + [""]
+    lines += gate_sideloads()
+    lines += [""] + title("Stimulus") + schedule.drivers() + accumulator("acc", "0 0") + [""]
     lines += schedule.step_control(scale)
     lines += [".save v(wl) v(q) v(sae) v(xcol.saq) v(xcol.saqb) v(xcol.bl) v(xcol.blb) v(vdd)", "",
               ".control",
@@ -270,12 +422,14 @@ def column_read(scale):
               "let half = vsup / 2",
               "let split = v(xcol.bl) - v(xcol.blb)",
               "",
-              "* read 1: saq rises; read 0: saqb rises",
+              "* read 1: q and saq rise; read 0: q falls and saqb rises",
               f"meas tran wl_one when v(wl)=$&half rise=1 td={change(read_one):g}n",
-              f"meas tran out_one when v(xcol.saq)=$&half rise=1 td={change(read_one):g}n",
+              f"meas tran out_one when v(q)=$&half rise=1 td={change(read_one):g}n",
+              f"meas tran saq_one when v(xcol.saq)=$&half rise=1 td={change(read_one):g}n",
               f"meas tran sae_one when v(sae)=$&half rise=1 td={change(read_one):g}n",
               f"meas tran wl_zero when v(wl)=$&half rise=1 td={change(read_zero):g}n",
-              f"meas tran out_zero when v(xcol.saqb)=$&half rise=1 td={change(read_zero):g}n",
+              f"meas tran out_zero when v(q)=$&half fall=1 td={change(read_zero):g}n",
+              f"meas tran saq_zero when v(xcol.saqb)=$&half rise=1 td={change(read_zero):g}n",
               f"meas tran sae_zero when v(sae)=$&half rise=1 td={change(read_zero):g}n",
               "meas tran split_one find split at=$&sae_one",
               "meas tran split_zero find split at=$&sae_zero",
@@ -285,6 +439,8 @@ def column_read(scale):
               "let t_one = (out_one - wl_one) * 1e9",
               "let t_zero = (out_zero - wl_zero) * 1e9",
               "let t_access = max(t_one, t_zero)",
+              "let t_saq = max(saq_one - wl_one, saq_zero - wl_zero) * 1e9",
+              "let t_wl_sae = max(sae_one - wl_one, sae_zero - wl_zero) * 1e9",
               "let dv_one_mv = split_one * 1000",
               "let dv_zero_mv = split_zero * 1000",
               "let dv_read_mv = min(dv_one_mv, -dv_zero_mv)",
@@ -292,6 +448,8 @@ def column_read(scale):
               'echo "t_read1_ns = $&t_one"',
               'echo "t_read0_ns = $&t_zero"',
               'echo "t_access_ns = $&t_access"',
+              'echo "t_access_saq_ns = $&t_saq"',
+              'echo "t_wl_sae_ns = $&t_wl_sae"',
               'echo "dv_read1_mv = $&dv_one_mv"',
               'echo "dv_read0_mv = $&dv_zero_mv"',
               'echo "dv_read_mv = $&dv_read_mv"',
@@ -326,7 +484,7 @@ def puf_cycles(schedule, challenge, row_names, stored):
     schedule.add(f"load {rows_text(active)}", acc_load=1, **{row_names[i]: 1 for i in active})
     for row in active:
         stored[row] = None
-    return schedule.add(f"evaluate challenge {text}", TICK_EVAL_NS, eval=1)
+    return schedule.add(f"evaluate challenge {text}", TICK_SENSE_NS, eval=1)
 
 
 def column_puf(scale):
@@ -341,19 +499,23 @@ def column_puf(scale):
     lines = header("column_puf: bitline contention under unbiased four-row challenges")
     lines += [f"* Challenges: bitline.challenges.draw(4, 4, {PUF_SEED}), row 0 first.",
               "* Every cell starts with the first challenge's fill value. A row that fires",
-              "* in no challenge has its wordline tied low and no wl_driver.", ""]
+              "* in no challenge has its wordline tied low and no row gate. Kit buffers stand",
+              "* in for the row accumulators, whose levels change only in cycles that do not",
+              "* evaluate. The column heads the netlist, so its dies do not depend on the",
+              "* rows that fire.", ""]
     lines += schedule.table() + supplies()
-    lines += title("Circuit") + ["Xcontrol clk re we eval pchb wlen wen sae rdwr vdd 0 control"]
+    lines += title("Circuit") + column_instance([f"wl{i}" if i in rows else "0" for i in range(16)])
+    lines += ["Xcontrol clk re we eval pchb wlen wen sae rdwr vdd 0 control"]
     for i in fired:
-        lines.append(f"Xrow{i:<2d} sel{i:<2d} clk acc_load acc_rstb eval rdwr wlen wl{i:<2d} vdd 0 wl_driver")
+        lines.append(f"Xrow{i:<2d} sel{i:<2d} acc{i:<2d} eval rdwr wlen wl{i:<2d} vdd 0 wl_gate")
         lines.append(f"Cother_wl{i:<2d} wl{i:<2d} 0 {OTHER_COLUMNS_LOAD['wl']}")
-    lines += column_instance([f"wl{i}" if i in rows else "0" for i in range(16)])
     lines += q_load("q")
-    lines += column_sideloads(len(fired))
+    lines += gate_sideloads(len(fired))
     lines += [""] + title("Initial cell states")
     for i, bit in enumerate(initial):
         lines.append(f".ic v(xcol.xcell{i}.q)={level(bit)} v(xcol.xcell{i}.qb)={level(1 - bit)}")
-    lines += [""] + title("Stimulus") + schedule.drivers() + [""]
+    lines += [""] + title("Stimulus") + schedule.drivers(undriven=("acc_load", "acc_rstb"))
+    lines += schedule.accumulators(rows.values()) + [""]
     lines += schedule.step_control(scale)
 
     first_rows = [next(i for i, c in enumerate(ch) if c in (0, 1)) for ch in challenges]
@@ -444,22 +606,29 @@ def macro(clock="clk"):
     return lines + [""]
 
 
-def read_checks(reads, counter):
-    """Control lines comparing q with the expected word of every read."""
+def read_checks(reads, counter, label="read"):
+    """Control lines comparing q with the expected word of every read.
+
+    Each word read is printed as LABEL_word_N, N counting the reads from 0.
+    """
     # compose makes a scalar of a single value, which cannot be indexed
     values = reads if len(reads) > 1 else reads * 2
     return ["* reads: q sample time and the word expected",
-            "compose read_ns values " + " ".join(f"{rise(c) + SAMPLE_NS:g}" for c, _ in values),
-            "compose read_word values " + " ".join(str(bits_word(b)) for _, b in values),
+            f"compose {label}_ns values " + " ".join(f"{rise(c) + SAMPLE_NS:g}" for c, _ in values),
+            f"compose {label}_expected values " + " ".join(str(bits_word(b)) for _, b in values),
             f"let n = {len(values) - len(reads)}",
-            "while n < length(read_ns)",
-            "  let ts = read_ns[n] * 1e-9",
-            "  let word = read_word[n]",
+            f"while n < length({label}_ns)",
+            f"  let ts = {label}_ns[n] * 1e-9",
+            f"  let word = {label}_expected[n]",
+            "  let word_read = 0",
             "  foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
             "    meas tran q_level find v(q$j) at=$&ts",
             "    let expected = floor(word / 2^$j) % 2",
             f"    let {counter} = {counter} + ((q_level gt half) ne expected)",
+            "    let word_read = word_read + (q_level gt half) * 2^$j",
             "  end",
+            f"  let index = n - {len(values) - len(reads)}",
+            f'  echo "{label}_word_$&index = $&word_read"',
             "  let n = n + 1",
             "end", ""]
 
@@ -488,9 +657,14 @@ def array(scale):
               f"* Read power is averaged over the eight back-to-back reads from cycle {power_from}.", ""]
     lines += schedule.table() + supplies() + macro()
     lines += title("Stimulus") + schedule.drivers() + [""]
-    lines += schedule.step_control(scale)
-    lines += [".save " + " ".join(f"v(q{j})" for j in range(16)) + " v(vdd) i(Vdd)",
-              "+ v(xdut.wl15) v(xdut.sae)", "",
+    lines += schedule.step_control(scale, edges=True)
+    lines += [".save " + " ".join(f"v(q{j})" for j in range(16)) + " v(vdd) i(Vdd) v(clk)",
+              "+ " + " ".join(f"v(xdut.wl{i})" for i in range(16)),
+              "+ " + " ".join(f"v(xdut.xcol{j}.saq)" for j in range(8)),
+              "+ " + " ".join(f"v(xdut.xcol{j}.saq)" for j in range(8, 16)),
+              "+ " + " ".join(f"v(xdut.xcol{j}.saqb)" for j in range(8)),
+              "+ " + " ".join(f"v(xdut.xcol{j}.saqb)" for j in range(8, 16)),
+              "+ v(xdut.sae) v(xdut.wen) v(xdut.pchb)", "",
               ".control",
               schedule.tran(scale),
               "meas tran vsup find v(vdd) at=1n",
@@ -502,13 +676,29 @@ def array(scale):
     lines += ["* read power over eight back-to-back reads",
               f"meas tran i_read avg i(Vdd) from={t0:g}n to={t1:g}n",
               "let p_read_mw = -i_read * vsup * 1000", "",
-              f"* wordline to sae of the read of row 15 in cycle {timed_read}",
+              f"* Access of the read of row 15 in cycle {timed_read}, which follows a read of",
+              "* the inverse word, so every q switches. The worst column at q and at saq.",
+              f"meas tran clk_read when v(clk)=$&half rise=1 td={change(timed_read):g}n",
               f"meas tran wl_read when v(xdut.wl15)=$&half rise=1 td={change(timed_read):g}n",
               f"meas tran sae_read when v(xdut.sae)=$&half rise=1 td={change(timed_read):g}n",
               "let t_wl_sae = (sae_read - wl_read) * 1e9",
+              "let t_access = 0",
+              "let t_access_saq = 0",
+              "let t_clk_q = 0",
+              "foreach j 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15",
+              f"  meas tran q_edge when v(q$j)=$&half cross=1 td={change(timed_read):g}n",
+              "  let sense_out = v(xdut.xcol{$j}.saq) + v(xdut.xcol{$j}.saqb)",
+              f"  meas tran saq_edge when sense_out=$&half rise=1 td={change(timed_read):g}n",
+              "  let t_access = max(t_access, (q_edge - wl_read) * 1e9)",
+              "  let t_access_saq = max(t_access_saq, (saq_edge - wl_read) * 1e9)",
+              "  let t_clk_q = max(t_clk_q, (q_edge - clk_read) * 1e9)",
+              "end", ""] + schedule.edge_checks() + [
               'echo "bit_errors = $&bit_errors"',
               'echo "p_read_mw = $&p_read_mw"',
               'echo "t_wl_sae_ns = $&t_wl_sae"',
+              'echo "t_access_ns = $&t_access"',
+              'echo "t_access_saq_ns = $&t_access_saq"',
+              'echo "t_clk_q_ns = $&t_clk_q"',
               "rusage time", ".endc", "", ".end"]
     return lines
 
@@ -545,8 +735,10 @@ def sequencer_cycles(schedule, challenge):
         shifts.append(schedule.add(f"shift in {bit}, row {row:2d} {'fill' if part else 'off'} bit"
                                    + (", accumulator reset" if k == 0 else "")))
     for row, c in enumerate(challenge):
-        schedule.add(f"sequencer writes row {row:2d} with {c & 1}s" + (" and loads it" if c < 2 else ""))
-    evaluation = schedule.add("sequencer evaluates", TICK_EVAL_NS)
+        schedule.add(f"sequencer writes row {row:2d} with {c & 1}s" + (" and loads it" if c < 2 else ""),
+                     access=("write", row))
+    first_active = next(row for row, c in enumerate(challenge) if c < 2)
+    evaluation = schedule.add("sequencer evaluates", TICK_SENSE_NS, access=("eval", first_active))
     serial = []
     for j in range(16):
         note = f"column {j:2d} on tdo"
@@ -640,7 +832,7 @@ def array_puf(scale):
     word = word_bits(0xC3A5)
     # One read checks both: the first cycle wrote 0xC3A5 and the second wrote nothing.
     schedule.add(f"read and write row {spare:2d} with 0xC3A5", re=1, we=1, **address(spare), **data(word))
-    schedule.add(f"evaluate and write row {spare:2d} with 0x3C5A", TICK_EVAL_NS,
+    schedule.add(f"evaluate and write row {spare:2d} with 0x3C5A", TICK_SENSE_NS, access=("eval", active[0]),
                  eval=1, we=1, **address(spare), **data([1 - b for b in word]))
     cycle = schedule.add(f"read row {spare:2d}, expect 0xC3A5", re=1, **address(spare))
     modes.append((cycle, word))
@@ -667,13 +859,13 @@ def array_puf(scale):
         "* and wire), so that the sequencer sees the edge the macro sees."]
     lines += driver("clk", pwl_clock(len(schedule.cycles))) + [f"Cseq_clk clk 0 {SEQUENCER_CLOCK_LOAD}"]
     lines += driver("mclk", pwl_clock(len(schedule.cycles), held)) + [""]
-    lines += schedule.step_control(scale)
+    lines += schedule.step_control(scale, edges=True)
 
     saved = [f"v(q{j})" for j in range(16)] + [f"v(xdut.wl{i})" for i in range(16)]
     saved += [f"v(xdut.xcol{j}.bl) v(xdut.xcol{j}.blb)" for j in range(16)]
     lines += [".save " + " ".join(saved[:16]), "+ " + " ".join(saved[16:32]),
               "+ " + " ".join(saved[32:40]), "+ " + " ".join(saved[40:]),
-              "+ v(xdut.sae) v(tdo) v(done) v(vdd)", "",
+              "+ v(xdut.sae) v(xdut.wen) v(xdut.pchb) v(tdo) v(done) v(vdd)", "",
               ".control",
               "* Any XSPICE device makes ngspice lower trtol from its default of 7 to 1 for",
               "* the whole circuit. Keep 7, so the step control is that of the other benches.",
@@ -686,8 +878,7 @@ def array_puf(scale):
               "let puf_faults = 0",
               "let mode_errors = 0", ""]
     lines += read_checks(reads, "puf_faults")
-    lines += [line.replace("read_ns", "mode_ns").replace("read_word", "mode_word")
-              for line in read_checks(modes, "mode_errors")]
+    lines += read_checks(modes, "mode_errors", label="mode")
 
     window = f"from={rise(evaluation):g}n to={rise(evaluation) + EVAL_WINDOW_NS:g}n"
     active_word = sum(1 << row for row in active)
@@ -722,6 +913,7 @@ def array_puf(scale):
               "  let dv_mv = dv * 1000",
               '  echo "dv_mv_$j = $&dv_mv"',
               "end",
+              ""] + schedule.edge_checks() + [
               'echo "puf_faults = $&puf_faults"',
               'echo "mode_errors = $&mode_errors"',
               'echo "response = $&response"',
@@ -730,19 +922,59 @@ def array_puf(scale):
     return lines
 
 
+# ==============================================================================
+# pulse_edges
+# ==============================================================================
+PULSE_EDGES = (("write", "wl", "fall"), ("write", "wen", "fall"), ("write", "pchb", "rise"),
+               ("write", "pchb", "fall"), ("read", "wl", "fall"), ("read", "sae", "rise"),
+               ("read", "pchb", "rise"), ("read", "pchb", "fall"))
+EDGE_STEP_NS = 0.005
+
+
+def pulse_edges(scale):
+    """Pulse edges of a write and a read after clk rise, at a fine fixed step."""
+    schedule = Schedule(macro_inputs())
+    schedule.add("write row 15 with 0x5555, accumulator reset", we=1, acc_rstb=0, **address(15),
+                 **data(checker(15, 0)))
+    schedule.add("read row 0", re=1, **address(0))
+    write = schedule.add("write row 0 with 0x5555", we=1, **address(0), **data(checker(1, 0)))
+    read = schedule.add("read row 15", re=1, **address(15))
+    lines = header("pulse_edges: pulse edges of a write and a read after clk rise")
+    lines += schedule.table() + supplies() + macro()
+    lines += title("Stimulus") + schedule.drivers() + [""]
+    lines += [".save v(clk) v(xdut.wl0) v(xdut.wl15) v(xdut.wen) v(xdut.pchb) v(xdut.sae) v(vdd)", "",
+              ".control",
+              f"tran {EDGE_STEP_NS * scale:g}n {schedule.stop_ns():g}n 0 {EDGE_STEP_NS * scale:g}n",
+              "meas tran vsup find v(vdd) at=1n",
+              "let half = vsup / 2"]
+    for mode, cycle, wordline in (("write", write, "xdut.wl0"), ("read", read, "xdut.wl15")):
+        td = change(cycle)
+        lines.append(f"meas tran clk_{mode} when v(clk)=$&half rise=1 td={td:g}n")
+        for name, node, edge in [(n, w, e) for m, n, e in PULSE_EDGES if m == mode
+                                 for w in [wordline if n == "wl" else f"xdut.{n}"]]:
+            lines += [f"meas tran t_edge when v({node})=$&half {edge}=1 td={td:g}n",
+                      f"let offset = (t_edge - clk_{mode}) * 1e9",
+                      f'echo "{mode}_{name}_{edge}_ns = $&offset"']
+    return lines + ["rusage time", ".endc", "", ".end"]
+
+
 BENCHES = {"column_read": column_read, "column_puf": column_puf,
-           "array": array, "array_puf": array_puf}
+           "array": array, "array_puf": array_puf, "pulse_edges": pulse_edges}
 
 
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--step-scale", type=float, default=1.0)
+    parser.add_argument("--reltol", type=float, help="an .option reltol for the convergence record")
     parser.add_argument("--out", type=Path, default=ROOT / "benches")
     args = parser.parse_args()
     args.out.mkdir(parents=True, exist_ok=True)
     for name, build in BENCHES.items():
+        lines = build(args.step_scale)
+        if args.reltol:
+            lines.insert(lines.index(".control"), f".option reltol={args.reltol:g}")
         path = args.out / f"{name}.sp"
-        path.write_text("\n".join(build(args.step_scale)) + "\n")
+        path.write_text("\n".join(lines) + "\n")
         print(f"wrote {path}")
 
 

@@ -116,6 +116,7 @@ class Run:
         # the sense decks carry the drawn column's wiring on the amplifier's nets
         nets = {"sense_bl": "xsense_sense_bl", "sense_blb": "xsense_sense_blb", "sae_b": "xsense_sae_b",
                 "q": "saq", "qb": "saqb"}
+        nets.update(model_sense.STAGE_WIRING)
         missing = [net for net in nets.values() if net not in caps]
         if missing:
             fail(f"no capacitance on {', '.join(missing)} in the extracted column")
@@ -335,19 +336,27 @@ def column_instances(columns, rows):
     return lines + [""]
 
 
-def periphery(columns, rows, columns_first=False):
-    """Control, row drivers and the loads of the columns and rows left out."""
+def periphery(columns, accumulators, columns_first=False):
+    """Control, row gates and the loads of the columns and rows left out.
+
+    accumulators maps each row that has a gate to the PWL of its
+    accumulator's level. No row holds a flip-flop, so clk carries the load
+    of all 16 rows.
+    """
+    rows = sorted(accumulators)
     share = (COLUMNS - len(columns)) / (COLUMNS - 1)
     lines = column_instances(columns, rows) if columns_first else []
     lines += mb.title("Periphery") + ["Xcontrol clk re we eval pchb wlen wen sae rdwr vdd 0 control"]
     for i in rows:
-        lines.append(f"Xrow{i:<2d} sel{i:<2d} clk acc_load acc_rstb eval rdwr wlen wl{i:<2d} vdd 0 wl_driver")
+        lines += mb.accumulator(f"acc{i}", accumulators[i])
+        lines.append(f"Xrow{i:<2d} sel{i:<2d} acc{i:<2d} eval rdwr wlen wl{i:<2d} vdd 0 wl_gate")
         lines.append(f"Cother_wl{i:<2d} wl{i:<2d} 0 {scaled(mb.OTHER_COLUMNS_LOAD['wl'], share)}")
     for net, cap in mb.OTHER_COLUMNS_LOAD.items():
         if net != "wl":
             lines.append(f"Cother_{net} {net} 0 {scaled(cap, share)}")
+    lines.append(f"Cother_clk clk 0 {scaled(mb.OTHER_ROWS_LOAD, ROWS / (ROWS - 1))}")
     rows_share = (ROWS - len(rows)) / (ROWS - 1)
-    for net in ("clk", "eval", "acc_load", "acc_rstb", "wlen", "rdwr"):
+    for net in mb.GATE_INPUTS:
         lines.append(f"Cother_{net} {net} 0 {scaled(mb.OTHER_ROWS_LOAD, rows_share)}")
     if not columns_first:
         lines += [""] + column_instances(columns, rows)[:-1]
@@ -359,6 +368,23 @@ def periphery(columns, rows, columns_first=False):
 
 def scaled(cap, share):
     return f"{max(float(cap.rstrip('f')) * share, 1e-3):.4g}f"
+
+
+def accumulator_level(spans):
+    """PWL of an accumulator's level, set and cleared at the given times (ns).
+
+    Each span is (set, clear), with clear None for a level that stays set.
+    """
+    points = [(0.0, 0)]
+    for on, off in spans:
+        if on < points[-1][0] + mb.EDGE_NS:
+            raise ValueError(f"accumulator set at {on:g} ns, before its last change")
+        points += [(on, 0), (on + mb.EDGE_NS, 1)]
+        if off is not None:
+            if off < on + mb.EDGE_NS:
+                raise ValueError(f"accumulator cleared at {off:g} ns, before it was set")
+            points += [(off, 1), (off + mb.EDGE_NS, 0)]
+    return " ".join(f"{t:g}n {mb.level(v)}" for t, v in points)
 
 
 def initial_cells(columns, fills):
@@ -384,11 +410,11 @@ def nominal_deck(run, challenge):
     rows = active(challenge)
     path_rows = sorted(set(rows) | {FAR_ROW})
     names = {i: f"sel{i}" for i in path_rows}
-    schedule = mb.Schedule(list(names.values()) + ["re", "we", "eval", "acc_load", "acc_rstb", "d"])
-    read = schedule.add("read row 15, accumulator reset", mb.TICK_EVAL_NS, re=1, acc_rstb=0,
-                        **{names[FAR_ROW]: 1})
-    schedule.add(f"load {mb.rows_text(rows)}", acc_load=1, **{names[i]: 1 for i in rows})
+    schedule = mb.Schedule(list(names.values()) + ["re", "we", "eval", "d"])
+    read = schedule.add("read row 15, accumulator reset", mb.TICK_EVAL_NS, re=1, **{names[FAR_ROW]: 1})
+    load = schedule.add(f"load {mb.rows_text(rows)}", **{names[i]: 1 for i in rows})
     evaluation = schedule.add("evaluate challenge " + "".join(map(str, challenge)), mb.TICK_EVAL_NS, eval=1)
+    accumulators = {i: accumulator_level([(mb.rise(load), None)] if i in rows else []) for i in path_rows}
 
     columns = ["xplus", "xzero", "xminus"]
     first = rows[0]
@@ -397,7 +423,7 @@ def nominal_deck(run, challenge):
     common = "(V(xzero.bl) + V(xzero.blb)) / 2"
     window = smooth_step(f"V(wl{first}) - V(vdd) / 2") + " * " + smooth_step(f"{common} - V(vdd) + {INJECT_DROP_V}")
     lines = deck_start(run, "model: nominal path, timing, trip level, capacitance and gain", run.nominal_header)
-    lines += schedule.table() + mb.supplies() + periphery(columns, rows=path_rows)
+    lines += schedule.table() + mb.supplies() + periphery(columns, accumulators)
     lines += initial_cells(columns, fills)
     lines += mb.title("Charge injection") + [
         "* Equal charges into BL of xplus and into BLB of xminus while the wordline",
@@ -509,6 +535,7 @@ PIN_EDGE_NS = 0.1
 PIN_BITLINE_S = 1e-3      # 40 uA of cell current holds a bitline 40 mV low
 SAME_DIE_SHARE = 0.005    # rms share by which the two decks' read currents may differ
 IDLE_CYCLES = 1           # covers the pinned stretch, accumulators cleared
+RESET_NS = 1.0            # accumulator reset after a load cycle opens
 
 
 def slot(index):
@@ -530,46 +557,47 @@ def wordline_shape(row):
     return pulse_points([slot(index) for index in indices])
 
 
-def reset_cycles(schedule):
-    """acc_rstb low through the idle cycles, then pulsed early in each later
-    load cycle; the accumulators clear asynchronously, so a challenge needs no
-    cycle of its own for the reset."""
-    end = mb.change(IDLE_CYCLES)
-    points = [(0.0, 0), (end, 0), (end + mb.EDGE_NS, 1)]
-    for cycle, row in enumerate(schedule.cycles):
-        if cycle > IDLE_CYCLES and row["acc_rstb"] == 0:
-            start = mb.change(cycle) + 1.0
-            points += [(start, 1), (start + mb.EDGE_NS, 0), (start + 4.0, 0), (start + 4.0 + mb.EDGE_NS, 1)]
-    return " ".join(f"{t:g}n {mb.level(v)}" for t, v in points)
-
-
 def dies_deck(run, challenges, conditions, reads_at):
     columns = [f"xd{d}" for d in range(COMPARED)]
     rows = list(range(ROWS))
     names = {i: f"sel{i}" for i in rows}
-    schedule = mb.Schedule(list(names.values()) + ["re", "we", "eval", "acc_load", "acc_rstb", "d"])
+    schedule = mb.Schedule(list(names.values()) + ["re", "we", "eval", "d"])
     for _ in range(IDLE_CYCLES):
-        schedule.add("pinned: read currents and sense offsets, accumulators cleared", acc_rstb=0)
-    evaluations = []
+        schedule.add("pinned: read currents and sense offsets, accumulators cleared")
+    evaluations, loads = [], []
     for k, challenge in enumerate(challenges):
-        reset = {"acc_rstb": 0} if k else {}
-        schedule.add(f"load {mb.rows_text(active(challenge))}" + (", accumulator reset early" if k else ""),
-                     acc_load=1, **{names[i]: 1 for i in active(challenge)}, **reset)
+        loads.append(schedule.add(f"load {mb.rows_text(active(challenge))}"
+                                  + (", accumulator reset early" if k else ""),
+                                  **{names[i]: 1 for i in active(challenge)}))
         evaluations.append(schedule.add("evaluate challenge " + "".join(map(str, challenge)),
                                         mb.TICK_EVAL_NS, eval=1))
     last_evaluation = evaluations[-1]
-    schedule.add("write 1 to row 15", we=1, d=1, **{names[FAR_ROW]: 1})
-    read_one = schedule.add("read row 15", mb.TICK_EVAL_NS, re=1, **{names[FAR_ROW]: 1})
+
+    # The output latch holds the last response, so a read of 0 comes first
+    # and each timed read then overturns the word on q.
     schedule.add("write 0 to row 15", we=1, d=0, **{names[FAR_ROW]: 1})
-    read_zero = schedule.add("read row 15", mb.TICK_EVAL_NS, re=1, **{names[FAR_ROW]: 1})
+    schedule.add("read row 15, q to 0", re=1, **{names[FAR_ROW]: 1})
+    schedule.add("write 1 to row 15", we=1, d=1, **{names[FAR_ROW]: 1})
+    read_one = schedule.add("read row 15, q rises", mb.TICK_EVAL_NS, re=1, **{names[FAR_ROW]: 1})
+    schedule.add("write 0 to row 15", we=1, d=0, **{names[FAR_ROW]: 1})
+    read_zero = schedule.add("read row 15, q falls", mb.TICK_EVAL_NS, re=1, **{names[FAR_ROW]: 1})
 
     fills = [0] * ROWS
     for challenge in challenges:
         for i in active(challenge):
             fills[i] = challenge[i] & 1
 
+    # Each row is set by the rising edge of its load cycle and cleared early in
+    # the next challenge's load cycle, as acc_rstb does in the macro.
+    spans = {i: [] for i in rows}
+    for k, (load, challenge) in enumerate(zip(loads, challenges)):
+        clear = mb.change(loads[k + 1]) + RESET_NS if k + 1 < len(loads) else None
+        for i in active(challenge):
+            spans[i].append((mb.rise(load), clear))
+    accumulators = {i: accumulator_level(spans[i]) for i in rows}
+
     lines = deck_start(run, "model: compared columns, read currents and decisions", run.header)
-    lines += schedule.table() + mb.supplies() + periphery(columns, rows, columns_first=True)
+    lines += schedule.table() + mb.supplies() + periphery(columns, accumulators, columns_first=True)
     lines += initial_cells(columns, fills)
 
     # ---- Pins -------------------------------------------------------------------
@@ -603,9 +631,7 @@ def dies_deck(run, challenges, conditions, reads_at):
         for side, write_high in (("bl", to_one), ("blb", to_other)):
             lines += [f"Bt{side}{d} t{side}{d} 0 V = {reading} * V(vmid) + {write_high} * V(vdd)",
                       f"Bp{side}{d} 0 {name}.{side} I = V(pin) * {PIN_BITLINE_S:g} * (V(t{side}{d}) - V({name}.{side}))"]
-    drivers = [f"Vsrc_acc_rstb src_acc_rstb 0 pwl({reset_cycles(schedule)})"
-               if line.startswith("Vsrc_acc_rstb ") else line for line in schedule.drivers()]
-    lines += [""] + mb.title("Stimulus") + drivers + [""] + schedule.step_control(1.0)
+    lines += [""] + mb.title("Stimulus") + schedule.drivers() + [""] + schedule.step_control(1.0)
 
     first_rows = sorted({active(c)[0] for c in challenges} | {FAR_ROW})
     saved = ["v(vdd)", "v(sae)"] + [f"v(wl{r})" for r in first_rows]
@@ -647,12 +673,18 @@ def dies_deck(run, challenges, conditions, reads_at):
                           "let bit = level gt half",
                           f'echo "@ {name} dv {k} {d} = $&dv"', f'echo "@ {name} bit {k} {d} = $&bit"']
         if reads:
-            for case, cycle, output in (("one", read_one, "saq"), ("zero", read_zero, "saqb")):
+            for case, cycle, output, edge in (("one", read_one, "saq", "rise"), ("zero", read_zero, "saqb", "fall")):
                 td = mb.change(cycle)
                 lines += [f"meas tran t_wl when v(wl{FAR_ROW})=$&half rise=1 td={td:g}n"]
                 for d, col in enumerate(columns):
-                    lines += [f"meas tran t_out when v({col}.{output})=$&half rise=1 td={td:g}n",
-                              "let access = t_out - t_wl", f'echo "@ {name} access_{case} {d} = $&access"']
+                    lines += [f"meas tran t_saq when v({col}.{output})=$&half rise=1 td={td:g}n",
+                              "let access = t_saq - t_wl", f'echo "@ {name} access_saq_{case} {d} = $&access"',
+                              f"meas tran t_pin when v(q_{col})=$&half {edge}=1 td={td:g}n",
+                              "let access = t_pin - t_wl", f'echo "@ {name} access_q_{case} {d} = $&access"',
+                              f"meas tran level find v(q_{col}) at={mb.rise(cycle):g}n",
+                              "let bit = level gt half", f'echo "@ {name} q_before_{case} {d} = $&bit"',
+                              f"meas tran level find v(q_{col}) at={mb.rise(cycle) + mb.SAMPLE_NS:g}n",
+                              "let bit = level gt half", f'echo "@ {name} q_after_{case} {d} = $&bit"']
         lines += ["destroy all"]
     lines += ["rusage time", ".endc", ".end"]
     return supply_scaled(lines), fills
@@ -865,11 +897,12 @@ def cells_records(text, die):
 # ==============================================================================
 # Model runs
 # ==============================================================================
-def condition_lines(run, n, tag):
+def condition_lines(run, n, pin, tag):
     return [f"# generated by benches/model.py: {tag}",
             f"vdd {n['vdd']}", f"v_trip {n['v_trip']:.6g}", f"t_se {n['t_se']:.6g}",
             f"t_se_read {n['t_se_read']:.6g}", f"t_wl {n['t_wl']:.6g}", f"tau_c {n['tau_c']:.6g}",
-            f"v_swing {n['vdd'] / 2:.6g}", f"v_read {n['v_read']:.6g}"]
+            f"v_swing {n['vdd'] / 2:.6g}", f"v_read {n['v_read']:.6g}",
+            f"t_q_one {pin['one']:.6g}", f"t_q_zero {pin['zero']:.6g}"]
 
 
 def column_lines(run, n, column, v_os, sigma_n, timing, currents, push):
@@ -908,11 +941,12 @@ def run_model(run, params, challenges, noise_seed, tag):
         if words[0] == "evaluation":
             bits.append([int(b) for b in words[2]])
             splits.append([float(v) for v in words[3:]])
-        elif words[0] == "access":
-            access[words[1]] = [float(v) for v in words[2:]]
+        elif words[0] == "access" and len(words) == 3 + COLUMNS:
+            access[(words[1], words[2])] = [float(v) for v in words[3:]]
         else:
             fail(f"model run {tag}: unparsed line {line!r}")
-    if len(bits) != len(challenges) or set(access) != {"one", "zero"}:
+    if len(bits) != len(challenges) or set(access) != {(node, case) for node in ("saq", "q")
+                                                       for case in ("one", "zero")}:
         fail(f"model run {tag}: incomplete output")
     return np.array(bits), np.array(splits), access
 
@@ -934,10 +968,11 @@ def main():
     nominal = nominal_figures(run.ngspice("nominal", nominal_deck(run, list(GAIN_CHALLENGE)), shared=True))
     v_cm = {name: nominal[name]["v_cm"] for name, _, _ in CONDITIONS}
     try:
-        timing = model_sense.read_timing(
-            run.ngspice("timing", model_sense.timing_deck(
-                run, CONDITIONS, {k: v["read_cm"] for k, v in nominal.items()},
-                {k: v["v_read"] for k, v in nominal.items()}), shared=True), CONDITIONS)
+        timing_records = run.ngspice("timing", model_sense.timing_deck(
+            run, CONDITIONS, {k: v["read_cm"] for k, v in nominal.items()},
+            {k: v["v_read"] for k, v in nominal.items()}), shared=True)
+        timing = model_sense.read_timing(timing_records, CONDITIONS)
+        pin = model_sense.read_pin_delays(timing_records, CONDITIONS)
         noise = model_sense.read_noise(run.ngspice("noise", model_sense.noise_deck(run, CONDITIONS, v_cm), shared=True),
                                        CONDITIONS)
         amplifiers = DIES * COLUMNS
@@ -962,6 +997,12 @@ def main():
                        for name, vdd, temp in CONDITIONS if name in judged_conditions]
     dies_lines, fills = dies_deck(run, compared, deck_conditions, reads_at=run.own)
     dies = run.ngspice("dies", dies_lines)
+    try:
+        for case, bit in (("one", 1), ("zero", 0)):
+            mf.check_read_switches([get(dies, run.own, f"q_before_{case}", d) for d in range(COMPARED)],
+                                   [get(dies, run.own, f"q_after_{case}", d) for d in range(COMPARED)], bit)
+    except ValueError as error:
+        fail(f"dies.sp, read of {case}: {error}")
     own_offsets, own_pushes, same_die = compared_offsets(
         run.ngspice("compared_offsets", offsets_deck(run, deck_conditions, fills, drives)),
         dies, deck_conditions, fills)
@@ -972,7 +1013,7 @@ def main():
         n = nominal[name]
         per_die = []
         for die in range(DIES):
-            params = condition_lines(run, n, f"condition {name}, model die {die}")
+            params = condition_lines(run, n, pin[name], f"condition {name}, model die {die}")
             for c in range(COLUMNS):
                 currents = [(get(cells, name, "i0", die, c, r), get(cells, name, "i1", die, c, r))
                             for r in range(ROWS)]
@@ -987,7 +1028,7 @@ def main():
     compared_bits, compared_split, compared_access = {}, {}, {}
     for index, name in enumerate(judged_conditions):
         n = nominal[name]
-        params = condition_lines(run, n, f"condition {name}, compared columns")
+        params = condition_lines(run, n, pin[name], f"condition {name}, compared columns")
         for c in range(COLUMNS):
             d = c % COMPARED
             currents = [compared_currents(dies, name, d, r, fills[r]) for r in range(ROWS)]
@@ -1034,14 +1075,16 @@ def main():
                 print(f"dv_mv_transistor_{name}_{d}_{k} = {transistor_split[name][d][k] * 1e3:.4g}")
                 print(f"dv_mv_model_{name}_{d}_{k} = {compared_split[name][d][k] * 1e3:.4g}")
 
-    model_ns, transistor_ns = [], []
-    for d in range(COMPARED):
-        for case in ("one", "zero"):
-            model_ns.append(compared_access[run.own][case][d] * 1e9)
-            transistor_ns.append(get(dies, run.own, f"access_{case}", d) * 1e9)
-    print(f"access_error_pct = {mf.access_error_pct(model_ns, transistor_ns):.4g}")
-    print(f"access_transistor_ns = {max(transistor_ns):.4g}")
-    print(f"access_model_ns = {max(model_ns):.4g}")
+    # access at the q pin judges the row; at saq it is kept for the record
+    for node, suffix in (("q", ""), ("saq", "_saq")):
+        model_ns, transistor_ns = [], []
+        for d in range(COMPARED):
+            for case in ("one", "zero"):
+                model_ns.append(compared_access[run.own][(node, case)][d] * 1e9)
+                transistor_ns.append(get(dies, run.own, f"access_{node}_{case}", d) * 1e9)
+        print(f"access_error_pct{suffix} = {mf.access_error_pct(model_ns, transistor_ns):.4g}")
+        print(f"access_transistor{suffix}_ns = {max(transistor_ns):.4g}")
+        print(f"access_model{suffix}_ns = {max(model_ns):.4g}")
 
     n = nominal[run.own]
     print(f"gain = {n['gain']:.4g}")
@@ -1061,6 +1104,8 @@ def main():
     print(f"ktc_mv = {noise[run.own]['ktc'] * 1e3:.4g}")
     print(f"tau_sa_ps = {timing[run.own]['tau_sa'] * 1e12:.4g}")
     print(f"t_0_ps = {timing[run.own]['t_0'] * 1e12:.4g}")
+    print(f"t_q_one_ps = {pin[run.own]['one'] * 1e12:.4g}")
+    print(f"t_q_zero_ps = {pin[run.own]['zero'] * 1e12:.4g}")
     for name in judged_conditions:
         for d in range(COMPARED):
             print(f"v_os_mv_compared_{name}_{d} = {own_offsets[(name, d)] * 1e3:.4g}")

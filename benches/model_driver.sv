@@ -84,10 +84,15 @@ module model_driver;
       cycle();
       idle();
       cycle();
-      $fwrite(out, "access %s", value ? "one" : "zero");
+      $fwrite(out, "access saq %s", value ? "one" : "zero");
       `define ACCESS(c) $fwrite(out, " %g", macro.col[c].bit_column.t_access);
       `ACCESS(0) `ACCESS(1) `ACCESS(2) `ACCESS(3) `ACCESS(4) `ACCESS(5) `ACCESS(6) `ACCESS(7)
       `ACCESS(8) `ACCESS(9) `ACCESS(10) `ACCESS(11) `ACCESS(12) `ACCESS(13) `ACCESS(14) `ACCESS(15)
+      $fwrite(out, "\n");
+      $fwrite(out, "access q %s", value ? "one" : "zero");
+      `define ACCESS_Q(c) $fwrite(out, " %g", macro.col[c].bit_column.t_access_q);
+      `ACCESS_Q(0) `ACCESS_Q(1) `ACCESS_Q(2) `ACCESS_Q(3) `ACCESS_Q(4) `ACCESS_Q(5) `ACCESS_Q(6) `ACCESS_Q(7)
+      `ACCESS_Q(8) `ACCESS_Q(9) `ACCESS_Q(10) `ACCESS_Q(11) `ACCESS_Q(12) `ACCESS_Q(13) `ACCESS_Q(14) `ACCESS_Q(15)
       $fwrite(out, "\n");
       if (q !== {16{value[0]}}) $fatal(1, "driver: far row read %h", q);
     end

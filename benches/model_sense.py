@@ -3,9 +3,13 @@
 # ==============================================================================
 
 import math
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+
+import make_benches as mb   # noqa: E402
 
 # ---- Conditions --------------------------------------------------------------
 CONDITIONS = (("ref", 1.8, 27), ("v162_t0", 1.62, 0), ("v162_t85", 1.62, 85),
@@ -70,10 +74,16 @@ SMALL_SPLITS_V = (0.02, 0.01, 0.005)
 TIMING_STOP_NS = 3.0
 TIMING_STEP_MAX_PS = 5
 TIMING_AGREEMENT_S = 1e-14  # deck and reader fits must agree this closely
+PIN_DELAY_MAX_S = 1e-9      # sense output to q pin, far above any corner's
+PIN_SPREAD_S = 1e-12        # the mismatch-free copies of one edge agree this closely
 
 # Output latch inputs of the column, each pair wired as an inverter
 LOAD_DEVICES = {"XMSP1": "set_node saq vdd vdd", "XMSN1": "set_node saq vss vss",
                 "XMRP1": "reset_node saqb vdd vdd", "XMRN1": "reset_node saqb vss vss"}
+
+# Output latch and output inverter of the column, copied with their own nodes
+STAGE_DEVICES = ("XMSP1", "XMSP2", "XMSN1", "XMSN2", "XMRP1", "XMRP2", "XMRN1", "XMRN2", "XMQP", "XMQN")
+STAGE_WIRING = {"held": "held", "heldb": "heldb", "setm": "setm", "resm": "resm", "pin": "q"}
 
 
 # ==============================================================================
@@ -106,6 +116,26 @@ def output_load():
     return lines + [".ends output_load", ""]
 
 
+def output_stage(run):
+    """The column's output latch and output inverter, from saq and saqb to q.
+
+    Devices are copied from cells/column.spice with their own node names, and
+    the drawn column's wire capacitance sits on every inner net and on q.
+    """
+    devices = {}
+    for line in (ROOT / "cells/column.spice").read_text().splitlines():
+        words = line.split()
+        if words and words[0].upper() in STAGE_DEVICES:
+            devices[words[0].upper()] = line.strip()
+    if len(devices) != len(STAGE_DEVICES):
+        missing = sorted(set(STAGE_DEVICES) - set(devices))
+        raise ValueError(f"cells/column.spice: output stage devices {missing} not found")
+    lines = title("Output latch and inverter of the column") + [".subckt output_stage saq saqb q vdd vss"]
+    lines += [devices[name] for name in STAGE_DEVICES]
+    lines += [f"Cw{key} {node} 0 {run.sense_wiring[key]:.5g}" for key, node in STAGE_WIRING.items()]
+    return lines + [".ends output_stage", ""]
+
+
 def wiring(run, tag):
     """The drawn column's wire capacitance on the amplifier's own nets."""
     nets = {"sense_bl": f"xamp{tag}.sense_bl", "sense_blb": f"xamp{tag}.sense_blb",
@@ -113,14 +143,18 @@ def wiring(run, tag):
     return [f"Cw{net}{tag} {node} 0 {run.sense_wiring[net]:.5g}" for net, node in nets.items()]
 
 
-def amplifier(run, tag, sae, split, sign=1, wired=False):
+def amplifier(run, tag, sae, split, sign=1, wired=False, pin=False):
     """One sense amplifier with its bitlines, bias and output load.
 
-    The bitlines sit at cm +- V(split) / 2, so sign -1 swaps them.
+    The bitlines sit at cm +- V(split) / 2, so sign -1 swaps them. With pin,
+    the output is the column's whole output stage into the q pin's load.
     """
+    if pin:
+        load = [f"Xout{tag}   q{tag} qb{tag} pin{tag} vdd 0 output_stage"] + mb.q_load(f"pin{tag}")
+    else:
+        load = [f"Xload{tag}  q{tag} qb{tag} vdd 0 output_load"]
     return (wiring(run, tag) if wired else []) + [
-            f"Xamp{tag}   bl{tag} blb{tag} {sae} q{tag} qb{tag} vdd 0 sense_amp",
-            f"Xload{tag}  q{tag} qb{tag} vdd 0 output_load",
+            f"Xamp{tag}   bl{tag} blb{tag} {sae} q{tag} qb{tag} vdd 0 sense_amp"] + load + [
             f"Cbl{tag}    bl{tag}  0 {run.c_bl:.5g}",
             f"Cblb{tag}   blb{tag} 0 {run.c_blb:.5g}",
             f"Rbl{tag}    src_bl{tag}  bl{tag}  {R_BIAS}",
@@ -383,11 +417,10 @@ def timing_deck(run, conditions, read_cm, v_swing):
         if not v_swing[name] > 2 * max(SMALL_SPLITS_V):
             raise ValueError(f"{name}: read split of {v_swing[name]} V is too small to time against")
     cases = timing_cases()
-    loads = AMPLIFIERS_PER_BUFFER - len(cases)
     lines = deck_start(run, "model: sense amplifier regeneration at the read common mode",
                        run.nominal_header)
-    lines += output_load()
-    lines += ["Vdd vdd 0 1.8", "Vcm cm 0 1.5", "Vlarge large 0 0.6"]
+    lines += output_load() + output_stage(run)
+    lines += ["Vdd vdd 0 1.8", "Ebench vbench 0 vdd 0 1", "Vcm cm 0 1.5", "Vlarge large 0 0.6"]
     lines += [f"Vsplit{s * 1e3:g} split{s * 1e3:g} 0 {s:g}" for s in SMALL_SPLITS_V] + [""]
     lines += sae_drivers(len(cases))
 
@@ -396,10 +429,16 @@ def timing_deck(run, conditions, read_cm, v_swing):
     for k, (split, sign, _) in enumerate(cases):
         node = "large" if split == "large" else f"split{split}"
         lines += amplifier(run, k, "sae0", node, 1 if sign == "plus" else -1, wired=True)
-    lines += [""] + title("Load amplifiers")
-    for k in range(len(cases), len(cases) + loads):
-        lines += amplifier(run, k, "sae0", "large", 1 - 2 * (k % 2), wired=True)
+
+    # The load amplifiers drive the column's output stage into the q pin's
+    # load, each latch starting from the word that its read overturns.
+    lines += [""] + title("Load amplifiers with the output stage")
+    pins = pin_cases(len(cases))
+    for k, read in pins:
+        lines += amplifier(run, k, "sae0", "large", 1 if read == "one" else -1, wired=True, pin=True)
+    lines += [f".ic v(xout{k}.{'held' if read == 'one' else 'heldb'})=0" for k, read in pins]
     nodes = ["v(sae0)"] + [f"v({output}{k})" for k, (_, _, output) in enumerate(cases)]
+    nodes += [f"v({'q' if read == 'one' else 'qb'}{k}) v(pin{k})" for k, read in pins]
     lines += [""] + save_lines(nodes) + ["", ".control"]
 
     for name, vdd, temp in conditions:
@@ -426,9 +465,47 @@ def timing_deck(run, conditions, read_cm, v_swing):
                   f"let t_fixed = {means['large']} - tau * {math.log((vdd / 2) / swing):.6g}",
                   f'echo "@ {name} v_swing = {swing:.6g}"',
                   f'echo "@ {name} tau_sa = $&tau"',
-                  f'echo "@ {name} t_0 = $&t_fixed"',
-                  "destroy all"]
+                  f'echo "@ {name} t_0 = $&t_fixed"']
+
+        # sense output to q pin: a read of 1 raises q, a read of 0 drops it
+        for k, read in pins:
+            output, edge = ("q", "rise") if read == "one" else ("qb", "fall")
+            lines += [f"meas tran t_sense{k} when v({output}{k})={vdd / 2:g} rise=1",
+                      f"meas tran t_pin{k} when v(pin{k})={vdd / 2:g} {edge}=1",
+                      f"let pin_delay = t_pin{k} - t_sense{k}",
+                      f'echo "@ {name} pin {read} {k} = $&pin_delay"']
+        lines.append("destroy all")
     return lines + ["rusage time", ".endc", ".end"]
+
+
+def pin_cases(first):
+    """(amplifier, read) of the load amplifiers, alternately a read of 1 and of 0."""
+    return [(k, "one" if k % 2 == 0 else "zero") for k in range(first, AMPLIFIERS_PER_BUFFER)]
+
+
+def read_pin_delays(records, conditions, first=None):
+    """{condition: {"one": seconds, "zero": seconds}}, sense output 50% to q 50%.
+
+    Every copy of an edge is the same mismatch-free circuit, so copies that
+    disagree mean that a latch started from the wrong word.
+    """
+    first = len(timing_cases()) if first is None else first
+    delays = {}
+    for name, _, _ in conditions:
+        copies = {"one": [], "zero": []}
+        for k, read in pin_cases(first):
+            value = figure(records, (name, "pin", read, str(k)))
+            if not 0 < value < PIN_DELAY_MAX_S:
+                raise ValueError(f"{name}: sense output to q of amplifier {k} is {value} s")
+            copies[read].append(value)
+        for read, values in copies.items():
+            if not values:
+                raise ValueError(f"{name}: no read of {read} reaches the q pin")
+            if max(values) - min(values) > PIN_SPREAD_S:
+                raise ValueError(f"{name}: the copies of the read of {read} differ by "
+                                 f"{(max(values) - min(values)) * 1e12:.3g} ps")
+        delays[name] = {read: sum(values) / len(values) for read, values in copies.items()}
+    return delays
 
 
 def read_timing(records, conditions):

@@ -1,11 +1,13 @@
 # ------------------------------------------------------------------------------
 # convergence.py  PUF decisions of two runs with different step limits
 # ------------------------------------------------------------------------------
-"""Pair the PUF decisions of two runs of one bench and count the changed ones.
+"""Pair the PUF decisions and words of two runs of one bench and count the changed ones.
 
 A decision is the response bit of one evaluation (column_puf: response_N with
 dv_mv_N) or of one column (array_puf: bit j of response with dv_mv_j). It is
 judged only where |BL - BLB| at sae is at least the threshold in both runs.
+A word is every word read (read_word_N, mode_word_N), the response on tdo and
+the error counts of the array benches, and must be the same in both runs.
 
     python3 -m bitline.convergence RUNS_A RUNS_B
 
@@ -77,6 +79,27 @@ def read_decisions(path):
     return decisions
 
 
+_WORD = re.compile(r"^((read|mode)_word_\d+|response_tdo|bit_errors|puf_faults|mode_errors)$")
+
+
+def read_words(path):
+    """Words and error counts of one run log, each printed once as a whole number."""
+    path = Path(path)
+    figures = read_figures(path)
+    words = {}
+    for name in sorted(name for name in figures if _WORD.match(name)):
+        value = _single(figures, name, path)
+        if value != int(value) or value < 0:
+            raise ValueError(f"{path}: {name} = {value} is not a word")
+        words[name] = int(value)
+    return words
+
+
+def changed_words(first, second):
+    """Names whose word differs, or that only one run printed."""
+    return sorted(name for name in set(first) | set(second) if first.get(name) != second.get(name))
+
+
 @dataclass
 class Comparison:
     judged: int
@@ -119,15 +142,21 @@ def main(argv):
     if missing:
         raise FileNotFoundError(f"{second}: no twin of {missing[0]}")
     failed = 0
-    print(f"{'run':28s} {'decisions':>9s} {'judged':>6s} {'changed':>7s} {'shift mV':>8s}  dv_mv and bit, first / second")
+    print(f"{'run':28s} {'decisions':>9s} {'judged':>6s} {'changed':>7s} {'shift mV':>8s} "
+          f"{'words':>5s} {'changed':>7s}  changed names; dv_mv and bit, first / second")
     for key in sorted(logs_a):
-        a, b = read_decisions(logs_a[key]), read_decisions(logs_b[key])
+        words_a, words_b = read_words(logs_a[key]), read_words(logs_b[key])
+        has_splits = bool(_SPLIT_LINE.search(logs_a[key].read_text(errors="replace")))
+        if not words_a and not has_splits:
+            raise ValueError(f"{logs_a[key]}: neither decisions nor words")
+        a, b = (read_decisions(logs_a[key]), read_decisions(logs_b[key])) if has_splits else ([], [])
         result = compare(a, b)
-        failed += len(result.changed)
+        words = changed_words(words_a, words_b)
+        failed += len(result.changed) + len(words)
         pairs = "  ".join(f"{x.dv_mv:.0f}:{x.bit}/{y.dv_mv:.0f}:{y.bit}" for x, y in zip(a, b))
         print(f"{str(key):28s} {len(a):9d} {result.judged:6d} {len(result.changed):7d} "
-              f"{result.worst_shift_mv:8.1f}  {pairs}")
-    print(f"changed decisions with |BL-BLB| of {THRESHOLD_MV:g} mV or more: {failed}")
+              f"{result.worst_shift_mv:8.1f} {len(words_a):5d} {len(words):7d}  {' '.join(words)} {pairs}")
+    print(f"changed words, and decisions with |BL-BLB| of {THRESHOLD_MV:g} mV or more: {failed}")
     return 1 if failed else 0
 
 

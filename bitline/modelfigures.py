@@ -100,6 +100,26 @@ def access_error_pct(model_ns, transistor_ns):
     return float(np.max(np.abs(model - transistor) / transistor) * 100.0)
 
 
+def check_read_switches(before, after, bit):
+    """Raise unless every column's q went from the other word to bit in its read.
+
+    The output latch holds the previous word, so a read that leaves q where it
+    was has no edge at the pin to time.
+    """
+    start = _bits(before, "q before the read").ravel()
+    end = _bits(after, "q after the read").ravel()
+    if start.shape != end.shape:
+        raise ValueError("q before and after the read must pair up")
+    if bit not in (0, 1):
+        raise ValueError(f"the read word must be 0 or 1, not {bit!r}")
+    held = [k for k, level in enumerate(start) if level == bit]
+    if held:
+        raise ValueError(f"q already held {bit} before the read in column {held[0]}")
+    wrong = [k for k, level in enumerate(end) if level != bit]
+    if wrong:
+        raise ValueError(f"q of column {wrong[0]} did not read {bit}")
+
+
 # ---- Block-run figures ----------------------------------------------------------------
 def capacitance_from_slope(current, v_early, v_late, seconds):
     """Capacitance of a node discharged by a known current: I dt / dV."""

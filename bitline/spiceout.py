@@ -83,11 +83,15 @@ def figure_lines(path):
 
 
 def read_figures(path):
-    """Collect name = value lines of a log as name to list of values."""
+    """Collect name = value lines of a log as name to list of values.
+
+    A line whose text is not a number is not a figure and is passed over. A
+    nan or inf is a failed measurement and raises.
+    """
     figures = {}
     for name, text in figure_lines(path):
         if _is_number(text):
-            figures.setdefault(name, []).append(float(text))
+            figures.setdefault(name, []).append(parse_value(text, name, path))
     return figures
 
 

@@ -17,27 +17,29 @@ The following table lists the decks of one run.
 ==================  ==================================================  ===========  ==================================================
 deck                holds                                               conditions   gives
 ==================  ==================================================  ===========  ==================================================
-nominal             control, five wl_drivers, three extracted columns,  all five     t_WL, t_SE of an evaluation and a read,
+nominal             control, five row gates, three extracted columns,   all five     t_WL, t_SE of an evaluation and a read,
                     a capacitance column and a cell, no mismatch                     V_trip, t_lin, C_eff, G, the PUF common
                                                                                      mode, the read split and its common mode
-timing              16 schematic sense amplifiers with the drawn        all five     tau_SA, t_0 at the read common mode
-                    column's wiring, no mismatch
+timing              16 schematic sense amplifiers with the drawn        all five     tau_SA, t_0 at the read common mode,
+                    column's wiring, eight of them into the column's                 sense output to q for a 1 and a 0
+                    output stage and the q load, no mismatch
 noise               one schematic sense amplifier, bitlines biased      all five     sigma_n and the bitline kT/C (estimate)
                     through 100 kohm
 offsets             64 schematic sense amplifiers (four model dies)     all five     offsets at the PUF common mode, pushes
 cells0 to cells3    256 cells' read devices a model die                 all five     512 read currents a die
-dies                six extracted compared columns, control, 16         two          their read currents, their decisions and
-                    wl_drivers                                                       BL - BLB at sae, the far row's read access
+dies                six extracted compared columns, control, 16 row     two          their read currents, their decisions and
+                    gates                                                            BL - BLB at sae, the far row's read access
 compared_offsets    the same six columns at the head of the netlist     two          their offsets and pushes, and a check of the die
 ==================  ==================================================  ===========  ==================================================
 
 The die deck holds the compared columns, each its own die, with control and a
-wl_driver for every row. It runs the reference and the corner's own
+row gate for every row. It runs the reference and the corner's own
 condition; at tt, whose own condition is the reference, it runs 1.62 V and
 0 C beside it. The cells' read currents are taken while pins hold the
 wordlines, bitlines, pchb and sae from the operating point, then the pins are
 released and four disjoint four-row challenges are loaded and evaluated with
-the normal cycles, followed by a write and read of the far row in each state.
+the normal cycles, followed by a write and read of the far row in each state
+(section 4).
 
 The compared columns' offsets come from a deck of their own, because their
 latch nodes need a settled start for every step of the search, and each new
@@ -60,7 +62,9 @@ push, made a search step at sf fail the same way and was left out.
 The model's access time is built from block runs only: t_SE of a read from the
 nominal deck, the read split I t_SE / C_eff clipped at the split that the
 nominal read reaches at sae, and tau_SA and t_0 from the timing deck. The die
-deck's read gives the transistors' access and nothing to the model.
+deck's read gives the transistors' access and nothing to the model. Both are
+taken from the wordline's 50% to the q pin's 50% (section 4), and the same
+figures at the amplifier's output saq are printed beside them.
 
 2 Figures
 =========
@@ -209,3 +213,72 @@ attempt below was run by hand at tt, sample 1, in a run folder of a trial
    (about 70 CPU-s saved a corner; the die deck alone varies by more between
    runs). A run still costs several of the first cut's column_puf samples
    against a budget of 4.
+5. The nominal and die decks drive each wordline from a row gate with the
+   accumulator's level through a kit buffer (section 4). Run side by side with
+   the bench of 2f9bd4a, ``signoff sim signoff/bitline.toml model --corner tt
+   -j 1`` took 417.4 and 488.6 CPU-s a sample against 482.2 and 661.6 s, and
+   the die deck 164.0 and 187.0 s against 228.1 and 323.5 s. The whole
+   command took 910 CPU-s against 1,149 s.
+
+4 Row gates and access at the q pin
+===================================
+
+The nominal and die decks hold no accumulator flip-flop. Each wordline is
+driven by a row gate (``cells/wl_gate.spice``), whose accumulator input comes
+from a kit buf_1 fed by a PWL at the accumulator's level. The level is set at
+the rising edge of the row's load cycle and cleared 1 ns into the next
+challenge's load cycle, where acc_rstb clears the macro's accumulators, so it
+never changes in a cycle that evaluates. clk then reaches no row and carries
+the load of all 16 rows (16/15 of the 51 fF that stands for 15 rows), while
+eval, wlen and rdwr carry the share of the rows that the deck leaves out.
+acc_load and acc_rstb are not driven. The compared columns still head the die
+deck's netlist, so they are the same dies as before.
+
+The access time is taken from the wordline's 50% to the 50% of q, the column's
+output pin, which carries a kit buf_1 input and 5 fF. The output latch holds
+the previous word, so the die deck writes and reads a 0 in the far row before
+it writes and reads a 1 (q rises) and then a 0 (q falls). The bench fails
+unless each timed read overturns q in every compared column. The model adds
+the delay from the sense output to q to its access at saq, one figure for a
+rising and one for a falling q. Both come from the timing deck, in which eight
+of the sixteen amplifiers drive the column's output latch and inverter (the
+devices of ``cells/column.spice`` with the drawn column's wire capacitance on
+every inner net and on q) into the pin's load, each latch started from the
+word that its read overturns. A falling q passes one more NOR of the latch.
+
+The table below compares the two runs of section 3, item 5, at tt (samples 1
+and 2, compared columns extracted, sense and cell blocks on their schematics).
+
+==============================  ===============  ===============
+figure                          2f9bd4a          row gates, q
+==============================  ===============  ===============
+ber, worst condition            0.0184, 0.0226   0.0211, 0.0269
+hd_frac                         0.506, 0.503     0.506, 0.503
+agreement                       0.872, 0.787     0.886, 0.778
+decisions judged                47, 47           44, 45
+flips_transistor                1, 0             1, 0
+flips_model                     0, 0             0, 0
+access_transistor_ns (q)        -                1.828, 1.893
+access_model_ns (q)             -                1.730, 1.731
+access_error_pct (q)            -                5.34, 9.95
+access_transistor_saq_ns        1.441, 1.532     1.449, 1.542
+access_model_saq_ns             1.389, 1.389     1.390, 1.390
+access_error_pct_saq            3.66, 9.40       4.14, 9.89
+t_q_one_ps, t_q_zero_ps         -                203, 341
+G at 1.8 V, 27 C                54.0             55.2
+==============================  ===============  ===============
+
+The compared columns' offsets and pushes are unchanged within one step of
+the search, but several of their transistor decisions are not. The row gates
+draw other mismatch than the wl_drivers did, and the split at sae of a
+four-row contention depends on the gates' own devices. A copy of the new die
+deck of sample 1 with the 16 rows of the periphery in reverse order, which
+changes only the gates' draws, moved the split at sae by up to 850 mV (at
+1.8 V, 27 C, challenge 1 went from 62 to 911 mV in column 0, and challenge 3
+from 142 to -708 mV in column 4). The nominal deck's gain G and injected split
+move by a few percent with the clk edge alone (10 fF more on clk in the deck
+of 2f9bd4a moved the injected split at 1.98 V, 0 C from 0.69 to 1.05 mV), and
+halving the step limits of the new nominal deck moved G by up to 7%. The
+changes of the BER and of the agreement are of the size that these two effects
+give.
+

@@ -33,13 +33,15 @@ module column #(
   real tau_c;                // contention regeneration, from the measured gain
   real v_swing;              // largest contention split the latch sees
   real v_read;               // split a nominal read reaches at sae
+  real t_q_one, t_q_zero;    // sense output to q pin, q rising and falling
 
   logic stored [16];
   integer noise_state;
 
   // ---- Last access, for the bench ----------------------------------------------
   real dv_sae;               // BL - BLB at sae
-  real t_access;             // wordline 50% to q 50%
+  real t_access;             // wordline 50% to sense output 50%
+  real t_access_q;           // wordline 50% to q pin 50%
   logic resolved;
 
   // ---- Contention ----------------------------------------------------------------
@@ -88,6 +90,11 @@ module column #(
     return t_se_read + tau_sa * $ln((vdd / 2.0) / drive) + t_0;
   endfunction
 
+  // The output latch and inverter follow the sense output, q rising for a 1.
+  function automatic real pin_access(input real access, input logic bit_value);
+    return access + (bit_value ? t_q_one : t_q_zero);
+  endfunction
+
   function automatic real clip(input real v);
     if (v > v_swing) return v_swing;
     if (v < -v_swing) return -v_swing;
@@ -114,7 +121,8 @@ module column #(
       for (int row = 0; row < 16; row++)
         if (fire[row]) stored[row] = r;
       t_access = access_time(dv_sae);
-      q <= #((t_wl + t_access) * 1.0e12) r;
+      t_access_q = pin_access(t_access, r);
+      q <= #((t_wl + t_access_q) * 1.0e12) r;
     end else if (write) begin
       for (int row = 0; row < 16; row++)
         if (fire[row]) stored[row] = d;
@@ -123,7 +131,8 @@ module column #(
         if (fire[row]) begin
           dv_sae = split_of_read(row);
           t_access = access_time(dv_sae);
-          q <= #((t_wl + t_access) * 1.0e12) stored[row];
+          t_access_q = pin_access(t_access, stored[row]);
+          q <= #((t_wl + t_access_q) * 1.0e12) stored[row];
         end
     end
   end
@@ -171,13 +180,16 @@ module column #(
         else if (name == "tau_c")     tau_c = value;
         else if (name == "v_swing")   v_swing = value;
         else if (name == "v_read")    v_read = value;
+        else if (name == "t_q_one")   t_q_one = value;
+        else if (name == "t_q_zero")  t_q_zero = value;
         else $fatal(1, "model: unknown figure %s in %s", name, path);
       end
     end
     $fclose(fd);
     if (!column_read || cells_read != 16)
       $fatal(1, "model: column %0d incomplete in %s", INDEX, path);
-    if (vdd <= 0.0 || tau_c <= 0.0 || v_swing <= 0.0 || v_read <= 0.0 || t_se <= 0.0)
+    if (vdd <= 0.0 || tau_c <= 0.0 || v_swing <= 0.0 || v_read <= 0.0 || t_se <= 0.0 ||
+        t_q_one <= 0.0 || t_q_zero <= 0.0)
       $fatal(1, "model: condition figures missing in %s", path);
   endtask
 
@@ -186,7 +198,7 @@ module column #(
     q = 1'b0;
     noise_state = INDEX + 1;
     for (int r = 0; r < 16; r++) stored[r] = 1'b0;
-    vdd = 0.0; tau_c = 0.0; v_swing = 0.0; v_read = 0.0; t_se = 0.0;
+    vdd = 0.0; tau_c = 0.0; v_swing = 0.0; v_read = 0.0; t_se = 0.0; t_q_one = 0.0; t_q_zero = 0.0;
     if (!$value$plusargs("model_params=%s", path))
       $fatal(1, "model: +model_params=FILE is required");
     load(path);

@@ -6,7 +6,7 @@ from pathlib import Path
 
 import pytest
 
-from bitline.convergence import Decision, compare, read_decisions
+from bitline.convergence import Decision, changed_words, compare, read_decisions, read_words
 
 CASES = Path(__file__).parent / "cases"
 
@@ -77,3 +77,28 @@ def test_garbled_split_fails(tmp_path):
     log.write_text("dv_mv_0 = 120.5\nresponse_0 = 1\ndv_mv_1 = 1.2.3\nresponse_1 = 0\n")
     with pytest.raises(ValueError, match="holds no number"):
         read_decisions(log)
+
+
+def test_words_of_an_array_log(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("read_word_0 = 43690\nread_word_1 = 21845\nbit_errors = 0\nt_access_ns = 2.5\n")
+    assert read_words(log) == {"bit_errors": 0, "read_word_0": 43690, "read_word_1": 21845}
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_changed_words_in_both_orders(order):
+    first = {"read_word_0": 43690, "read_word_1": 21845, "bit_errors": 0}
+    second = {"read_word_0": 43690, "read_word_1": 21844, "bit_errors": 1}
+    pair = (first, second) if order == 0 else (second, first)
+    assert changed_words(*pair) == ["bit_errors", "read_word_1"]
+
+
+def test_word_missing_in_one_run_counts():
+    assert changed_words({"read_word_0": 5}, {}) == ["read_word_0"]
+
+
+def test_garbled_word_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("read_word_0 = 436.5\n")
+    with pytest.raises(ValueError, match="not a word"):
+        read_words(log)

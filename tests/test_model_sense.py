@@ -225,13 +225,86 @@ def test_timing_garbled_value_fails():
         ms.read_timing(records, CONDITIONS)
 
 
+def sense_run():
+    return SimpleNamespace(netlist=Path("cells.spice"), kit_cells=Path("kit.spice"),
+                           nominal_header=Path("header.spice"), c_bl=15e-15, c_blb=15e-15,
+                           sense_wiring={"sense_bl": 9e-15, "sense_blb": 9e-15, "sae_b": 3e-15,
+                                         "q": 2e-15, "qb": 2e-15, "held": 4e-15, "heldb": 4.4e-15,
+                                         "setm": 0.35e-15, "resm": 0.35e-15, "pin": 0.72e-15})
+
+
 def test_timing_deck_refuses_a_small_read_split():
-    run = SimpleNamespace(netlist=Path("cells.spice"), kit_cells=Path("kit.spice"),
-                          nominal_header=Path("header.spice"), c_bl=15e-15, c_blb=15e-15,
-                          sense_wiring={"sense_bl": 9e-15, "sense_blb": 9e-15, "sae_b": 3e-15,
-                                        "q": 2e-15, "qb": 2e-15})
+    run = sense_run()
     read_cm = {name: vdd - 0.3 for name, vdd, _ in CONDITIONS}
     lines = ms.timing_deck(run, CONDITIONS, read_cm, {name: SWING for name, _, _ in CONDITIONS})
     assert lines[0].startswith("* ") and lines[1].startswith(".include")
     with pytest.raises(ValueError, match="too small"):
         ms.timing_deck(run, CONDITIONS, read_cm, {"ref": SWING, "v162_t0": 0.03})
+
+
+# ---- Sense output to q pin -------------------------------------------------------
+PIN_ONE = 203e-12
+PIN_ZERO = 341e-12
+
+
+def pin_records(one=PIN_ONE, zero=PIN_ZERO):
+    records = {}
+    for name, _, _ in CONDITIONS:
+        for k, read in ms.pin_cases(8):
+            records[(name, "pin", read, str(k))] = one if read == "one" else zero
+    return records
+
+
+def test_pin_cases_alternate_from_a_read_of_one():
+    assert ms.pin_cases(8) == [(8, "one"), (9, "zero"), (10, "one"), (11, "zero"),
+                               (12, "one"), (13, "zero"), (14, "one"), (15, "zero")]
+
+
+def test_pin_delays_known_answer():
+    delays = ms.read_pin_delays(pin_records(), CONDITIONS)
+    for name, _, _ in CONDITIONS:
+        assert delays[name]["one"] == pytest.approx(PIN_ONE, rel=1e-9)
+        assert delays[name]["zero"] == pytest.approx(PIN_ZERO, rel=1e-9)
+
+
+def test_pin_delays_missing_copy_fails():
+    records = pin_records()
+    del records[("v162_t0", "pin", "zero", "13")]
+    with pytest.raises(ValueError, match="missing"):
+        ms.read_pin_delays(records, CONDITIONS)
+
+
+@pytest.mark.parametrize("value", ["2.0e-10s", float("nan"), None, -PIN_ONE, 0.0, 2e-9])
+def test_pin_delays_garbled_or_impossible_value_fails(value):
+    records = pin_records()
+    records[("ref", "pin", "one", "10")] = value
+    with pytest.raises(ValueError):
+        ms.read_pin_delays(records, CONDITIONS)
+
+
+def test_pin_delay_copies_that_disagree_fail():
+    records = pin_records()
+    records[("ref", "pin", "zero", "15")] = PIN_ZERO + 5e-12
+    with pytest.raises(ValueError, match="differ"):
+        ms.read_pin_delays(records, CONDITIONS)
+
+
+def test_output_stage_is_the_columns_latch_and_inverter():
+    lines = ms.output_stage(sense_run())
+    devices = {line.split()[0]: line.split()[1:5] for line in lines if line.startswith("XM")}
+    assert set(devices) == set(ms.STAGE_DEVICES)
+    assert devices["XMQP"] == ["q", "heldb", "vdd", "vdd"]
+    assert devices["XMSN1"] == ["heldb", "saq", "vss", "vss"]
+    assert devices["XMRN1"] == ["held", "saqb", "vss", "vss"]
+    assert "Cwpin q 0 7.2e-16" in lines and "Cwheldb heldb 0 4.4e-15" in lines
+
+
+def test_timing_deck_starts_each_latch_against_its_read():
+    lines = ms.timing_deck(sense_run(), CONDITIONS, {name: vdd - 0.3 for name, vdd, _ in CONDITIONS},
+                           {name: SWING for name, _, _ in CONDITIONS})
+    assert ".ic v(xout8.held)=0" in lines and ".ic v(xout9.heldb)=0" in lines
+    assert "meas tran t_sense8 when v(q8)=0.9 rise=1" in lines
+    assert "meas tran t_pin8 when v(pin8)=0.9 rise=1" in lines
+    assert "meas tran t_sense9 when v(qb9)=0.9 rise=1" in lines
+    assert "meas tran t_pin9 when v(pin9)=0.9 fall=1" in lines
+    assert "Xload_pin9 pin9 0 0 vbench vbench pin9_out sky130_fd_sc_hd__buf_1" in lines

@@ -96,6 +96,33 @@ def test_access_error_rejects_garbled_input():
         mf.access_error_pct([], [])
 
 
+# ---- Reads that switch q -------------------------------------------------------------
+def test_read_switches_pass_in_both_directions():
+    mf.check_read_switches([0.0, 0.0, 0.0], [1.0, 1.0, 1.0], 1)
+    mf.check_read_switches([1, 1], [0, 0], 0)
+
+
+@pytest.mark.parametrize("before, after, bit, match", [
+    ([0, 1, 0], [1, 1, 1], 1, "already held 1 before the read in column 1"),
+    ([1, 1], [0, 1], 0, "column 1 did not read 0"),
+    ([1, 1], [0, 0], 1, "already held 1"),
+])
+def test_read_that_leaves_q_fails(before, after, bit, match):
+    with pytest.raises(ValueError, match=match):
+        mf.check_read_switches(before, after, bit)
+
+
+def test_read_switches_rejects_garbled_input():
+    with pytest.raises(ValueError):
+        mf.check_read_switches([0, 0.5], [1, 1], 1)
+    with pytest.raises(ValueError):
+        mf.check_read_switches([0, 0], [1], 1)
+    with pytest.raises(ValueError):
+        mf.check_read_switches([], [], 1)
+    with pytest.raises(ValueError):
+        mf.check_read_switches([0], [1], 2)
+
+
 # ---- Block-run figures ------------------------------------------------------------
 def test_capacitance_known_answer():
     # 5 uA for 1 ns over a 122 mV drop is 41 fF

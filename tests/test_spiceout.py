@@ -39,3 +39,11 @@ def test_missing_file():
 def test_figures():
     figures = read_figures(CASES / "figures.log")
     assert figures == {"rsnm_mv": [389.64], "wtrip_mv": [737.05]}
+
+
+@pytest.mark.parametrize("text", ["nan", "inf", "-inf", "NaN"])
+def test_figures_not_finite(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(f"rsnm_mv = 389.64\nwtrip_mv = {text}\n")
+    with pytest.raises(ValueError, match="wtrip_mv .* not finite"):
+        read_figures(log)
