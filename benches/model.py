@@ -10,8 +10,6 @@ its supply and temperature conditions. Figures go to stdout as
 "name = value".
 """
 
-import fcntl
-import hashlib
 import math
 import os
 import re
@@ -129,19 +127,13 @@ class Run:
         """Seed of a die's cell deck: each die's deck has the same netlist."""
         return 1000 * (int(self.seed) if self.seed else 0) + 100 + die
 
-    def ngspice(self, name, lines, records=True, shared=False):
-        """Run a deck in this run's folder. A shared deck has no mismatch, so
-        it is the same for every sample of a corner: the first sample to reach
-        it runs it and the others take its log (see shared_log)."""
+    def ngspice(self, name, lines, records=True):
+        """Run a deck in this run's folder."""
         deck = self.dir / f"{name}.sp"
-        text = "\n".join(lines) + "\n"
-        deck.write_text(text)
+        deck.write_text("\n".join(lines) + "\n")
         log = self.dir / f"{name}.log"
-        if not shared:
-            stdout, stderr, returncode = self._simulate(name, deck)
-            log.write_text(stdout + "\n---- stderr ----\n" + stderr)
-        else:
-            stdout, stderr, returncode = self.shared_log(name, deck, text, log)
+        stdout, stderr, returncode = self._simulate(name, deck)
+        log.write_text(stdout + "\n---- stderr ----\n" + stderr)
         bad = [line for line in (stdout + "\n" + stderr).splitlines()
                if re.search(r"\berror\b|failed|interrupted|no such vector|timestep too small", line, re.I)
                and "gmin" not in line.lower()]
@@ -157,48 +149,6 @@ class Run:
         after = os.times()
         self.cpu[name] = after.children_user - before.children_user + after.children_system - before.children_system
         return result.stdout, result.stderr, result.returncode
-
-    def shared_log(self, name, deck, text, log):
-        """Run a mismatch-free deck once for all samples of a corner.
-
-        The key is the deck and the text of every file it includes, without
-        comment lines and with this run's folder left out of the paths, so a
-        changed cell, header or corner gives a new key. The samples run at once, so the first to take
-        the lock simulates and the others wait for its log. A failed run is
-        never stored.
-        """
-        def netlist(source):
-            kept = [line for line in source.replace(str(self.dir), "<run>").splitlines()
-                    if not line.startswith("*")]
-            return "\n".join(kept).encode()
-
-        digest = hashlib.sha256(netlist(text))
-        for line in text.splitlines():
-            words = line.split()
-            if words[:1] == [".include"]:
-                included = Path(words[1])
-                if not included.is_file():
-                    fail(f"{name}.sp: included file {included} is missing")
-                digest.update(netlist(included.read_text()))
-        store = self.dir.parent / ".shared"
-        store.mkdir(exist_ok=True)
-        key = f"{name}_{digest.hexdigest()[:20]}"
-        kept = store / f"{key}.log"
-        with open(store / f"{key}.lock", "w") as lock:
-            fcntl.flock(lock, fcntl.LOCK_EX)
-            if kept.is_file():
-                self.cpu[name] = 0.0
-                stdout = kept.read_text()
-                log.write_text(f"* taken from {kept}, run by another sample of this corner\n" + stdout +
-                               "\n---- stderr ----\n")
-                return stdout, "", 0
-            stdout, stderr, returncode = self._simulate(name, deck)
-            log.write_text(stdout + "\n---- stderr ----\n" + stderr)
-            if returncode == 0:
-                partial = store / f"{key}.part"
-                partial.write_text(stdout)
-                partial.replace(kept)
-            return stdout, stderr, returncode
 
 
 def kit_subcircuits(names):
@@ -965,15 +915,15 @@ def main():
     judged_conditions = ["ref", other]
 
     # ---- Block runs -------------------------------------------------------------
-    nominal = nominal_figures(run.ngspice("nominal", nominal_deck(run, list(GAIN_CHALLENGE)), shared=True))
+    nominal = nominal_figures(run.ngspice("nominal", nominal_deck(run, list(GAIN_CHALLENGE))))
     v_cm = {name: nominal[name]["v_cm"] for name, _, _ in CONDITIONS}
     try:
         timing_records = run.ngspice("timing", model_sense.timing_deck(
             run, CONDITIONS, {k: v["read_cm"] for k, v in nominal.items()},
-            {k: v["v_read"] for k, v in nominal.items()}), shared=True)
+            {k: v["v_read"] for k, v in nominal.items()}))
         timing = model_sense.read_timing(timing_records, CONDITIONS)
         pin = model_sense.read_pin_delays(timing_records, CONDITIONS)
-        noise = model_sense.read_noise(run.ngspice("noise", model_sense.noise_deck(run, CONDITIONS, v_cm), shared=True),
+        noise = model_sense.read_noise(run.ngspice("noise", model_sense.noise_deck(run, CONDITIONS, v_cm)),
                                        CONDITIONS)
         amplifiers = DIES * COLUMNS
         drives = {}

@@ -266,3 +266,126 @@ into the design.
        t_wl_sae_ns.
      - Built. At tt, wordline to sae: array 1.153 ns, column_read 1.110 ns,
        column_puf 1.048 to 1.230 ns (note on the side loads).
+
+5 Findings of the review of the model in sign-off
+=================================================
+
+Once the model, the datasheet and the two-core work had landed, the model,
+its bench, the datasheet and the drawn sense path were reviewed again, and a
+second measurement took the drawn amplifier apart against the schematic one.
+The table gives each finding's fix in the design and the run that covers it.
+R19, R20 and R23 are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 35 30
+
+   * - #
+     - fix in the design
+     - test or run
+     - status
+   * - R19
+     - sae kept off the latch-node lanes or shielded by a supply line in the
+       drawn column; an own stretch row on the extracted column's sense-path
+       offset at every corner.
+     - The offset search on the extracted column with floating bitlines at
+       the PUF and the read common mode.
+     - Not built yet.
+   * - R20
+     - The model's cells and amplifiers taken from the extracted column, each
+       die's own, with the row parity of the drawn column as a term of dV0;
+       a planted fault in the drawn product that reaches a model figure.
+     - model_ber, model_agreement and hd_frac on the drawn blocks.
+     - Not built yet.
+   * - R21
+     - array and array_puf hold the step over every edge that ends a write or
+       a read (wen fall, wordline fall, sae, precharge release and restart):
+       breakpoints every 35 ps from 0.08 ns before to 0.12 ns after each edge
+       and every 250 ps through the delay chain before them, placed for the
+       corner that each run is given (note on array writes at the coarse
+       step). A post script fails any run with a step over 20 ps within
+       50 ps of an edge, from the run's own time points.
+     - Rows function_tt and checkerboard on the windowed decks at every
+       corner; ``make array_convergence`` reruns array and array_puf at all
+       five corners with every step limit halved and reltol at 1e-4, and
+       compares every word read, decision and step taken (records, section
+       13); ``make schematic`` for the schematic column at sf.
+     - Built. See the records, section 13, for the halved record and the
+       schematic column at sf.
+   * - R22
+     - column_read and the array measure access from wordline 50% to q 50%
+       at the pin, with q loaded by a buf_1 input and 5 fF, and print the
+       figure at saq beside it (t_access_saq_ns). The array prints clk 50% to
+       q 50% (t_clk_q_ns) at every corner. The model's access is taken to q
+       too: the output latch and inverter's delay from the sense block deck,
+       the transistors' from the die deck's q.
+     - Row access_time at q; the array's t_access_ns and t_clk_q_ns at five
+       corners in the datasheet's timing table; row model_access at q.
+     - Built and run in the CI run that the datasheet names.
+   * - R23
+     - The compared decisions also run with sae moved by plus and minus
+       0.1 ns, and the share that changes sign printed.
+     - Figure on the die deck beside flips_transistor and flips_model.
+     - Not built yet. A measurement made for R24 shows the same sensitivity
+       (below).
+   * - R24
+     - column_read, column_puf and the model's decks drive each wordline
+       from the new cell ``wl_gate`` (row gate and driver stage, the last part
+       of ``wl_driver``) with the accumulator's level through a kit buf_1,
+       so no flip-flop is simulated where its output is a steady level. The
+       accumulator stays in the array benches and the sequencer's benches.
+       The sign-off is budgeted in CPU-minutes on a quiet 8-core machine
+       (note on simulation time, section 7).
+     - ``.ci/run`` prints each bench's CPU time; side-by-side runs of each
+       changed deck against commit 2f9bd4a at tt.
+     - Built. column_puf at tt, 20 dies, side by side: 18.3 CPU-s a die
+       against 45.4 s. With the column heading both netlists, so that both
+       draw the same column dies, 7 of 79 resolved decisions changed; the old
+       deck with its row drivers merely listed in reverse order changed 4 of
+       80, and with the row path, control and kit buffers free of mismatch in
+       both decks none of 79 changed and wordline to sae moved by 3.4 ps at
+       most. The decisions follow the row drivers' own mismatch, not the
+       flip-flop (note on simulation time, section 7). The two-core run was
+       not repeated.
+   * - R28
+     - Narrow windows around each pulse end, placed from each run's corner,
+       one windowed array run timed at tt before the budget was fixed, and
+       the budget kept as a table of CPU-minutes for each bench with its
+       fault reruns.
+     - ``.ci/run``'s per-bench CPU table beside the budget table in the note
+       on simulation time.
+     - Built. The first windowed array run at tt took 878 CPU-s and the
+       converged one 1,072 s against 566 s beside it for the deck without
+       windows (note on array writes at the coarse step). The budget is
+       missed and stands in the list of open items.
+
+6 Findings of the review of the XOR mode and the attack report
+==============================================================
+
+The XOR mode, the modelling-attack report and the fixes above were reviewed
+before they were built. R25 to R27 and R29 belong to the XOR mode and the
+attack report, which are not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 45 50
+
+   * - #
+     - fix in the design
+     - status
+   * - R25
+     - Each row written and loaded as soon as its two bits have arrived
+       (k = 1 about 51 cycles), only k = 1 and k = 2 (about 69), and the
+       sequencer bench prints the worst count over every k.
+     - Not built yet.
+   * - R26
+     - No k = 4; an own row on the model's XOR bit error rate at every
+       corner.
+     - Not built yet.
+   * - R27
+     - The second evaluation shifts the challenge by one row, checked by a
+       pytest that enumerates the four-row and eight-row spaces.
+     - Not built yet.
+   * - R29
+     - The attack's transistor check runs in the model bench's die deck.
+     - Not built yet.

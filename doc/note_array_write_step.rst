@@ -36,8 +36,35 @@ the fine step. The other corners were not run at the fine step.
 3 Fix
 =====
 
-Not fixed yet. The array deck needs a fine-step window over the end of every
-write and read pulse, as its evaluations have, and that adds run time to a
-bench whose budget is already missed, so it is taken up with the work on run
-time. Until then the item stands in the list of open items, and the
-datasheet gives the schematic sf figure as the fine-step one.
+array and array_puf now hold the step over every edge that ends a write or a
+read, placed for the corner that each run is given (``benches/make_benches.py``,
+step windows). The first attempt was not enough, and the second is the fix.
+
+1. Narrow windows of 50 ps breakpoints from 0.1 ns before to 0.15 ns after
+   each of wen fall, wordline fall, precharge release and precharge restart,
+   the rest left to error control. ``signoff sim signoff/bitline.toml array
+   --corner tt`` (extracted column) gave no bit error, but the step check of
+   the run's own time points (``bitline/steps.py``) failed every edge. After a
+   breakpoint ngspice restarts near a fifteenth of the spacing and doubles its
+   step, so 50 ps breakpoints give steps of 25.6 ps, not the 20 ps that the
+   earlier notes assumed for the evaluation windows. Worse, in the write of
+   row 14 the wordline fell 0.5 ns early, at 2.63 ns after clk, inside one
+   384 ps step taken before the window opened, while the delay chain's slow
+   taps were still switching. Narrow windows alone leave the edges to the
+   steps before them.
+2. Breakpoints every 35 ps (steps of at most 18 ps) from 0.08 ns before to
+   0.12 ns after each edge, and every 250 ps (steps under 100 ps) from the
+   precharge release to the last edge, where the delay chain sets the pulse
+   end. The same run at tt gave no bit error, every one of its 256 edges taken
+   with steps of 17.9 ps or less, and the edges within 36 ps of those of the
+   pulse_edges bench at a 5 ps step. The run took 1,072 CPU-s against 566 s
+   for the deck without windows beside it on the same machine.
+
+A post script checks every array and array_puf run: it reads the edges that
+the deck prints and the time points it writes, and fails the run where any
+step within 50 ps of an edge is over 20 ps, so a window that misses its edge
+(another corner's timing, a slipped control block) fails the bench rather
+than passing it unconverged. The evaluation windows of column_read,
+column_puf and array_puf moved from 50 ps to 35 ps breakpoints for the same
+reason. The record that halves these steps at every corner is in the records
+of the design, section 13.

@@ -212,7 +212,10 @@ attempt below was run by hand at tt, sample 1, in a run folder of a trial
    and the runs took 482.8 and 653.5 CPU-s against 542.9 and 642.9 there
    (about 70 CPU-s saved a corner; the die deck alone varies by more between
    runs). A run still costs several of the first cut's column_puf samples
-   against a budget of 4.
+   against a budget of 4. This was taken out again, because one run took
+   another run's results from a store beside the run folders, and the
+   sign-off's benches share no results and keep no cache. Every run now
+   simulates its own nominal, timing and noise decks.
 5. The nominal and die decks drive each wordline from a row gate with the
    accumulator's level through a kit buffer (section 4). Run side by side with
    the bench of 2f9bd4a, ``signoff sim signoff/bitline.toml model --corner tt

@@ -215,7 +215,9 @@ the architecture fixes it), against 143 in the column.
    (``Run.shared_log`` in ``benches/model.py``). At tt the two samples
    printed every figure of that CI run to the last digit, and their decks
    took 464.9 and 635.0 CPU-s against 533.1 and 632.1, the second sample
-   running the shared decks (about 70 CPU-s a corner saved).
+   running the shared decks (about 70 CPU-s a corner saved). The store was
+   later taken out, because the sign-off's benches share no results and keep
+   no cache (section 7).
 3. array_puf holds the macro's clock low through the 48 cycles in which the
    sequencer only shifts the challenge in or the response out; the
    sequencer's own clock still runs, through its own kit buffer with 40 fF

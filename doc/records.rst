@@ -15,10 +15,14 @@ layout in every run unless a row says otherwise.
 A PUF evaluation is decided within a few hundred picoseconds after the
 wordlines rise, while the rest of a cycle is slow. The decks therefore let
 the solver's step grow to 2 ns, and a breakpoint source (``Vstep``, which
-drives no circuit) holds the step near 12 ps, at most 20 ps, from 0.4 ns to
-3.4 ns after the rising clock edge of every evaluation and column_read
-access. ngspice restarts at a tenth of the spacing after every breakpoint,
-so breakpoints every 50 ps give steps of 5, 10, 20 and 15 ps.
+drives no circuit) holds the step fine from 0.4 ns to 3.4 ns after the
+rising clock edge of every evaluation and column_read access. The time points
+of the array bench (section 13) show that ngspice restarts near a fifteenth
+of the spacing after a breakpoint and doubles its step, so breakpoints every
+50 ps give steps of 3.2, 6.4, 12.8 and 25.6 ps, not the 5, 10, 20 and 15 ps
+that this record first assumed. Every deck but the model's now takes
+breakpoints every 35 ps, whose largest step is 17.9 ps, and the model's decks
+keep 50 ps.
 
 The spacing was chosen on two dies of ``column_puf``, run by hand from a
 sign-off run folder with every other line unchanged. The first table is
