@@ -31,13 +31,11 @@ EVAL_WINDOW_NS = 6.0     # wordlines judged from clk rise over this window
 # The step may grow to TMAX_NS where nothing moves. Through every sense window
 # a breakpoint source holds it fine. After a breakpoint ngspice restarts near a
 # fifteenth of the spacing and doubles its step, so the largest step is about
-# half the spacing: 35 ps breakpoints give at most 18 ps, and the 50 ps of the
-# model's decks up to 26 ps.
+# half the spacing: 35 ps breakpoints give at most 18 ps, where 50 ps gave 26.
 TSTEP_NS = 0.25
 TMAX_NS = 2.0
 WINDOW_NS = (0.4, 3.4)   # from clk rise: wordline, contention, sae and latch at ss
-TICK_EVAL_NS = 0.05      # contention windows of the model's decks
-TICK_SENSE_NS = 0.035    # sense windows of column_read, column_puf and array_puf
+TICK_SENSE_NS = 0.035    # sense windows of every deck
 
 # ---- Step windows at the pulse edges of writes and reads -------------------------
 # Error control takes steps near 0.5 ns through the pulse ends of a write or a

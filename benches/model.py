@@ -361,9 +361,9 @@ def nominal_deck(run, challenge):
     path_rows = sorted(set(rows) | {FAR_ROW})
     names = {i: f"sel{i}" for i in path_rows}
     schedule = mb.Schedule(list(names.values()) + ["re", "we", "eval", "d"])
-    read = schedule.add("read row 15, accumulator reset", mb.TICK_EVAL_NS, re=1, **{names[FAR_ROW]: 1})
+    read = schedule.add("read row 15, accumulator reset", mb.TICK_SENSE_NS, re=1, **{names[FAR_ROW]: 1})
     load = schedule.add(f"load {mb.rows_text(rows)}", **{names[i]: 1 for i in rows})
-    evaluation = schedule.add("evaluate challenge " + "".join(map(str, challenge)), mb.TICK_EVAL_NS, eval=1)
+    evaluation = schedule.add("evaluate challenge " + "".join(map(str, challenge)), mb.TICK_SENSE_NS, eval=1)
     accumulators = {i: accumulator_level([(mb.rise(load), None)] if i in rows else []) for i in path_rows}
 
     columns = ["xplus", "xzero", "xminus"]
@@ -520,7 +520,7 @@ def dies_deck(run, challenges, conditions, reads_at):
                                   + (", accumulator reset early" if k else ""),
                                   **{names[i]: 1 for i in active(challenge)}))
         evaluations.append(schedule.add("evaluate challenge " + "".join(map(str, challenge)),
-                                        mb.TICK_EVAL_NS, eval=1))
+                                        mb.TICK_SENSE_NS, eval=1))
     last_evaluation = evaluations[-1]
 
     # The output latch holds the last response, so a read of 0 comes first
@@ -528,9 +528,9 @@ def dies_deck(run, challenges, conditions, reads_at):
     schedule.add("write 0 to row 15", we=1, d=0, **{names[FAR_ROW]: 1})
     schedule.add("read row 15, q to 0", re=1, **{names[FAR_ROW]: 1})
     schedule.add("write 1 to row 15", we=1, d=1, **{names[FAR_ROW]: 1})
-    read_one = schedule.add("read row 15, q rises", mb.TICK_EVAL_NS, re=1, **{names[FAR_ROW]: 1})
+    read_one = schedule.add("read row 15, q rises", mb.TICK_SENSE_NS, re=1, **{names[FAR_ROW]: 1})
     schedule.add("write 0 to row 15", we=1, d=0, **{names[FAR_ROW]: 1})
-    read_zero = schedule.add("read row 15, q falls", mb.TICK_EVAL_NS, re=1, **{names[FAR_ROW]: 1})
+    read_zero = schedule.add("read row 15, q falls", mb.TICK_SENSE_NS, re=1, **{names[FAR_ROW]: 1})
 
     fills = [0] * ROWS
     for challenge in challenges:

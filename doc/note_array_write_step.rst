@@ -64,7 +64,6 @@ A post script checks every array and array_puf run: it reads the edges that
 the deck prints and the time points it writes, and fails the run where any
 step within 50 ps of an edge is over 20 ps, so a window that misses its edge
 (another corner's timing, a slipped control block) fails the bench rather
-than passing it unconverged. The evaluation windows of column_read,
-column_puf and array_puf moved from 50 ps to 35 ps breakpoints for the same
-reason. The record that halves these steps at every corner is in the records
+than passing it unconverged. The sense windows of every deck, the
+model's included, moved from 50 ps to 35 ps breakpoints for the same reason. The record that halves these steps at every corner is in the records
 of the design, section 13.

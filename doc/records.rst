@@ -20,9 +20,8 @@ rising clock edge of every evaluation and column_read access. The time points
 of the array bench (section 13) show that ngspice restarts near a fifteenth
 of the spacing after a breakpoint and doubles its step, so breakpoints every
 50 ps give steps of 3.2, 6.4, 12.8 and 25.6 ps, not the 5, 10, 20 and 15 ps
-that this record first assumed. Every deck but the model's now takes
-breakpoints every 35 ps, whose largest step is 17.9 ps, and the model's decks
-keep 50 ps.
+that this record first assumed. Every deck now takes breakpoints every
+35 ps, whose largest step is 17.9 ps.
 
 The spacing was chosen on two dies of ``column_puf``, run by hand from a
 sign-off run folder with every other line unchanged. The first table is
@@ -498,3 +497,34 @@ hand with the sign-off's ngspice settings, gave no bit error (note on array
 writes at the coarse step). column_puf gave 1.000 of its evaluations at
 40 mV or more at every corner, sense enable within 1.955 ns of the wordline
 (ss, die 7), and access times of 2.051 ns (0 C) and 2.048 ns (85 C).
+
+12 Pulse edges
+==============
+
+``make pulse_edges`` runs the pulse_edges bench (whole macro, a write of row
+15, a read of row 0, a write of row 0 and a read of row 15, every step at
+5 ps) at the five corners. It was run on 2026-12-25 on the design of commit
+46d2784, whose control block is that of every sign-off run since the first
+cut, as ``signoff sim signoff/bitline.toml pulse_edges --corner
+tt,ss,ff,sf,fs -j 5 --out /tmp/runs/edges`` (extracted column, control,
+row_decoder and wl_driver on their schematics, no mismatch). The table gives
+each edge in ns after the clk pin's 50% rise, which itself comes 0.156 ns
+(ff) to 0.245 ns (ss) after the nominal edge. These are the figures of
+``PULSE_EDGES_NS`` in ``benches/make_benches.py``, from which the step
+windows of array and array_puf are placed.
+
+======  =========  =========  =========  =========  =========  =========  =========  =========
+corner  write:     wordline   precharge  precharge  read:      wordline   precharge  precharge
+        wen fall   fall       release    restart    sae rise   fall       release    restart
+======  =========  =========  =========  =========  =========  =========  =========  =========
+tt      2.803      2.996      0.296      3.215      1.508      1.615      0.296      3.213
+ss      4.228      4.512      0.435      4.796      2.319      2.485      0.434      4.792
+ff      2.147      2.294      0.234      2.471      1.158      1.230      0.234      2.469
+sf      3.815      4.064      0.356      4.429      1.982      2.115      0.355      4.426
+fs      3.385      3.607      0.363      3.827      1.848      1.979      0.363      3.824
+======  =========  =========  =========  =========  =========  =========  =========  =========
+
+wen falls 0.19 to 0.28 ns before the wordline in every write, so the
+write drivers let go of the bitlines while the cell's access devices are
+still on, and precharge restarts 0.18 to 0.31 ns after the wordline has
+fallen.

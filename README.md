@@ -83,17 +83,26 @@ the via stack of the column each failed their row in the same run.
 
 The benches are plain ngspice decks in `benches/`. The four cycle-driven decks (array, array_puf,
 column_read, column_puf) are written by `benches/make_benches.py` and print their cycle table at the top.
-Every deck lets the solver's step grow to 2 ns where nothing moves, and a breakpoint source holds it near
-12 ps (at most 20 ps) from 0.4 ns to 3.4 ns after the rising clock edge of every evaluation and of every
-column_read access. Halving every step limit left each PUF decision with \|BL - BLB\| of 40 mV or more at sae
-unchanged (records, section 1). The writes and reads of the array bench have no such window, and the
-records (section 8) show one of its figures moving with the step on the schematic column, which stands in
-the list of open items.
+Every deck lets the solver's step grow to 2 ns where nothing moves, and breakpoint sources hold it at 18 ps
+or less where a figure is decided: from 0.4 ns to 3.4 ns after the rising clock edge of every evaluation
+and column_read access, and in array and array_puf over every edge that ends a write or a read (wen fall,
+wordline fall, sae, precharge release and restart), with 100 ps or less through the delay chain before
+them. Those edges move with the corner, so each array deck carries the windows of all five corners and
+keeps the ones of the corner it runs at. A post script (`bitline/steps.py`) reads each array and array_puf
+run's own time points and fails the run where any step within 50 ps of an edge is over 20 ps. The records
+(sections 1 and 13) rerun the decks with every step limit halved and reltol tightened.
 
-array_puf holds the macro's clock low through the 48 cycles in which the sequencer only shifts the challenge
-in or the response out, while the sequencer's own clock runs; the macro is not accessed there and nothing is
-judged. The model bench runs its nominal, timing and noise decks, which have no mismatch, once for the two
-samples of a corner. Both changes left every judged figure as it was (note on simulation time, section 6).
+The one-column decks (column_read, column_puf and the model's) drive each wordline from `wl_gate`, the
+row gate and driver stage of `wl_driver`, with the row accumulator's steady level through a kit buf_1,
+because the flip-flop's output does not move through any access of those decks. The accumulator is
+simulated where it acts, in array, array_puf and the sequencer's benches. array_puf holds the macro's
+clock low through the 48 cycles in which the sequencer only shifts the challenge in or the response out,
+while the sequencer's own clock runs; the macro is not accessed there and nothing is judged.
+
+Access time is taken from wordline 50% to q 50% at the column's output pin, loaded by a kit buf_1 input
+and 5 fF, in column_read (row access_time), in the array bench and in the model (row model_access). Each
+also prints the figure at the sense amplifier's output saq (`t_access_saq_ns`), and the array prints clk
+50% to q 50% (`t_clk_q_ns`) at every corner.
 
 The table gives the runs of each bench in the sign-off, their CPU time, slowest run and wall time in the
 clean-clone CI run of commit bc25a04 on 2026-12-24 on two cores (`taskset -c 0,1`, two runs at once), and
