@@ -35,6 +35,7 @@ EVAL_WINDOW_NS = 6.0     # wordlines judged from clk rise over this window
 TSTEP_NS = 0.25
 TMAX_NS = 2.0
 WINDOW_NS = (0.4, 3.4)   # from clk rise: wordline, contention, sae and latch at ss
+READ_WINDOW_NS = (0.4, 4.2)  # column_read: on to q at the pin, 3.8 ns after clk at ss
 TICK_SENSE_NS = 0.035    # sense windows of every deck
 
 # ---- Step windows at the pulse edges of writes and reads -------------------------
@@ -206,6 +207,7 @@ class Schedule:
         self.cycles = []
         self.notes = []
         self.windows = []      # (cycle, tick spacing) of every sense window
+        self.window_ns = WINDOW_NS
         self.accesses = []     # (cycle, mode, row) of every write, read and evaluation
 
     def add(self, note="idle", tick=None, access=None, **levels):
@@ -270,8 +272,8 @@ class Schedule:
             points = []
             for cycle, tick in self.windows:
                 spacing = tick * scale
-                count = int(round((WINDOW_NS[1] - WINDOW_NS[0]) / spacing))
-                start = rise(cycle) + WINDOW_NS[0]
+                count = int(round((self.window_ns[1] - self.window_ns[0]) / spacing))
+                start = rise(cycle) + self.window_ns[0]
                 points += [start + k * spacing for k in range(count + 1)]
             body = " ".join(f"{t:.4f}n 0" for t in points)
             lines += ["* Breakpoints only, across every sense window. Vstep drives no circuit.",
@@ -299,7 +301,7 @@ class Schedule:
             for start, end, spacing in spans:
                 # the sense window of an evaluation already covers its early edges
                 if cycle in fixed:
-                    start = max(start, WINDOW_NS[1])
+                    start = max(start, self.window_ns[1])
                 if end > start:
                     windows.append((rise(cycle) + start, rise(cycle) + end, spacing))
         return windows
@@ -388,6 +390,7 @@ def column_read(scale):
     far = 15
     inputs = ["sel", "re", "we", "eval", "d"]
     schedule = Schedule(inputs)
+    schedule.window_ns = READ_WINDOW_NS
     # The output latch holds the last word, so each timed read follows a read
     # of the other value and q switches in it.
     schedule.add("write 0 to row 15", sel=1, we=1, d=0)
