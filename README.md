@@ -41,12 +41,12 @@ The project is laid out in the following folders.
 | folder | contents |
 |---|---|
 | `cells` | one SPICE subcircuit a block, and the top level `sram16x16` |
-| `benches` | ngspice decks; `make_benches.py` writes the four cycle-driven decks; the model bench |
+| `benches` | ngspice decks; `make_benches.py` writes the cycle-driven decks; the model bench |
 | `model` | real-number SystemVerilog model of the column and the macro |
 | `rtl`, `tb` | test-mode sequencer, its self-checking testbench and reset test |
 | `flow` | ORFS sky130hd run of the sequencer |
 | `layout` | Magic script of the column and its picture |
-| `bitline` | Python measurements: challenges, Hamming distance, margins, bit flips, run times, plots |
+| `bitline` | Python measurements: challenges, Hamming distance, margins, bit flips, run times, steps taken over pulse edges, plots |
 | `tests` | pytest, hand-written cases in `tests/cases`, planted faults in `tests/faults` |
 | `doc` | datasheet, records of runs outside CI, design review, one note for each design failure |
 | `signoff` | sign-off configurations, the locked limits and the open items |
@@ -82,7 +82,8 @@ the via stack of the column each failed their row in the same run.
 ## 4 Benches and run time
 
 The benches are plain ngspice decks in `benches/`. The four cycle-driven decks (array, array_puf,
-column_read, column_puf) are written by `benches/make_benches.py` and print their cycle table at the top.
+column_read, column_puf) and pulse_edges are written by `benches/make_benches.py` and print their cycle
+table at the top.
 Every deck lets the solver's step grow to 2 ns where nothing moves, and breakpoint sources hold it at 18 ps
 or less where a figure is decided: from 0.4 ns to 3.4 ns after the rising clock edge of every evaluation
 and column_read access, and in array and array_puf over every edge that ends a write or a read (wen fall,
@@ -148,7 +149,10 @@ its three attempts.
 ## 5 Records and plots
 
 Longer runs outside CI are make targets whose results are kept in the records of the design (`doc/`):
-`make convergence` (every step limit halved), `make crossings` (the whole macro at ss 1.98 V 0 C and ff
+`make convergence` (column_puf with every step limit halved), `make array_convergence` (array and
+array_puf at the five corners with every step limit halved and reltol tightened, and the steps taken over
+every edge compared), `make pulse_edges` (the write and read edges from which the array decks' step
+windows are placed), `make crossings` (the whole macro at ss 1.98 V 0 C and ff
 1.62 V 85 C), `make puf_conditions` (column_puf's 20 dies at tt over the four supply and temperature
 corners), `make schematic` (the benches that hold the column, with the schematic column), `make
 access_temperature` (access time at ss over 0 to 85 C) and `make pin_timing CORNER=ss` (setup and hold at
