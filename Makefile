@@ -100,9 +100,20 @@ pulse_edges: layout cosim
 	$(SIM) pulse_edges --corner tt,ss,ff,sf,fs -j $(JOBS) --out $(RECORDS)/pulse_edges > $(RECORDS)/pulse_edges.log
 
 # Whole macro at the crossings of the supply and temperature ranges
+# The array decks' step windows are placed for the five corners' own supply and
+# temperature, so these runs take decks whose windows open 1.5 ns before each edge.
 crossings: layout cosim
-	$(SIM) array array_puf --corner ss --at vdd=1.98 --at temp=0 -j $(JOBS) --out $(RECORDS)/crossing_ss > $(RECORDS)/crossing_ss.log
-	$(SIM) array array_puf --corner ff --at vdd=1.62 --at temp=85 -j $(JOBS) --out $(RECORDS)/crossing_ff > $(RECORDS)/crossing_ff.log
+	$(call early_windows,crossing,1.5)
+	signoff sim $(RECORDS)/crossing/early.toml array array_puf --corner ss --at vdd=1.98 --at temp=0 -j $(JOBS) --out $(RECORDS)/crossing_ss > $(RECORDS)/crossing_ss.log
+	signoff sim $(RECORDS)/crossing/early.toml array array_puf --corner ff --at vdd=1.62 --at temp=85 -j $(JOBS) --out $(RECORDS)/crossing_ff > $(RECORDS)/crossing_ff.log
+
+# early_windows NAME LEAD: array decks with step windows opening LEAD ns before
+# each edge, and a copy of the configuration that runs them
+define early_windows
+	mkdir -p $(RECORDS)/$(1)
+	$(PYTHON) benches/make_benches.py --edge-lead $(2) --out $(RECORDS)/$(1)
+	sed -e 's#"benches/\(array\|array_puf\)\.sp"#"$(RECORDS)/$(1)/\1.sp"#' $(CONFIG) > $(RECORDS)/$(1)/early.toml
+endef
 
 # Transistor responses of 20 dies at tt over the supply and temperature corners.
 # REFERENCE may name the spec folder of a sign-off run, which holds the same dies.
@@ -114,9 +125,11 @@ puf_conditions: layout
 
 # Schematic column in place of the extracted one, at the sign-off's corners,
 # for the datasheet's schematic figures
+# The schematic column's lighter wiring brings sae up to 0.12 ns earlier than the
+# extracted column's, so the array decks' step windows open 0.25 ns before each edge.
 schematic: layout cosim
-	mkdir -p $(RECORDS)
-	$(SIM) array array_puf column_puf --corner tt,ss,ff,sf,fs --schematic -j $(JOBS) --out $(RECORDS)/schematic > $(RECORDS)/schematic.log
+	$(call early_windows,schematic_decks,0.25)
+	signoff sim $(RECORDS)/schematic_decks/early.toml array array_puf column_puf --corner tt,ss,ff,sf,fs --schematic -j $(JOBS) --out $(RECORDS)/schematic > $(RECORDS)/schematic.log
 	$(SIM) column_read --corner ss --at temp=0,85 --schematic --out $(RECORDS)/schematic_read > $(RECORDS)/schematic_read.log
 
 # Access time at ss and 1.62 V over the temperature range, extracted and schematic

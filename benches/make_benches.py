@@ -967,8 +967,13 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--step-scale", type=float, default=1.0)
     parser.add_argument("--reltol", type=float, help="an .option reltol for the convergence record")
+    parser.add_argument("--edge-lead", type=float, help="ns a step window opens before its edge, for records "
+                        "whose edges come earlier than at the sign-off corners")
     parser.add_argument("--out", type=Path, default=ROOT / "benches")
     args = parser.parse_args()
+    if args.edge_lead is not None:
+        global EDGE_LEAD_NS
+        EDGE_LEAD_NS = args.edge_lead
     args.out.mkdir(parents=True, exist_ok=True)
     for name, build in BENCHES.items():
         lines = build(args.step_scale)
