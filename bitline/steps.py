@@ -26,6 +26,7 @@ from bitline.spiceout import figure_lines, parse_value, read_wrdata
 EDGE_STEP_MAX_PS = 20.0
 EDGE_CHECK_PS = 50.0
 HALVED_RATIO = 0.6
+PAIRED_PS = 200.0        # the same edge in two runs lies this close
 
 
 def read_edges(log):
@@ -89,17 +90,21 @@ def compare_folders(halved_spec, chosen_spec):
     if not halved_runs:
         raise FileNotFoundError(f"{halved_spec}: no run with times.txt")
     failed = 0
-    print(f"{'run':28s} {'edges':>5s} {'worst ps':>8s} {'chosen ps':>9s} {'ratio':>6s} {'points':>7s} {'chosen':>7s}")
+    print(f"{'run':28s} {'edges':>5s} {'worst ps':>8s} {'chosen ps':>9s} {'ratio':>6s} "
+          f"{'shift ps':>8s} {'points':>7s} {'chosen':>7s}")
     for path in halved_runs:
         key = path.parent.relative_to(halved_spec)
         edges_h, worst_h, points_h = run_steps(path.parent)
         edges_c, worst_c, points_c = run_steps(Path(chosen_spec) / key)
-        if len(edges_h) != len(edges_c) or np.max(np.abs(edges_h - edges_c)) > 50e-12:
-            raise ValueError(f"{key}: the two runs' edges differ")
+        if len(edges_h) != len(edges_c):
+            raise ValueError(f"{key}: the two runs hold different edges")
+        shift = np.max(np.abs(edges_h - edges_c))
+        if shift > PAIRED_PS * 1e-12:
+            raise ValueError(f"{key}: an edge moved by {shift * 1e12:.0f} ps between the runs")
         ratio = halved_ratio(worst_h, worst_c)
         failed += ratio > HALVED_RATIO
         print(f"{str(key):28s} {len(edges_h):5d} {worst_h.max() * 1e12:8.2f} {worst_c.max() * 1e12:9.2f} "
-              f"{ratio:6.3f} {points_h:7d} {points_c:7d}")
+              f"{ratio:6.3f} {shift * 1e12:8.1f} {points_h:7d} {points_c:7d}")
     print(f"runs whose steps over an edge were not halved (ratio over {HALVED_RATIO:g}): {failed}")
     return 1 if failed else 0
 

@@ -110,3 +110,11 @@ def test_halved_folder_without_twin_fails(tmp_path):
     write_run(run, grid((0, 4e-9, 6e-12)), [1e-9])
     (tmp_path / "chosen").mkdir()
     assert main(["--halved", str(tmp_path / "halved"), str(tmp_path / "chosen")]) == 1
+
+
+def test_halved_folders_with_a_moved_edge_fail(tmp_path):
+    for name, edge in (("halved", 1.0e-9), ("chosen", 1.3e-9)):
+        run = tmp_path / name / "array" / "tt"
+        run.mkdir(parents=True)
+        write_run(run, grid((0, 4e-9, 10e-12)), [edge])
+    assert main(["--halved", str(tmp_path / "halved"), str(tmp_path / "chosen")]) == 1
