@@ -67,8 +67,6 @@ TICK_EDGE_NS = TICK_SENSE_NS
 # every pulse end. Left to error control, a 384 ps step there let a wordline fall
 # 0.5 ns early at tt, so that stretch is held under 100 ps by 250 ps breakpoints.
 TICK_CHAIN_NS = 0.25
-EDGE_STEP_MAX_PS = 20.0  # largest step allowed within EDGE_CHECK_PS of an edge
-EDGE_CHECK_PS = 50.0
 
 # ---- Challenges ----------------------------------------------------------------
 ARRAY_SEED = 2026        # draw(4, 1, 2026): the array_puf bench's challenge
@@ -123,7 +121,6 @@ OTHER_COLUMNS_LOAD = {
 # rising edge, against 55.7 fF by area, so wlen takes that figure plus the wire:
 # 34.1 + 15 x 1.116 = 50.8 fF.
 OTHER_ROWS_LOAD = "51f"
-ROW_INPUTS = ("clk", "eval", "acc_load", "acc_rstb", "wlen", "rdwr")
 
 # ---- Row accumulators in the one-column benches -------------------------------
 # The accumulator's output is a steady level through every access of column_read,
@@ -326,7 +323,7 @@ class Schedule:
                     points.add(round(point, 4))
         return sorted(points)
 
-    def edge_checks(self, wordline="v(xdut.wl{row})", prefix="xdut."):
+    def edge_checks(self):
         """Control lines that print the time of every pulse edge that the windows cover."""
         lines = ["* pulse edges of every write, read and evaluation, for the step check",
                  f'echo "edges_expected = {4 * len(self.accesses)}"']
@@ -334,7 +331,7 @@ class Schedule:
             names = EDGE_NAMES["write" if mode == "write" else "read"]
             for name in names:
                 net, edge = name.rsplit("_", 1)
-                node = wordline.format(row=row) if net == "wl" else f"v({prefix}{net})"
+                node = f"v(xdut.wl{row})" if net == "wl" else f"v(xdut.{net})"
                 lines += [f"meas tran edge when {node}=$&half {edge}=1 td={change(cycle):g}n",
                           'echo "edge_s = $&edge"']
         return lines + ["set wr_vecnames", "set wr_singlescale", "wrdata times.txt v(vdd)", ""]
@@ -359,19 +356,6 @@ def gate_sideloads(rows_present=1):
     lines.append(f"Cother_clk clk 0 {unit * 16:.3g}f")
     for net in GATE_INPUTS:
         lines.append(f"Cother_{net} {net} 0 {unit * (16 - rows_present):.3g}f")
-    return lines
-
-
-def column_sideloads(rows_present=1):
-    """Loads of the columns left out, and of the rows that have no wl_driver."""
-    lines = title("Loads standing for the other 15 columns and rows")
-    for net, cap in OTHER_COLUMNS_LOAD.items():
-        if net != "wl":
-            lines.append(f"Cother_{net} {net} 0 {cap}")
-    share = (16 - rows_present) / 15
-    rows_load = f"{float(OTHER_ROWS_LOAD.rstrip('f')) * share:.3g}f"
-    for net in ROW_INPUTS:
-        lines.append(f"Cother_{net} {net} 0 {rows_load}")
     return lines
 
 

@@ -135,28 +135,31 @@ sequencer of section 5.3 does so.
 5.1 Access
 ----------
 
-The table below gives the internal timing of an access. clk to wordline and
-the end of the pulse come from the row path bench with estimated loads
-(record R5, section 11, schematic blocks). Wordline to sae comes from the
-whole-macro bench (read) and column_puf (evaluation) of the CI run
-(section 12, extracted column).
+The table below gives the timing of an access. clk to wordline and the end
+of the pulse come from the row path bench with estimated loads (record R5,
+section 11, schematic blocks). The other figures come from the whole-macro
+bench (read of row 15, every q switching) and column_puf (evaluation) of the
+CI run (section 12, extracted column). Every q pin is loaded by a kit buf_1
+input and 5 fF. The figures at q lie in the stretch where the solver takes
+steps of up to 100 ps, and halving them moved them by up to
+@@ACCESS_SHIFT@@ ps (records, section 13).
 
 =====================================  ======  ======  ======  ======  ======
 quantity                               tt      ss      ff      sf      fs
 =====================================  ======  ======  ======  ======  ======
 clk 50% to wordline 50% (ns)           0.419   0.654   0.318   0.500   0.531
-wordline 50% to sae 50%, read of       1.153   1.821   0.866   1.538   1.403
-row 15, whole macro (ns)
-wordline 50% to sae 50%, evaluation,   1.230   1.963   0.921   1.688   1.530
-worst of 20 dies (ns)
+@@TIMING_ROWS@@
 end of the pulse after clk (ns)        3.255   4.887   2.492   4.468   3.892
 =====================================  ======  ======  ======  ======  ======
 
-The access time, from wordline 50% to q 50% for the far row, is 2.267 ns at
-ss, 1.62 V and 0 C and 2.249 ns at 85 C (CI run, extracted column) against
-the specification's 5 ns. It hardly moves with temperature, because sae is
-timed by the control block's delay chain and not by the bitline. Figure 1
-gives it over the whole temperature range at ss (record R2).
+The access time of the specification is taken from wordline 50% to q 50% at
+the pin for the far row in column_read: @@ACCESS_SS@@ (CI run, extracted
+column) against 5 ns. The sense amplifier's own output saq switches
+@@SAQ_LEAD@@ earlier, and the output latch and inverter take the rest, a
+falling q more than a rising one. The access hardly moves with temperature,
+because sae is timed by the control block's delay chain and not by the
+bitline. Figure 1 gives it over the whole temperature range at ss (record R2,
+taken at saq before the access moved to the pin).
 
 .. figure:: access_temperature.png
 

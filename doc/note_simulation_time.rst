@@ -258,3 +258,83 @@ touch what the design or its checks fix: the wl_driver's dfrtp_1
 accumulator is the architecture's, fewer columns compared would drop
 decisions, device bypass changes how every device is solved, and coarser
 evaluation windows were shown unconverged in attempt 1.
+
+7 Budget on a quiet 8-core machine
+==================================
+
+7.1 Failure
+-----------
+
+The clean-clone CI run of 2f9bd4a took 4,292 s on eight cores and about 300
+CPU-minutes of decks, and on two cores 179 minutes, past CI's 120. The budget
+is now absolute: on a quiet 8-core machine of this kind, the decks of the
+whole sign-off, planted faults included, at most 180 CPU-minutes, and the
+whole ``.ci/run`` at most 45 minutes. The step windows over every write and
+read edge that the whole-macro benches now need add to that.
+
+7.2 Changes, side by side
+-------------------------
+
+Each changed deck was run at tt beside the deck of 2f9bd4a it replaces, on
+2026-12-25 on this machine with other sign-off runs sharing it (load 5 to 9
+on 8 cores), so the ratios hold and the seconds are high. The table gives
+the CPU time of one run (one die for column_puf, the mean of 20).
+
+==============  ===============  ================  ==================================================
+bench           2f9bd4a          this design       change
+==============  ===============  ================  ==================================================
+array           566 s            1,072 s           step windows over every write and read edge
+array_puf       590 s            802 s             the same, and the sense window at 35 ps (a)
+column_puf      45.4 s           18.3 s (a)        row gates with the accumulator's level (b)
+column_read     2.5 s            3.6 s             two more cycles, so q switches in each timed read
+model           1,149 s (c)      910 s (c)         row gates in the nominal and die decks
+==============  ===============  ================  ==================================================
+
+(a) With 50 ps sense windows; every deck has 35 ps since.
+(b) The comparison deck of 2f9bd4a was run with its column moved to the head of
+the netlist, so that both draw the same column dies (section 7.4).
+(c) Both samples at once, whole command; the mismatch-free decks were then
+still shared by the two samples, which is no longer done (7.3).
+
+7.3 Attempts
+------------
+
+1. Narrow step windows of 50 ps breakpoints over the write and read edges
+   only (878 CPU-s at tt). Not converged: a wordline fell 0.5 ns early inside
+   a 384 ps step before its window, and 50 ps breakpoints take 25.6 ps steps
+   (note on array writes at the coarse step).
+2. 35 ps windows over the edges and 250 ps breakpoints through the delay
+   chain before them (1,072 CPU-s at tt). Converged at the five corners
+   (records, section 13). This is the design.
+3. The one-column decks and the model's decks without the accumulator
+   flip-flops, whose output is a steady level in every access there: column_puf
+   2.5 times and the model's die deck about 1.4 times faster.
+
+The model bench no longer shares its mismatch-free decks between the two
+samples of a corner, since the sign-off's benches share no results and keep
+no cache. That costs about 70 CPU-s a model run.
+
+7.4 Same decisions
+------------------
+
+Every figure of column_read at saq stayed within 2.4 ps (2.2698 against
+2.2674 ns at ss, 0 C). column_puf's 20 dies at tt were compared decision by
+decision on the same column dies. 7 of 79 decisions with 40 mV or more at sae
+changed sign against the deck of 2f9bd4a, and wordline to sae moved by 6.9 ps
+at most. The deck of 2f9bd4a with nothing changed but the order in which its
+row drivers are listed, which gives each row driver other mismatch draws,
+changed 4 of 80. With the row path, control and the kit buffers made free of
+mismatch in both decks (a subcircuit around each with MC_MM_SWITCH at 0,
+for this comparison only), none of 79 decisions changed and wordline to sae
+moved by 3.4 ps at most. The flip-flop's removal changes no decision; the
+decisions that moved follow the row drivers' own mismatch, whose draws change
+with the netlist. This is the sensitivity to the wordline edges that design
+review finding R23 describes, and column_puf's dies are new dies.
+
+7.5 Budget
+----------
+
+The table gives each bench's line of the budget, its runs with the planted
+faults that rerun it, and its CPU time in the clean-clone CI run named below.
+
+@@BUDGET_TABLE@@

@@ -528,3 +528,41 @@ wen falls 0.19 to 0.28 ns before the wordline in every write, so the
 write drivers let go of the bitlines while the cell's access devices are
 still on, and precharge restarts 0.18 to 0.31 ns after the wordline has
 fallen.
+
+13 Convergence of the whole macro
+=================================
+
+``make array_convergence`` writes array and array_puf with every step limit
+halved (breakpoints every 17.5 ps over each write and read edge, every 125 ps
+through the delay chain before it, largest step elsewhere 1 ns) and with
+reltol tightened from 1e-3 to 1e-4, runs them at the five corners, and
+compares them with the decks' own runs: every word read, every PUF decision
+judged at 40 mV or more and every error count must stay the same
+(``bitline/convergence.py``), and the largest step taken within 50 ps of each
+edge, read from each run's own time points, must come out at most 0.6 of the
+chosen run's (``bitline/steps.py --halved``).
+
+The halved runs were made on 2026-12-25 on the decks of commit 46d2784
+(extracted column, no mismatch) as ``signoff sim
+build/records/array_halved/halved.toml array array_puf --corner
+tt,ss,ff,sf,fs -j 5``, with ARRAY_CHOSEN set to the spec folder of the
+clean-clone CI run that the datasheet names. The table gives each run.
+
+@@ARRAY_CONVERGENCE_TABLE@@
+
+The read wordline fall, the latest edge of the delay chain's sense tap, moved
+by up to 50 ps between the two runs, because the chain runs at steps of up to
+100 ps before the edge's own window: the edges are held at 18 ps, their
+timing to a few tens of picoseconds. The access at q and clk to q that the
+array prints fall in that stretch too and moved by up to @@ACCESS_SHIFT@@ ps,
+which is why the datasheet gives them to 0.01 ns. Read power moved by
+@@POWER_SHIFT@@.
+
+The schematic column at sf (``make schematic``, whose array decks open each
+step window 0.25 ns before its edge, since the schematic column's lighter
+wiring brings sae up to 0.12 ns earlier) gave no bit error, every one of its
+256 edges taken with steps of 18.4 ps or less, read power 0.1712 mW and
+wordline to sae of 1.447 ns, on 2026-12-25 as ``signoff sim
+build/records/schematic_decks/early.toml array --corner sf --schematic``. The
+deck's own windows of the extracted column had missed 58 of those edges in a
+first run of the same day (no bit error there either).
