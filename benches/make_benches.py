@@ -296,11 +296,14 @@ class Schedule:
             spans = [(edge - EDGE_LEAD_NS, edge + EDGE_TRAIL_NS, TICK_EDGE_NS) for edge in edges]
             spans.append((edges[0] - EDGE_LEAD_NS, edges[-1] + EDGE_TRAIL_NS, TICK_CHAIN_NS))
             for start, end, spacing in spans:
-                # the sense window of an evaluation already covers its early edges
+                pieces = [(start, end)]
+                # the sense window of an evaluation covers what lies within it,
+                # and a piece shorter than a tick outside it adds nothing
                 if cycle in fixed:
-                    start = max(start, self.window_ns[1])
-                if end > start:
-                    windows.append((rise(cycle) + start, rise(cycle) + end, spacing))
+                    low, high = self.window_ns
+                    pieces = [(a, b) for a, b in ((start, min(end, low)), (max(start, high), end))
+                              if b - a >= TICK_EDGE_NS]
+                windows += [(rise(cycle) + a, rise(cycle) + b, spacing) for a, b in pieces]
         return windows
 
     def edge_points(self, corner, scale):
