@@ -142,6 +142,19 @@ decisions was judged and none changed; every column split by 6.9 against
 all four runs, and every run had 0 PUF faults and 0 mode errors. column_puf's
 decks did not change and were not run again.
 
+column_puf was run again once its rows were driven by row gates with the
+accumulators' levels from kit buffers, its column placed at the head of the
+netlist and its sense windows set to 35 ps breakpoints (commit 46d2784 and
+after). On 2026-12-25 the halved deck (17.5 ps breakpoints, largest step
+1 ns) ran as ``signoff sim build/records/halved/halved.toml column_puf
+--corner tt,ss`` and was compared with the column_puf runs of the clean-clone
+CI run that the datasheet names (CHOSEN). At tt all 80 decisions were judged
+and none changed, the largest shift being 37.4 mV (sample 19, second
+evaluation, -818 against -780 mV). At ss 72 of 80 were judged and none
+changed, the largest shift 21.1 mV (sample 17, fourth evaluation, +517
+against +538 mV). Every bit was the same, judged or not. array_puf's part is
+in section 13.
+
 2 History of a balanced evaluation
 ==================================
 
