@@ -142,20 +142,29 @@ bench (read of row 15, every q switching) and column_puf (evaluation) of the
 CI run (section 12, extracted column). Every q pin is loaded by a kit buf_1
 input and 5 fF. The figures at q lie in the stretch where the solver takes
 steps of up to 100 ps, and halving them moved them by up to
-@@ACCESS_SHIFT@@ ps (records, section 13).
+37 ps (records, section 13).
 
 =====================================  ======  ======  ======  ======  ======
 quantity                               tt      ss      ff      sf      fs
 =====================================  ======  ======  ======  ======  ======
 clk 50% to wordline 50% (ns)           0.419   0.654   0.318   0.500   0.531
-@@TIMING_ROWS@@
+wordline 50% to sae 50%, read of       1.161   1.781   0.874   1.541   1.418
+row 15, whole macro (ns)
+wordline 50% to sae 50%, evaluation,   1.218   1.918   0.912   1.653   1.516
+worst of 20 dies (ns)
+wordline 50% to saq 50%, read of       1.502   2.326   1.113   1.960   1.850
+row 15, worst column (ns)
+wordline 50% to q 50%, read of row     1.858   2.912   1.374   2.377   2.301
+15, worst column (ns)
+clk 50% to q 50%, read of row 15,      2.234   3.473   1.661   2.830   2.762
+worst column (ns)
 end of the pulse after clk (ns)        3.255   4.887   2.492   4.468   3.892
 =====================================  ======  ======  ======  ======  ======
 
 The access time of the specification is taken from wordline 50% to q 50% at
-the pin for the far row in column_read: @@ACCESS_SS@@ (CI run, extracted
-column) against 5 ns. The sense amplifier's own output saq switches
-@@SAQ_LEAD@@ earlier, and the output latch and inverter take the rest, a
+the pin for the far row in column_read: 2.852 ns at ss, 1.62 V and 0 C and
+2.794 ns at 85 C (CI run, extracted column) against 5 ns. The sense amplifier's own output saq switches
+0.58 ns earlier (2.269 ns), and the output latch and inverter take the rest, a
 falling q more than a rising one. The access hardly moves with temperature,
 because sae is timed by the control block's delay chain and not by the
 bitline. Figure 1 gives it over the whole temperature range at ss (record R2,
@@ -269,28 +278,30 @@ function_tt,            0 bits        extracted  0                              
 checkerboard                          schematic  0         0         0         0 (a)     0
 puf_eval_tt, puf_eval   0 faults      extracted  0         0         0         0         0         met
                                       schematic  0         0         0         0         0
-access_time, far row,   at most 5 ns  extracted            2.267                                   2.73 ns
-ss 1.62 V, 0 C / 85 C                                      / 2.249
-                                      schematic            2.051
-                                                           / 2.048
-puf_differential,       at least      extracted  1.000     0.838     1.000     1.000     0.988     0.325
+access_time, far row,   at most 5 ns  extracted            2.852                                   2.15 ns
+wordline to q at the                                       / 2.794
+pin, ss 1.62 V,                       schematic            2.358
+0 C / 85 C                                                 / 2.346
+puf_differential,       at least      extracted  1.000     0.900     1.000     1.000     1.000     0.388
 share of evaluations    0.5125        schematic  1.000     1.000     1.000     1.000     1.000
 with 40 mV or more
-sense_enable_delay,     at most 3 ns  extracted  1.230     1.963     0.921     1.688     1.530     1.04 ns
+sense_enable_delay,     at most 3 ns  extracted  1.218     1.918     0.912     1.653     1.516     1.08 ns
 worst of 20 dies                      schematic  1.226     1.955     0.917     1.681     1.523
-read_power, 50 MHz      at most       extracted  0.3965                                            0.0035 mW
+read_power, 50 MHz      at most       extracted  0.3955                                            0.0045 mW
 back-to-back reads      0.4 mW        schematic  0.2263
 ======================  ============  =========  ========  ========  ========  ========  ========  ==========
 
-(a) With every solver step at 20 ps. The array deck's own steps gave 32 bit
-errors here, from two writes that the coarse step let fall back at the end
-of the pulse (note on array writes at the coarse step); the extracted
-column's 0 at sf also holds at 20 ps. The other corners were run with the
-deck's steps only.
+(a) Before the array decks held their step over every write and read edge,
+the deck's own steps gave 32 bit errors here (note on array writes at the
+coarse step). With the step windows the schematic column gives none
+(records, section 13). The other schematic figures of this table are those
+of record R1, made before the row gates and the step windows, and the
+schematic access time is from ``make schematic``'s column_read of
+2026-12-25, taken at q like the extracted one.
 
-The median |BL - BLB| at sae that puf_differential stands for is 934 mV at
-tt, 207 mV at ss, 1173 mV at ff, 888 mV at sf and 732 mV at fs on the
-extracted column, and 787 to 1264 mV on the schematic column. The drawn
+The median |BL - BLB| at sae that puf_differential stands for is 944 mV at
+tt, 696 mV at ss, 1180 mV at ff, 902 mV at sf and 738 mV at fs on the
+extracted column, and 787 to 1264 mV on the schematic column (record R1). The drawn
 wiring adds about 15 fF to each bitline and about 13 fF to sae in every
 column, which is why the extracted column reads about 0.2 ns slower and
 draws 0.17 mW more in back-to-back reads than the schematic one.
@@ -339,9 +350,10 @@ finds offsets about 2.3 times larger (section 8).
 6.4 Power
 ---------
 
-Back-to-back reads at 50 MHz at tt, 1.8 V and 27 C draw 0.3965 mW from the
+Back-to-back reads at 50 MHz at tt, 1.8 V and 27 C draw 0.3955 mW from the
 macro's own supply (CI run, array bench, extracted columns), against the
-specification's 0.4 mW. The same reads draw 0.477 mW at ss with 1.98 V and
+specification's 0.4 mW. With every step limit halved and reltol at 1e-4 the
+same run gives 0.3935 mW (records, section 13). The same reads draw 0.477 mW at ss with 1.98 V and
 0 C (record on the crossings in the records of the design, section 5,
 2026-12-23).
 
@@ -371,16 +383,20 @@ corner, each with four unbiased four-row challenges, on the extracted column.
 ======  ===========  ==================  ==============  ============
 corner  evaluations  median |BL - BLB|   under 40 mV     share of 1s
 ======  ===========  ==================  ==============  ============
-tt      80           934 mV              0 (0.000)       0.512
-ss      80           207 mV              13 (0.163)      0.450
-ff      80           1173 mV             0 (0.000)       0.500
-sf      80           888 mV              0 (0.000)       0.500
-fs      80           732 mV              1 (0.013)       0.425
+tt      80           944 mV              0 (0.000)       0.375
+ss      80           696 mV              8 (0.100)       0.350
+ff      80           1180 mV             0 (0.000)       0.412
+sf      80           902 mV              0 (0.000)       0.375
+fs      80           738 mV              0 (0.000)       0.375
 ======  ===========  ==================  ==============  ============
 
-Figure 2 shows the distribution. At ss the late-firing, slow cells leave the
+These are other dies than those of Figure 2, which shows the distribution in
+the CI run of c1d96ef: column_puf's column now heads its netlist, so each
+sample draws another column. At ss the late-firing, slow cells leave the
 widest band near zero, and those evaluations are decided by the amplifier's
-offset and noise rather than by the cells.
+offset and noise rather than by the cells. The share of 1s, 0.35 to 0.41 over
+80 evaluations a corner, lies two standard deviations of a fair share below
+0.5 at four corners, and the same 20 dies carry it into every corner.
 
 7.2 Bit error rate over supply and temperature
 ----------------------------------------------

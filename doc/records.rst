@@ -555,21 +555,55 @@ judged at 40 mV or more and every error count must stay the same
 edge, read from each run's own time points, must come out at most 0.6 of the
 chosen run's (``bitline/steps.py --halved``).
 
-The halved runs were made on 2026-12-25 on the decks of commit 46d2784
-(extracted column, no mismatch) as ``signoff sim
-build/records/array_halved/halved.toml array array_puf --corner
-tt,ss,ff,sf,fs -j 5``, with ARRAY_CHOSEN set to the spec folder of the
-clean-clone CI run that the datasheet names. The table gives each run.
+The halved runs were made on 2026-12-25 (extracted column, no mismatch) as
+``signoff sim build/records/array_halved/halved.toml array array_puf
+--corner tt,ss,ff,sf,fs -j 5``, on decks equal to the present ones but for
+array_puf's windows at ff (below).
 
-@@ARRAY_CONVERGENCE_TABLE@@
+The halved runs and the chosen ones gave the same word for every one of the
+33 words and counts of each array run and the 16 of each array_puf run, and
+no judged decision changed. The table gives, for each run, the decisions
+judged (40 mV or more at sae in both runs), the largest step within 50 ps of
+any edge in the halved and the chosen run, the largest ratio of the two over
+the run's edges, the largest shift of an edge between the runs and the time
+points of both.
+
+=================  =======  ========  ========  ======  ========  ========  ========
+run                judged   halved    chosen    ratio   edge      points    points
+                            step ps   step ps           shift ps  halved    chosen
+=================  =======  ========  ========  ======  ========  ========  ========
+array, tt          none     9.28      17.93     0.518   40        28,325    13,285
+array, ss          none     9.21      17.92     0.514   50        32,594    15,062
+array, ff          none     9.33      17.92     0.521   40        25,644    11,876
+array, sf          none     9.31      17.92     0.521   32        31,022    14,598
+array, fs          none     9.21      18.42     0.514   53        29,550    13,944
+array_puf, tt      0 of 16  9.32      17.96     0.550   30        19,799    9,848
+array_puf, ss      0 of 16  9.19      17.96     0.524   40        21,578    10,929
+array_puf, ff      16       9.33      18.09     0.596   49        18,320    9,278
+array_puf, sf      0 of 16  8.96      17.92     0.521   40        20,883    10,572
+array_puf, fs      0 of 16  9.28      18.45     0.521   50        20,224    10,291
+=================  =======  ========  ========  ======  ========  ========  ========
+
+array_puf has no mismatch, so its 16 columns are equal. At tt, ss, sf and fs
+they split by 7, 0, 4 and 1 mV at sae and are not judged; every bit was 1 in
+both runs. At ff they split by 319 mV halved against 337 mV chosen, all 1, so
+the drawn column's own systematic split decides them there. The chosen runs
+of array and of array_puf at tt, ss, sf and fs are those of a clean-clone CI
+run of commit 009cadd on 2026-12-25, whose decks equal the present ones but
+for array_puf's windows at ff; that run was stopped once array_puf at ff had
+failed its step check, where an evaluation's precharge release lay 10 ps
+before the sense window and its step reached 53 ps. array_puf at ff was then
+run on the present deck, chosen and halved (``build/records/array_chosen_ff``,
+``build/records/array_halved_ff_runs``).
 
 The read wordline fall, the latest edge of the delay chain's sense tap, moved
 by up to 50 ps between the two runs, because the chain runs at steps of up to
 100 ps before the edge's own window: the edges are held at 18 ps, their
 timing to a few tens of picoseconds. The access at q and clk to q that the
-array prints fall in that stretch too and moved by up to @@ACCESS_SHIFT@@ ps,
-which is why the datasheet gives them to 0.01 ns. Read power moved by
-@@POWER_SHIFT@@.
+array prints fall in that stretch too and moved by up to 37 ps (clk to q at
+tt, 2.198 against 2.234 ns). Read power moved by 0.0020 mW at tt (0.3935
+against 0.3955 mW), 0.5%, and by 0.010 mW at ff, where the row does not
+judge it. No bit and no count moved.
 
 The schematic column at sf (``make schematic``, whose array decks open each
 step window 0.25 ns before its edge, since the schematic column's lighter
