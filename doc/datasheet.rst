@@ -411,10 +411,10 @@ the same conditions, compared with the same dies at 1.8 V and 27 C.
 ================  ==========================  ==========================================
 condition         model, range of 10 runs     transistors, tt (errors / judged)
 ================  ==========================  ==========================================
-1.62 V, 0 C       0.0095 to 0.0289            0.013 (1 / 75)
-1.98 V, 0 C       0.0046 to 0.0148            0.025 (2 / 80)
-1.62 V, 85 C      0.0041 to 0.0226            0.050 (4 / 80)
-1.98 V, 85 C      0.0070 to 0.0221            0.013 (1 / 80)
+1.62 V, 0 C       @@BER_V162_T0@@            0.013 (1 / 75)
+1.98 V, 0 C       @@BER_V198_T0@@            0.025 (2 / 80)
+1.62 V, 85 C      @@BER_V162_T85@@            0.050 (4 / 80)
+1.98 V, 85 C      @@BER_V198_T85@@            0.013 (1 / 80)
 ================  ==========================  ==========================================
 
 Every figure meets the specification's 0.10. The transistor figures rest on
@@ -426,9 +426,9 @@ model's range. Section 8 gives the likely reason.
 -----------------------------------
 
 The mean fractional Hamming distance between the responses of different
-model dies to the same challenges is 0.501 to 0.509 over the ten runs (model, CI run), against the
+model dies to the same challenges is @@HD@@ over the ten runs (model, CI run), against the
 stretch band of 0.45 to 0.55. The share of the model's evaluations at
-1.8 V and 27 C that stay under 40 mV is from 0.0003 (ff) to 0.26 (ss) of the model dies' evaluations, by corner. On the transistors the
+1.8 V and 27 C that stay under 40 mV is from @@UNRES_LOW@@ to @@UNRES_HIGH@@ of the model dies' evaluations, by corner. On the transistors the
 share under 40 mV is given by corner in section 7.1 and is 0.062 (5 of 80) at
 1.62 V and 0 C at tt (record R3).
 
@@ -486,16 +486,15 @@ The following table gives the model's rows in the CI run.
 ===================  ==============  =====================================  =====================
 row                  limit           figure                                 status
 ===================  ==============  =====================================  =====================
-model_ber            at most 0.10    0.0289 (ss, sample 2)                               met
-model_access         at most 15%     9.40% (tt, sample 2)                               met
-hamming_between      0.45 to 0.55    0.501 to 0.509                                met (stretch)
-model_agreement      at least 0.8    0.729 to 0.917                               not met (own row)
+model_ber            at most 0.10    @@MODEL_BER@@ (@@MODEL_BER_WHERE@@)                  met
+model_access         at most 15%     @@MODEL_ACCESS@@ (@@MODEL_ACCESS_WHERE@@, at q)          met
+hamming_between      0.45 to 0.55    @@HD@@                                   met (stretch)
+model_agreement      at least 0.8    @@AGREE@@                                not met (own row)
 ===================  ==============  =====================================  =====================
 
 model_agreement is the project's own row. It counts the share of the
-transistor decisions (|BL - BLB| of 40 mV or more at sae, 45 to 48 a run)
-that the model repeats. The dies of sample 1 agree in 0.79 to 0.92 of them,
-those of sample 2 in 0.73 to 0.84. The misses lie on columns whose amplifier
+transistor decisions (|BL - BLB| of 40 mV or more at sae) that the model
+repeats, @@JUDGED@@ a run in the CI run. The misses lie on columns whose amplifier
 pushes the contention before sae by more than the model's V_push holds, and
 three attempts are recorded in the note on the model bench. On the same dies
 the drawn column's amplifier offsets are about 2.3 times those of the
@@ -552,26 +551,21 @@ eased for any of them.
 =======================  ==========================================================
 item                     reason and best figure
 =======================  ==========================================================
-model_agreement          own row, at least 0.8: the model repeats 0.729 to 0.917 of the
-                         resolved transistor decisions (CI run). Three attempts
-                         are recorded in the note on the model bench.
+model_agreement          own row, at least 0.8: the model repeats @@AGREE@@ of
+                         the resolved transistor decisions (CI run). Three
+                         attempts are recorded in the note on the model bench.
 access_time_drawn        the sign-off tool judges this row of the drawn column
                          only where every block of its bench is drawn, and the
-                         read bench also holds control and wl_driver, which the
+                         read bench also holds control and wl_gate, which the
                          specification leaves on their schematics. The same
                          figure on the extracted column gates as access_time
-                         (2.270 ns at ss, 0 C here, section 6.1), so the item is kept
+                         (2.852 ns at ss, 0 C, section 6.1), so the item is kept
                          open as a fault of the tool.
-array step               the array bench's writes and reads run at solver steps
-                         up to 2 ns, and on the schematic column at sf two writes
-                         fell back at that step (section 6.1); the extracted
-                         sign-off pass holds at 20 ps at sf, and the other
-                         corners are not shown converged yet.
-run-time budgets         the model bench, array, array_puf, column_puf and the
-                         whole sign-off miss their budgets against the first cut
-                         (architecture, section 4); the ratios and the attempts
-                         are in the note on simulation time and the note on the
-                         model bench.
+run-time budgets         the whole sign-off takes @@DECKS@@ CPU-minutes of decks
+                         against 180 and CI @@WALL@@ minutes against 45 on this
+                         8-core machine; array, array_puf and the model bench
+                         miss their lines. The budget table and the attempts
+                         are in the note on simulation time, section 7.
 =======================  ==========================================================
 
 11 Records outside CI
@@ -604,19 +598,22 @@ section 5) stand as recorded there.
 12 Sources of the figures
 ========================
 
-Every figure above that is not marked as a record comes from one run of
-``.ci/run`` on a clean clone of commit c1d96ef on 2026-12-24 on this
-machine (8 cores, up to six sign-off runs at once, 3,714 s, exit 0). Both
-configurations ended SIGNOFF OPEN: the macro with model_agreement the only
-failing row, the drawn column with the ``tool:`` item alone. Every planted
-fault failed its row. The figures equal, to the last digit, those of the
-clean-clone CI run of 277fa7d, from which this datasheet was first written.
-In the run of c1d96ef the extracted column stands in every bench that holds it, while
-control, wl_driver, row_decoder and the cell and sense block benches stay on
-their schematics. The sign-off tool labels every figure of a bench that still
-holds schematic blocks "on the schematic", also where its column is the
-extracted one. The plots were made by ``make plots`` (``bitline/plots.py``)
-from the spec folder of the run of c1d96ef and records R1 to R3. The
-clean-clone CI run of bc25a04 on two cores of this machine on the same day
-(``taskset -c 0,1``, 10,722 s, exit 0) printed the same worst figure for
-every row of the README's results table (section 3).
+The figures of sections 5.1, 6.1, 6.4, 7.1, 7.2 (model), 7.3, 8 and 10 that
+are not marked as a record come from one run of ``.ci/run`` on a clean clone
+of commit @@COMMIT@@ on 2026-12-25 on this machine (8 cores, up to six
+sign-off runs at once, @@CISECONDS@@ s, exit @@CIEXIT@@). Both configurations
+ended SIGNOFF OPEN: the macro with model_agreement the only failing row, the
+drawn column with the ``tool:`` item alone, and every planted fault failed
+its row. In that run the extracted column stands in every bench that holds
+it, while control, wl_driver, wl_gate, row_decoder and the cell and sense
+block benches stay on their schematics. The sign-off tool labels every figure
+of a bench that still holds schematic blocks "on the schematic", also where
+its column is the extracted one.
+
+The other figures (sections 6.2, 6.3, 9, the plots and the records R1 to R5)
+are those of the clean-clone CI run of c1d96ef on 2026-12-24 and the records
+named beside them, made before the row gates, the step windows and the access
+at q. Cell margins, the sense block's offset and the drawn column's checks
+do not depend on those changes. column_puf's 20 dies of that run are other
+dies than today's, since column_puf's column now heads its netlist, so
+Figures 2 and 3 and record R3 describe those earlier dies.

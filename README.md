@@ -54,30 +54,32 @@ The project is laid out in the following folders.
 ## 3 Results
 
 The table gives every row of the specification with its worst figure over the corners it is judged at,
-from the clean-clone CI run of section 4 (extracted column). The datasheet gives every corner, the
-schematic column beside the extracted one, and the records behind the PUF and timing figures.
+from the clean-clone CI run of section 4 (extracted column). Access figures are taken at the q pin. The
+datasheet gives every corner, the schematic column beside the extracted one, and the records behind the
+PUF and timing figures.
 
 | row | limit | worst figure | where |
 |---|---|---|---|
 | function_tt, checkerboard | 0 bits | 0 bits | every corner |
 | puf_eval_tt, puf_eval | 0 faults | 0 faults | every corner |
-| access_time | at most 5 ns | 2.267 ns | ss, 1.62 V, 0 C |
+| access_time (wordline to q at the pin) | at most 5 ns | 2.852 ns (2.269 ns at saq) | ss, 1.62 V, 0 C |
 | read_snm (mean - 4 sigma, 200 samples) | at least 50 mV | 230.4 mV | sf, schematic cell |
 | write_trip (mean - 4 sigma, 200 samples) | at least 200 mV | 378.8 mV | fs, schematic cell |
-| puf_differential (share at 40 mV or more) | at least 0.5125 | 0.838 | ss, 20 dies |
-| sense_enable_delay | at most 3 ns | 1.963 ns | ss, die 7 |
-| read_power | at most 0.4 mW | 0.3965 mW | tt |
-| model_ber | at most 0.10 | 0.0289 | ss, model sample 2 |
-| model_access | at most 15% | 9.40% | tt, model sample 2 |
+| puf_differential (share at 40 mV or more) | at least 0.5125 | 0.900 | ss, 20 dies |
+| sense_enable_delay | at most 3 ns | 1.918 ns | ss, die 10 |
+| read_power | at most 0.4 mW | 0.3955 mW | tt |
+| model_ber | at most 0.10 | @@MODEL_BER@@ | @@MODEL_BER_WHERE@@ |
+| model_access (at q) | at most 15% | @@MODEL_ACCESS@@ | @@MODEL_ACCESS_WHERE@@ |
 | sequencer_bench, sequencer_cycles, sequencer_reset | 0, at most 72, 0 | 0, 66 cycles, 0 | |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0, 0, at most 0 | 5.403 ns, 0.101 ns, 0 | slow and fast Liberty |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0, 0, at most 0 | @@FLOW@@ | slow and fast Liberty |
 | sense_offset_sigma (stretch) | at most 10 mV | 6.85 mV | ff, schematic sense block |
-| hamming_between (stretch) | 0.45 to 0.55 | 0.501 to 0.509 | model |
-| model_agreement (own row) | at least 0.8 | 0.729 | fs, sample 2 (open item) |
+| hamming_between (stretch) | 0.45 to 0.55 | @@HD@@ | model |
+| model_agreement (own row) | at least 0.8 | @@AGREE@@ | @@AGREE_WHERE@@ (open item) |
 | cap_symmetry, cap_coupling (own rows, drawn column) | at most 1% | 0.062%, 0.544% | extracted column |
 
 The three planted faults of the macro (slow sense tap, swapped challenge bits, longer sense inverter) and
-the via stack of the column each failed their row in the same run.
+the via stack of the column each failed their row in the same run. clk 50% to q 50% in the whole-macro
+bench is 2.234 ns at tt and 3.473 ns at ss (datasheet, section 5.1).
 
 ## 4 Benches and run time
 
