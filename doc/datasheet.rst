@@ -479,7 +479,11 @@ amplifiers for V_os and V_push, and four cell decks of 256 read devices each.
 The model dies are drawn from those blocks. The bench runs at every corner on
 two mismatch samples, and each run also simulates six extracted columns of
 its own as transistors, whose decisions and far-row access the model repeats
-from their own figures.
+from their own figures. The timing deck also drives the column's output latch
+and q inverter into the q pin's load, which gives the delay from saq to q for
+a rising and a falling q, so the model's access is taken at q, as the
+transistors' is. The nominal and die decks drive their wordlines from row
+gates with the accumulators' levels through kit buffers.
 
 The following table gives the model's rows in the CI run.
 
