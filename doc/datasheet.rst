@@ -411,10 +411,10 @@ the same conditions, compared with the same dies at 1.8 V and 27 C.
 ================  ==========================  ==========================================
 condition         model, range of 10 runs     transistors, tt (errors / judged)
 ================  ==========================  ==========================================
-1.62 V, 0 C       @@BER_V162_T0@@            0.013 (1 / 75)
-1.98 V, 0 C       @@BER_V198_T0@@            0.025 (2 / 80)
-1.62 V, 85 C      @@BER_V162_T85@@            0.050 (4 / 80)
-1.98 V, 85 C      @@BER_V198_T85@@            0.013 (1 / 80)
+1.62 V, 0 C       0.0098 to 0.0287            0.013 (1 / 75)
+1.98 V, 0 C       0.0045 to 0.0152            0.025 (2 / 80)
+1.62 V, 85 C      0.0062 to 0.0234            0.050 (4 / 80)
+1.98 V, 85 C      0.0074 to 0.0218            0.013 (1 / 80)
 ================  ==========================  ==========================================
 
 Every figure meets the specification's 0.10. The transistor figures rest on
@@ -426,9 +426,9 @@ model's range. Section 8 gives the likely reason.
 -----------------------------------
 
 The mean fractional Hamming distance between the responses of different
-model dies to the same challenges is @@HD@@ over the ten runs (model, CI run), against the
+model dies to the same challenges is 0.501 to 0.509 over the ten runs (model, CI run), against the
 stretch band of 0.45 to 0.55. The share of the model's evaluations at
-1.8 V and 27 C that stay under 40 mV is from @@UNRES_LOW@@ to @@UNRES_HIGH@@ of the model dies' evaluations, by corner. On the transistors the
+1.8 V and 27 C that stay under 40 mV is from 0.0001 (ff) to 0.26 (ss) of the model dies' evaluations, by corner. On the transistors the
 share under 40 mV is given by corner in section 7.1 and is 0.062 (5 of 80) at
 1.62 V and 0 C at tt (record R3).
 
@@ -490,15 +490,15 @@ The following table gives the model's rows in the CI run.
 ===================  ==============  =====================================  =====================
 row                  limit           figure                                 status
 ===================  ==============  =====================================  =====================
-model_ber            at most 0.10    @@MODEL_BER@@ (@@MODEL_BER_WHERE@@)                  met
-model_access         at most 15%     @@MODEL_ACCESS@@ (@@MODEL_ACCESS_WHERE@@, at q)          met
-hamming_between      0.45 to 0.55    @@HD@@                                   met (stretch)
-model_agreement      at least 0.8    @@AGREE@@                                not met (own row)
+model_ber            at most 0.10    0.0287 (ss model sample 2)                  met
+model_access         at most 15%     11.92% (fs model sample 2, at q)          met
+hamming_between      0.45 to 0.55    0.501 to 0.509                                   met (stretch)
+model_agreement      at least 0.8    0.729 to 0.886                                not met (own row)
 ===================  ==============  =====================================  =====================
 
 model_agreement is the project's own row. It counts the share of the
 transistor decisions (|BL - BLB| of 40 mV or more at sae) that the model
-repeats, @@JUDGED@@ a run in the CI run. The misses lie on columns whose amplifier
+repeats, 44 to 48 a run in the CI run. The misses lie on columns whose amplifier
 pushes the contention before sae by more than the model's V_push holds, and
 three attempts are recorded in the note on the model bench. On the same dies
 the drawn column's amplifier offsets are about 2.3 times those of the
@@ -555,7 +555,7 @@ eased for any of them.
 =======================  ==========================================================
 item                     reason and best figure
 =======================  ==========================================================
-model_agreement          own row, at least 0.8: the model repeats @@AGREE@@ of
+model_agreement          own row, at least 0.8: the model repeats 0.729 to 0.886 of
                          the resolved transistor decisions (CI run). Three
                          attempts are recorded in the note on the model bench.
 access_time_drawn        the sign-off tool judges this row of the drawn column
@@ -604,7 +604,7 @@ section 5) stand as recorded there.
 
 The figures of sections 5.1, 6.1, 6.4, 7.1, 7.2 (model), 7.3, 8 and 10 that
 are not marked as a record come from one run of ``.ci/run`` on a clean clone
-of commit @@COMMIT@@ on 2026-12-25 on this machine (8 cores, up to six
+of commit 2ce9f52 on 2026-12-25 on this machine (8 cores, up to six
 sign-off runs at once, @@CISECONDS@@ s, exit @@CIEXIT@@). Both configurations
 ended SIGNOFF OPEN: the macro with model_agreement the only failing row, the
 drawn column with the ``tool:`` item alone, and every planted fault failed

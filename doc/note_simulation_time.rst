@@ -337,4 +337,32 @@ review finding R23 describes, and column_puf's dies are new dies.
 The table gives each bench's line of the budget, its runs with the planted
 faults that rerun it, and its CPU time in the clean-clone CI run named below.
 
-@@BUDGET_TABLE@@
+The lines add up to the budget of 180 CPU-minutes. The model's line is what
+the other benches' lines leave, about 2.9 CPU-minutes a run, near the four
+column_puf samples of the first cut that architecture section 4 gives it.
+Each figure is the ngspice analysis time of the bench's runs, or the CPU time
+that a command bench prints, in the clean-clone CI run of 2ce9f52 on
+2026-12-25 (8 cores, nothing else running, up to six sign-off runs at once).
+
+==============  =====================================  ======  ==========  ========
+bench           runs                                   line    CI run      status
+==============  =====================================  ======  ==========  ========
+array           5 corners                              45      96.5        missed
+array_puf       5 corners                              30      64.3        missed
+column_puf      5 corners x 20 dies                    35      33.0        met
+column_read     2, and 2 for the slow sense tap        0.5     0.3         met
+cell_margins    5 corners x 200 samples                7       5.9         met
+sense_offset    5 corners x 100 samples                1       0.7         met
+sequencer       1, and 1 for the swapped bits          0.5     0.2         met
+sequencer_flow  1                                      4       2.1         met
+model           10, and 10 for the longer inverter     57      @@MODEL_ALL@@       missed
+all                                                    180     @@DECKS@@       missed
+==============  =====================================  ======  ==========  ========
+
+The whole ``.ci/run`` took @@WALL@@ minutes against 45. array and array_puf
+cost twice their runs before the step windows, which the convergence of
+every write and read edge needs, and the model bench is three times its line
+before it is rebuilt on the drawn column. Every bench's slowest run stayed
+under a third of its time-out (array 1,245 s and array_puf 817 s against
+90 minutes, model @@MODEL_SLOWEST@@ s against 60). The budget stands in the
+list of open items with these figures.

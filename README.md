@@ -68,13 +68,13 @@ PUF and timing figures.
 | puf_differential (share at 40 mV or more) | at least 0.5125 | 0.900 | ss, 20 dies |
 | sense_enable_delay | at most 3 ns | 1.918 ns | ss, die 10 |
 | read_power | at most 0.4 mW | 0.3955 mW | tt |
-| model_ber | at most 0.10 | @@MODEL_BER@@ | @@MODEL_BER_WHERE@@ |
-| model_access (at q) | at most 15% | @@MODEL_ACCESS@@ | @@MODEL_ACCESS_WHERE@@ |
+| model_ber | at most 0.10 | 0.0287 | ss model sample 2 |
+| model_access (at q) | at most 15% | 11.92% | fs model sample 2 |
 | sequencer_bench, sequencer_cycles, sequencer_reset | 0, at most 72, 0 | 0, 66 cycles, 0 | |
-| flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0, 0, at most 0 | @@FLOW@@ | slow and fast Liberty |
+| flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0, 0, at most 0 | 5.403 ns, 0.101 ns, 0 | slow and fast Liberty |
 | sense_offset_sigma (stretch) | at most 10 mV | 6.85 mV | ff, schematic sense block |
-| hamming_between (stretch) | 0.45 to 0.55 | @@HD@@ | model |
-| model_agreement (own row) | at least 0.8 | @@AGREE@@ | @@AGREE_WHERE@@ (open item) |
+| hamming_between (stretch) | 0.45 to 0.55 | 0.501 to 0.509 | model |
+| model_agreement (own row) | at least 0.8 | 0.729 to 0.886 | fs sample 2 (open item) |
 | cap_symmetry, cap_coupling (own rows, drawn column) | at most 1% | 0.062%, 0.544% | extracted column |
 
 The three planted faults of the macro (slow sense tap, swapped challenge bits, longer sense inverter) and
@@ -107,46 +107,37 @@ and 5 fF, in column_read (row access_time), in the array bench and in the model 
 also prints the figure at the sense amplifier's output saq (`t_access_saq_ns`), and the array prints clk
 50% to q 50% (`t_clk_q_ns`) at every corner.
 
-The table gives the runs of each bench in the sign-off, their CPU time, slowest run and wall time in the
-clean-clone CI run of commit bc25a04 on 2026-12-24 on two cores (`taskset -c 0,1`, two runs at once), and
-beside them the CPU time of the clean-clone CI run of commit c1d96ef on the same day on 8 cores (up to six
-runs at once), before the two changes above. The two CI runs printed the same worst figure for every row of
-section 3.
+The table gives the runs of each bench in the sign-off with its CPU time, slowest run and wall time in
+the clean-clone CI run of commit 2ce9f52 on 2026-12-25 on 8 cores with nothing else running (up to six
+runs at once), its line of the budget of 180 CPU-minutes (note on simulation time, section 7.5), and one
+run at tt of the deck of commit 2f9bd4a and of the present deck, side by side on one machine.
 
-| bench | runs | CPU time, 2 cores | slowest run | wall, 2 cores | CPU time, c1d96ef, 8 cores | `minutes` |
-|---|---|---|---|---|---|---|
-| array | 5 corners | 44.9 min | 617 s | 2,810 s | 44.7 min | 60 |
-| array_puf | 5 corners | 44.5 min | 572 s | 1,735 s | 50.6 min | 60 |
-| column_read | 2, plus 2 for the planted fault | 0.1 min | 3.4 s | 8 s | 0.1 min | 30 |
-| cell_margins | 5 corners x 200 samples | 6.9 min | 0.8 s | 535 s | 7.2 min | 30 |
-| column_puf | 5 corners x 20 samples | 71.9 min | 74 s | 2,302 s | 61.6 min | 30 |
-| sense_offset | 5 corners x 100 samples | 0.8 min | 0.2 s | 430 s | 0.8 min | 30 |
-| model | 5 corners x 2 samples | 109.6 min | 699 s | 3,455 s | 96.4 min | 60 |
-| sequencer | 1 | 0.1 min | 6.4 s | 6 s | 0.1 min | 30 |
-| sequencer_flow | 1 | 2.9 min | 172 s | 123 s | 2.8 min | 30 |
-| row_path, pin_timing | none in the sign-off (records) | | | | | |
+| bench | runs | CPU time | slowest run | wall | line | tt, 2f9bd4a / now | `minutes` |
+|---|---|---|---|---|---|---|---|
+| array | 5 corners | 96.5 min | 1,245 s | 1,995 s | 45 min | 566 / 1,072 s | 90 |
+| array_puf | 5 corners | 64.3 min | 817 s | 828 s | 30 min | 590 / 802 s (a) | 90 |
+| column_read | 2, plus 2 for the planted fault | 0.3 min | 7.2 s | 14 s | 0.5 min | 2.5 / 3.6 s | 30 |
+| cell_margins | 5 corners x 200 samples | 5.9 min | 0.7 s | 606 s | 7 min | unchanged | 30 |
+| column_puf | 5 corners x 20 samples | 33.0 min | 29 s | 700 s | 35 min | 45.4 / 18.3 s a die (a) | 30 |
+| sense_offset | 5 corners x 100 samples | 0.7 min | 0.1 s | 330 s | 1 min | unchanged | 30 |
+| model | 5 corners x 2 samples, plus 10 for the planted fault | @@MODEL_ALL@@ min | @@MODEL_SLOWEST@@ s | @@MODEL_WALL@@ s | 57 min | 1,149 / 910 s (b) | 60 |
+| sequencer | 1, plus 1 for the planted fault | 0.2 min | 5.3 s | 5 s | 0.5 min | unchanged | 30 |
+| sequencer_flow | 1 | 2.1 min | 125 s | 92 s | 4 min | unchanged | 30 |
+| row_path, pin_timing, pulse_edges | none in the sign-off (records) | | | | | | |
 
-On two cores the sign-off of `signoff/bitline.toml` took 281.7 CPU-minutes and 10,682 s of wall time
-(its planted faults 1,229 s of it), that of `signoff/column.toml` 15 s, and the whole CI run 10,722 s
-(179 minutes), past CI's limit of two hours; it exited 0 with both configurations SIGNOFF OPEN. The
-8-core run of c1d96ef took 264.2 CPU-minutes, and its whole CI run 3,714 s. The two runs were not side
-by side (another boot of the machine, two runs at once against six), and column_puf, whose deck did not
-change between them, took 71.9 CPU-minutes against 61.6, so the difference of the totals does not measure
-the two changes; their side-by-side savings are in the note on simulation time, section 6. A clean clone
-of commit 9b9bb9a, before the model bench, took 133.5 CPU-minutes and 81 minutes of wall time on two
-cores on an earlier boot of this machine; meeting that figure stands in the list of open items.
+(a) With 50 ps sense windows; every deck has 35 ps since. (b) Both samples of tt at once, whole command,
+when the mismatch-free decks were still shared by the samples.
+
+The decks of the sign-off took @@DECKS@@ CPU-minutes, faults included, against the budget of 180, and
+the whole CI run @@WALL@@ minutes against 45; it exited @@CIEXIT@@ with both configurations SIGNOFF OPEN.
+The step windows that every write and read edge of the whole-macro benches needs doubled array's run,
+the rows without flip-flops made column_puf 2.5 times faster, and the model bench is three times its
+line until it is rebuilt on the drawn column, so the budget stands in the list of open items. The
+clean-clone CI run of 2f9bd4a took about 300 CPU-minutes and 4,292 s on this machine. Its two-core run
+was not repeated.
 
 The one-column benches carry for the 15 columns they leave out the drawn column's wire and the gate
 capacitance on sae, pchb, wen and every wordline (sums in `benches/make_benches.py`, note on the side loads).
-
-The first cut's decks (commit da447c2) and the new ones were run side by side on one machine at tt. The
-ratios are array 0.61 against a budget of 0.5, array_puf 0.37 against 0.33 and column_puf 0.54 against
-0.4 (an earlier commit; a second, unevenly loaded run on the present design gave 0.77, 0.47 and 0.73), and
-the whole sign-off is about 0.89 of the first cut's against 0.6, so these budgets are missed and stand in
-the list of open items. The note on simulation time gives the runs and the attempts. The model bench is a
-command bench that writes and runs its own decks (note on the model bench); one run costs about 8.6 of the
-first cut's column_puf samples against a budget of 4, and its budget stands in the list of open items with
-its three attempts.
 
 ## 5 Records and plots
 
