@@ -565,8 +565,8 @@ access_time_drawn        the sign-off tool judges this row of the drawn column
                          figure on the extracted column gates as access_time
                          (2.852 ns at ss, 0 C, section 6.1), so the item is kept
                          open as a fault of the tool.
-run-time budgets         the whole sign-off takes @@DECKS@@ CPU-minutes of decks
-                         against 180 and CI @@WALL@@ minutes against 45 on this
+run-time budgets         the whole sign-off takes 359.7 CPU-minutes of decks
+                         against 180 and CI 91 minutes against 45 on this
                          8-core machine; array, array_puf and the model bench
                          miss their lines. The budget table and the attempts
                          are in the note on simulation time, section 7.
@@ -605,7 +605,7 @@ section 5) stand as recorded there.
 The figures of sections 5.1, 6.1, 6.4, 7.1, 7.2 (model), 7.3, 8 and 10 that
 are not marked as a record come from one run of ``.ci/run`` on a clean clone
 of commit 2ce9f52 on 2026-12-25 on this machine (8 cores, up to six
-sign-off runs at once, @@CISECONDS@@ s, exit @@CIEXIT@@). Both configurations
+sign-off runs at once, 5,452 s, exit 0). Both configurations
 ended SIGNOFF OPEN: the macro with model_agreement the only failing row, the
 drawn column with the ``tool:`` item alone, and every planted fault failed
 its row. In that run the extracted column stands in every bench that holds

@@ -355,14 +355,14 @@ cell_margins    5 corners x 200 samples                7       5.9         met
 sense_offset    5 corners x 100 samples                1       0.7         met
 sequencer       1, and 1 for the swapped bits          0.5     0.2         met
 sequencer_flow  1                                      4       2.1         met
-model           10, and 10 for the longer inverter     57      @@MODEL_ALL@@       missed
-all                                                    180     @@DECKS@@       missed
+model           10, and 10 for the longer inverter     57      156.8       missed
+all                                                    180     359.7       missed
 ==============  =====================================  ======  ==========  ========
 
-The whole ``.ci/run`` took @@WALL@@ minutes against 45. array and array_puf
+The whole ``.ci/run`` took 91 minutes against 45. array and array_puf
 cost twice their runs before the step windows, which the convergence of
 every write and read edge needs, and the model bench is three times its line
 before it is rebuilt on the drawn column. Every bench's slowest run stayed
 under a third of its time-out (array 1,245 s and array_puf 817 s against
-90 minutes, model @@MODEL_SLOWEST@@ s against 60). The budget stands in the
+90 minutes, model 541 s against 60). The budget stands in the
 list of open items with these figures.

@@ -120,7 +120,7 @@ run at tt of the deck of commit 2f9bd4a and of the present deck, side by side on
 | cell_margins | 5 corners x 200 samples | 5.9 min | 0.7 s | 606 s | 7 min | unchanged | 30 |
 | column_puf | 5 corners x 20 samples | 33.0 min | 29 s | 700 s | 35 min | 45.4 / 18.3 s a die (a) | 30 |
 | sense_offset | 5 corners x 100 samples | 0.7 min | 0.1 s | 330 s | 1 min | unchanged | 30 |
-| model | 5 corners x 2 samples, plus 10 for the planted fault | @@MODEL_ALL@@ min | @@MODEL_SLOWEST@@ s | @@MODEL_WALL@@ s | 57 min | 1,149 / 910 s (b) | 60 |
+| model | 5 corners x 2 samples, plus 10 for the planted fault | 156.8 min | 541 s | 974 s | 57 min | 1,149 / 910 s (b) | 60 |
 | sequencer | 1, plus 1 for the planted fault | 0.2 min | 5.3 s | 5 s | 0.5 min | unchanged | 30 |
 | sequencer_flow | 1 | 2.1 min | 125 s | 92 s | 4 min | unchanged | 30 |
 | row_path, pin_timing, pulse_edges | none in the sign-off (records) | | | | | | |
@@ -128,8 +128,8 @@ run at tt of the deck of commit 2f9bd4a and of the present deck, side by side on
 (a) With 50 ps sense windows; every deck has 35 ps since. (b) Both samples of tt at once, whole command,
 when the mismatch-free decks were still shared by the samples.
 
-The decks of the sign-off took @@DECKS@@ CPU-minutes, faults included, against the budget of 180, and
-the whole CI run @@WALL@@ minutes against 45; it exited @@CIEXIT@@ with both configurations SIGNOFF OPEN.
+The decks of the sign-off took 359.7 CPU-minutes, faults included, against the budget of 180, and
+the whole CI run 91 minutes against 45; it exited 0 with both configurations SIGNOFF OPEN.
 The step windows that every write and read edge of the whole-macro benches needs doubled array's run,
 the rows without flip-flops made column_puf 2.5 times faster, and the model bench is three times its
 line until it is rebuilt on the drawn column, so the budget stands in the list of open items. The
