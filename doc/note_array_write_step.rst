@@ -67,3 +67,21 @@ step within 50 ps of an edge is over 20 ps, so a window that misses its edge
 than passing it unconverged. The sense windows of every deck, the
 model's included, moved from 50 ps to 35 ps breakpoints for the same reason. The record that halves these steps at every corner is in the records
 of the design, section 13.
+
+4 Related faults met while fixing it
+====================================
+
+- column_read's access moved from saq to the q pin, whose fall comes about
+  3.8 ns after clk at ss, past the end of the 3.4 ns sense window. Halving
+  the steps moved the access at 85 C by 22 ps. The read window now runs to
+  4.2 ns after clk, and halving then moves it by 0.4 ps (2.7944 against
+  2.7940 ns, 2026-12-25, ``signoff sim`` of the halved and the chosen deck).
+- array_puf at ff: an evaluation's precharge release lies 0.39 ns after clk,
+  10 ps before the sense window opens, and the first clean-clone CI run of the
+  windowed decks (commit 009cadd) failed its step check there with a 53 ps
+  step. The edge window is now kept where it lies before the sense window,
+  and the same run gives 18.1 ps (records, section 13).
+- The schematic column's lighter wiring brings sae up to 0.12 ns before the
+  extracted column's, so the sign-off decks' windows missed 58 edges in a
+  schematic run at sf. ``make schematic`` and ``make crossings`` take decks
+  whose windows open earlier.
