@@ -7,7 +7,7 @@ SIM     := signoff sim $(CONFIG)
 CORNER  ?= tt
 PYTHON  ?= python3
 
-.PHONY: all test check signoff benches layout cosim convergence array_convergence pulse_edges crossings puf_conditions schematic access_temperature plots array array_puf column_read column_puf cell_margins sense_offset row_path pin_timing model sequencer sequencer_flow
+.PHONY: all test check signoff benches layout cosim convergence array_convergence pulse_edges crossings puf_conditions schematic access_temperature plots array array_puf column_read column_puf cell_margins sense_offset drawn_offset row_path pin_timing model sequencer sequencer_flow
 
 # ---- Main job: the whole macro at typical ----------------------------------------
 all: array
@@ -54,7 +54,7 @@ cosim:
 
 
 # ---- One bench at one corner ----------------------------------------------------
-array array_puf column_read column_puf cell_margins sense_offset row_path pin_timing model: layout cosim
+array array_puf column_read column_puf cell_margins sense_offset drawn_offset row_path pin_timing model: layout cosim
 	$(SIM) $@ --corner $(CORNER)
 
 sequencer sequencer_flow:

@@ -28,8 +28,8 @@ SAE_START_NS = 0.02
 SAE_EDGE_NS = 0.1
 
 # ---- Offset search -----------------------------------------------------------
-OFFSET_RANGE_V = 0.064
-OFFSET_STEPS = 7            # a final interval of 1 mV
+OFFSET_RANGE_V = 0.256
+OFFSET_STEPS = 9            # a final interval of 1 mV
 OFFSET_STEP_MAX_PS = 20     # 30 ps moved offsets by up to 3 mV
 
 # At the PUF common mode the latch settles near a trip point where both pairs
@@ -71,6 +71,15 @@ NOISE_FLOOR_SHARE = 0.5     # least plausible sigma_n, as a share of the bitline
 
 # ---- Timing ------------------------------------------------------------------
 SMALL_SPLITS_V = (0.02, 0.01, 0.005)
+
+# The small splits are taken about the mismatch-free amplifier's own balance
+# point at the read common mode, found first by a bisection of its own. The
+# drawn amplifier's layout gives it a systematic offset of a few millivolts,
+# which splits of 5 mV about zero would otherwise meet unequally, and a larger
+# one would turn a small split's decision round.
+BALANCE_RANGE_V = 0.256
+BALANCE_STEPS = 8           # a final interval of 1 mV
+BALANCE_STOP_NS = 2.0       # a 1 mV imbalance has taken its side by then at ss
 TIMING_STOP_NS = 3.0
 TIMING_STEP_MAX_PS = 5
 TIMING_AGREEMENT_S = 1e-14  # deck and reader fits must agree this closely
@@ -81,10 +90,6 @@ PIN_SPREAD_S = 1e-12        # the mismatch-free copies of one edge agree this cl
 LOAD_DEVICES = {"XMSP1": "set_node saq vdd vdd", "XMSN1": "set_node saq vss vss",
                 "XMRP1": "reset_node saqb vdd vdd", "XMRN1": "reset_node saqb vss vss"}
 
-# Output latch and output inverter of the column, copied with their own nodes
-STAGE_DEVICES = ("XMSP1", "XMSP2", "XMSN1", "XMSN2", "XMRP1", "XMRP2", "XMRN1", "XMRN2", "XMQP", "XMQN")
-STAGE_WIRING = {"held": "held", "heldb": "heldb", "setm": "setm", "resm": "resm", "pin": "q"}
-
 
 # ==============================================================================
 # Shared deck pieces
@@ -94,7 +99,8 @@ def title(text):
 
 
 def deck_start(run, text, header):
-    return [f"* {text}", f".include {header}", f".include {run.netlist}", f".include {run.kit_cells}", ""]
+    return [f"* {text}", f".include {header}", f".include {run.netlist}", f".include {run.kit_cells}",
+            f".include {run.blocks}", ""]
 
 
 def output_load():
@@ -116,51 +122,23 @@ def output_load():
     return lines + [".ends output_load", ""]
 
 
-def output_stage(run):
-    """The column's output latch and output inverter, from saq and saqb to q.
+def amplifier(run, tag, sae, split, sign=1, pin=False, cm=("cm", "cm")):
+    """One sense amplifier of the drawn column with its bitlines, bias and output load.
 
-    Devices are copied from cells/column.spice with their own node names, and
-    the drawn column's wire capacitance sits on every inner net and on q.
-    """
-    devices = {}
-    for line in (ROOT / "cells/column.spice").read_text().splitlines():
-        words = line.split()
-        if words and words[0].upper() in STAGE_DEVICES:
-            devices[words[0].upper()] = line.strip()
-    if len(devices) != len(STAGE_DEVICES):
-        missing = sorted(set(STAGE_DEVICES) - set(devices))
-        raise ValueError(f"cells/column.spice: output stage devices {missing} not found")
-    lines = title("Output latch and inverter of the column") + [".subckt output_stage saq saqb q vdd vss"]
-    lines += [devices[name] for name in STAGE_DEVICES]
-    lines += [f"Cw{key} {node} 0 {run.sense_wiring[key]:.5g}" for key, node in STAGE_WIRING.items()]
-    return lines + [".ends output_stage", ""]
-
-
-def wiring(run, tag):
-    """The drawn column's wire capacitance on the amplifier's own nets."""
-    nets = {"sense_bl": f"xamp{tag}.sense_bl", "sense_blb": f"xamp{tag}.sense_blb",
-            "sae_b": f"xamp{tag}.sae_b", "q": f"q{tag}", "qb": f"qb{tag}"}
-    return [f"Cw{net}{tag} {node} 0 {run.sense_wiring[net]:.5g}" for net, node in nets.items()]
-
-
-def amplifier(run, tag, sae, split, sign=1, wired=False, pin=False):
-    """One sense amplifier with its bitlines, bias and output load.
-
-    The bitlines sit at cm +- V(split) / 2, so sign -1 swaps them. With pin,
-    the output is the column's whole output stage into the q pin's load.
+    The amplifier carries the wire capacitance of the drawn column on its
+    nets, bitlines included. The bitlines sit at cm +- V(split) / 2, so sign
+    -1 swaps them. With pin, the output is the column's whole output stage into
+    the q pin's load. cm names the nodes that bl and blb are split about.
     """
     if pin:
-        load = [f"Xout{tag}   q{tag} qb{tag} pin{tag} vdd 0 output_stage"] + mb.q_load(f"pin{tag}")
+        load = [f"Xout{tag}   q{tag} qb{tag} pin{tag} vdd 0 stage_drawn"] + mb.q_load(f"pin{tag}")
     else:
         load = [f"Xload{tag}  q{tag} qb{tag} vdd 0 output_load"]
-    return (wiring(run, tag) if wired else []) + [
-            f"Xamp{tag}   bl{tag} blb{tag} {sae} q{tag} qb{tag} vdd 0 sense_amp"] + load + [
-            f"Cbl{tag}    bl{tag}  0 {run.c_bl:.5g}",
-            f"Cblb{tag}   blb{tag} 0 {run.c_blb:.5g}",
+    return [f"Xamp{tag}   bl{tag} blb{tag} {sae} q{tag} qb{tag} vdd 0 sense_drawn"] + load + [
             f"Rbl{tag}    src_bl{tag}  bl{tag}  {R_BIAS}",
             f"Rblb{tag}   src_blb{tag} blb{tag} {R_BIAS}",
-            f"Ebl{tag}    src_bl{tag}  cm {split} 0 {0.5 * sign:g}",
-            f"Eblb{tag}   src_blb{tag} cm {split} 0 {-0.5 * sign:g}"]
+            f"Ebl{tag}    src_bl{tag}  {cm[0]} {split} 0 {0.5 * sign:g}",
+            f"Eblb{tag}   src_blb{tag} {cm[1]} {split} 0 {-0.5 * sign:g}"]
 
 
 def sae_drivers(count):
@@ -293,9 +271,9 @@ def offsets_deck(run, conditions, v_cm, amplifiers, drives, stop_ns=None):
     # Each amplifier is its own instance, so it draws its own mismatch.
     lines += title("Amplifiers")
     for k in range(amplifiers):
-        lines += [f"Vd{k} d{k} 0 0"] + amplifier(run, k, buffer_of(k), f"d{k}", wired=True)
+        lines += [f"Vd{k} d{k} 0 0"] + amplifier(run, k, buffer_of(k), f"d{k}")
         lines += [f"Cpx{k} bl{k} 0 1f", f"Cpxb{k} blb{k} 0 1f"] + push_bitlines(k, f"bl{k}", f"blb{k}")
-    latch = [f"v(xamp{k}.sense_bl) v(xamp{k}.sense_blb)" for k in range(amplifiers)]
+    latch = [f"v(xamp{k}.xsense_sense_bl) v(xamp{k}.xsense_sense_blb)" for k in range(amplifiers)]
     latch += [f"v(bl{k}) v(blb{k})" for k in range(amplifiers)]
     lines += [""] + save_lines(latch) + ["", ".control"]
 
@@ -316,7 +294,7 @@ def offsets_deck(run, conditions, v_cm, amplifiers, drives, stop_ns=None):
         lines += [f"  alter vd{k} = $&split{k}" for k in range(amplifiers)]
         lines += [f"  tran 1p {stop_ns[name]:g}n 0 {OFFSET_STEP_MAX_PS:g}p", "  let last = length(time) - 1"]
         for k in range(amplifiers):
-            side = f"v(xamp{k}.sense_bl)[last] gt v(xamp{k}.sense_blb)[last]"
+            side = f"v(xamp{k}.xsense_sense_bl)[last] gt v(xamp{k}.xsense_sense_blb)[last]"
             lines.append(f"  let split{k} = split{k} + step * (1 - 2 * ({side}))")
         lines += ["  destroy all", "  let step = step / 2", "end"]
         lines += [f'echo "@ {name} v_os {k} = $&split{k}"' for k in range(amplifiers)]
@@ -349,11 +327,8 @@ def noise_deck(run, conditions, v_cm):
     lines = deck_start(run, "model: sense noise estimate in the tracking phase", run.noise_header)
     lines += output_load()
     lines += ["Vdd vdd 0 1.8", "Vsae sae 0 0", "Vcm cm 0 0.6", "Vin cm in_bl dc 0 ac 1", ""]
-    lines += wiring(run, "")
-    lines += ["Xamp   bl blb sae q qb vdd 0 sense_amp",
+    lines += ["Xamp   bl blb sae q qb vdd 0 sense_drawn",
               "Xload  q qb vdd 0 output_load",
-              f"Cbl    bl  0 {run.c_bl:.5g}",
-              f"Cblb   blb 0 {run.c_blb:.5g}",
               f"Rbl    in_bl bl  {R_NOISE}",
               f"Rblb   cm    blb {R_NOISE}",
               "", ".control"]
@@ -361,7 +336,7 @@ def noise_deck(run, conditions, v_cm):
         ktc = math.sqrt(BOLTZMANN * (temp + KELVIN) * (1 / run.c_bl + 1 / run.c_blb))
         lines += set_condition(vdd, temp, ramp=False) + [
             f"alter vcm = {v_cm[name]:.5g}",
-            f"noise v(xamp.sense_bl, xamp.sense_blb) vin {NOISE_SWEEP}",
+            f"noise v(xamp.xsense_sense_bl, xamp.xsense_sense_blb) vin {NOISE_SWEEP}",
             "let sigma = onoise_total",
             f'echo "@ {name} sigma_n = $&sigma"',
             f'echo "@ {name} ktc = {ktc:.6g}"',
@@ -389,6 +364,55 @@ def read_noise(records, conditions):
 
 
 # ==============================================================================
+# Balance point of the mismatch-free amplifier at the read common mode
+# ==============================================================================
+def balance_deck(run, conditions, read_cm):
+    """Bisection for the split BL - BLB at which the mismatch-free drawn
+    amplifier turns from one side to the other at the read common mode.
+
+    The deck holds the timing deck's sixteen amplifiers on one sae buffer, the
+    last eight into the output stage, all at one split, so that sae has the
+    timing deck's edge: with one amplifier on the buffer the faster edge moved
+    the balance point by more than the smallest timed split. A decision for bl
+    moves the split down.
+    """
+    lines = deck_start(run, "model: balance point of the sense amplifier at the read common mode",
+                       run.nominal_header)
+    lines += [SEARCH_OPTION] + output_load()
+    lines += ["Vdd vdd 0 1.8", "Ebench vbench 0 vdd 0 1", "Vcm cm 0 1.5", "Vd d 0 0", ""]
+    cases = timing_cases()
+    lines += sae_drivers(len(cases)) + title("Amplifiers")
+    for k in range(len(cases)):
+        lines += amplifier(run, k, "sae0", "d")
+    pins = pin_cases(len(cases))
+    for k, _ in pins:
+        lines += amplifier(run, k, "sae0", "d", pin=True)
+    lines += [f".ic v(xout{k}.{'held' if read == 'one' else 'heldb'})=0" for k, read in pins]
+    lines += [""] + save_lines(["v(xamp0.xsense_sense_bl)", "v(xamp0.xsense_sense_blb)"]) + ["", ".control"]
+    for name, vdd, temp in conditions:
+        side = "v(xamp0.xsense_sense_bl)[last] gt v(xamp0.xsense_sense_blb)[last]"
+        lines += set_condition(vdd, temp) + [
+            f"alter vcm = {read_cm[name]:.5g}", f"let step = {BALANCE_RANGE_V / 2:g}", "let split = 0",
+            f"repeat {BALANCE_STEPS}", "  alter vd = $&split",
+            f"  tran 1p {BALANCE_STOP_NS:g}n 0 {OFFSET_STEP_MAX_PS:g}p", "  let last = length(time) - 1",
+            f"  let split = split + step * (1 - 2 * ({side}))", "  destroy all", "  let step = step / 2", "end",
+            f'echo "@ {name} v_balance = $&split"']
+    return lines + ["rusage time", ".endc", ".end"]
+
+
+def read_balance(records, conditions):
+    """{condition: balance split in volts}; a split at the edge of the search fails."""
+    edge = BALANCE_RANGE_V * (1 - 0.5 ** BALANCE_STEPS) - 1e-6
+    balance = {}
+    for name, _, _ in conditions:
+        value = figure(records, (name, "v_balance"))
+        if abs(value) >= edge:
+            raise ValueError(f"{name}: balance point at the edge of the search ({value * 1e3:.1f} mV)")
+        balance[name] = value
+    return balance
+
+
+# ==============================================================================
 # Regeneration time constant and fixed delay at the read common mode
 # ==============================================================================
 def timing_cases():
@@ -412,15 +436,16 @@ def timing_fit(delays, vdd, v_swing):
     return tau, large - tau * math.log((vdd / 2) / v_swing)
 
 
-def timing_deck(run, conditions, read_cm, v_swing):
+def timing_deck(run, conditions, read_cm, v_swing, balance):
     for name, _, _ in conditions:
         if not v_swing[name] > 2 * max(SMALL_SPLITS_V):
             raise ValueError(f"{name}: read split of {v_swing[name]} V is too small to time against")
     cases = timing_cases()
     lines = deck_start(run, "model: sense amplifier regeneration at the read common mode",
                        run.nominal_header)
-    lines += output_load() + output_stage(run)
-    lines += ["Vdd vdd 0 1.8", "Ebench vbench 0 vdd 0 1", "Vcm cm 0 1.5", "Vlarge large 0 0.6"]
+    lines += output_load()
+    lines += ["Vdd vdd 0 1.8", "Ebench vbench 0 vdd 0 1", "Vcm cm 0 1.5", "Vlarge large 0 0.6",
+              "Vbal bal 0 0", "Ecmp cmp cm bal 0 0.5", "Ecmn cmn cm bal 0 -0.5"]
     lines += [f"Vsplit{s * 1e3:g} split{s * 1e3:g} 0 {s:g}" for s in SMALL_SPLITS_V] + [""]
     lines += sae_drivers(len(cases))
 
@@ -428,14 +453,14 @@ def timing_deck(run, conditions, read_cm, v_swing):
     lines += title("Timed amplifiers")
     for k, (split, sign, _) in enumerate(cases):
         node = "large" if split == "large" else f"split{split}"
-        lines += amplifier(run, k, "sae0", node, 1 if sign == "plus" else -1, wired=True)
+        lines += amplifier(run, k, "sae0", node, 1 if sign == "plus" else -1, cm=("cmp", "cmn"))
 
     # The load amplifiers drive the column's output stage into the q pin's
     # load, each latch starting from the word that its read overturns.
     lines += [""] + title("Load amplifiers with the output stage")
     pins = pin_cases(len(cases))
     for k, read in pins:
-        lines += amplifier(run, k, "sae0", "large", 1 if read == "one" else -1, wired=True, pin=True)
+        lines += amplifier(run, k, "sae0", "large", 1 if read == "one" else -1, pin=True, cm=("cmp", "cmn"))
     lines += [f".ic v(xout{k}.{'held' if read == 'one' else 'heldb'})=0" for k, read in pins]
     nodes = ["v(sae0)"] + [f"v({output}{k})" for k, (_, _, output) in enumerate(cases)]
     nodes += [f"v({'q' if read == 'one' else 'qb'}{k}) v(pin{k})" for k, read in pins]
@@ -444,7 +469,7 @@ def timing_deck(run, conditions, read_cm, v_swing):
     for name, vdd, temp in conditions:
         swing = v_swing[name]
         lines += set_condition(vdd, temp) + [
-            f"alter vcm = {read_cm[name]:.5g}", f"alter vlarge = {swing:.5g}",
+            f"alter vcm = {read_cm[name]:.5g}", f"alter vlarge = {swing:.5g}", f"alter vbal = {balance[name]:.5g}",
             f"tran 1p {TIMING_STOP_NS:g}n 0 {TIMING_STEP_MAX_PS:g}p",
             f"meas tran t_sae when v(sae0)={vdd / 2:g} rise=1"]
         for k, (split, sign, output) in enumerate(cases):

@@ -75,6 +75,7 @@ meas tran t_resolve trig v(sae) val=$&half rise=1 targ split val=$&half rise=1
 let t_resolve_ps = t_resolve * 1e12
 echo "t_resolve_ps = $&t_resolve_ps"
 rusage time
+rusage all
 .endc
 
 .end

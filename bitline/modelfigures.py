@@ -82,6 +82,28 @@ def agreement(model_bits, transistor_bits, transistor_split, threshold=RESOLVED_
     return float(np.mean(model[judged] == transistor[judged])), count
 
 
+def sae_shift_share(split, early, late, threshold=RESOLVED_V):
+    """Share of resolved decisions whose split changes sign when read earlier
+    or later than sae.
+
+    split, early and late are BL - BLB at sae and at sae minus and plus the
+    shift, from one run. A decision counts where |split| at sae is at least
+    the threshold, as in agreement. Returns the share and the number judged.
+    """
+    values = [np.asarray(v, dtype=float).ravel() for v in (split, early, late)]
+    if not (values[0].shape == values[1].shape == values[2].shape):
+        raise ValueError("split, early and late must be of one length")
+    if values[0].size == 0 or not all(np.isfinite(v).all() for v in values):
+        raise ValueError("split, early and late must be non-empty and finite")
+    at_sae, before, after = values
+    judged = np.abs(at_sae) >= threshold
+    count = int(judged.sum())
+    if count == 0:
+        raise ValueError("no transistor decision is resolved")
+    changed = (np.sign(before) != np.sign(at_sae)) | (np.sign(after) != np.sign(at_sae))
+    return float(np.mean(changed[judged])), count
+
+
 def unresolved_share(split, threshold=RESOLVED_V):
     values = np.asarray(split, dtype=float).ravel()
     if values.size == 0 or not np.isfinite(values).all():

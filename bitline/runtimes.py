@@ -7,7 +7,10 @@
 
 Each deck run folder holds run.sp, written when the run starts, and run.log,
 whose last line is written when it ends. The CPU time is ngspice's own total
-analysis time, which every deck prints with `rusage time`. A command bench's
+analysis time, which every deck prints with `rusage time`. That figure covers
+the last analysis only, so a deck that runs many analyses in one session (a
+bisection) also prints `rusage all`, and its elapsed time, which on one
+thread is at least its CPU time, is taken instead. A command bench's
 run folder holds command.log.cmd and command.log instead, and the command
 prints its own CPU time as "cpu_s = N".
 """
@@ -18,6 +21,7 @@ from dataclasses import dataclass, field
 from pathlib import Path
 
 _ANALYSIS = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$")
+_ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = (\S+)\s*$")
 _COMMAND_CPU = re.compile(r"^cpu_s = (\S+)\s*$")
 
 
@@ -55,8 +59,15 @@ def _last_seconds(log, pattern, what):
 
 
 def analysis_seconds(log):
-    """The last total analysis time that ngspice printed in a run log."""
-    return _last_seconds(log, _ANALYSIS, "Total analysis time")
+    """The last total analysis time that ngspice printed in a run log, or
+    its elapsed time where the deck printed that too."""
+    seconds = _last_seconds(log, _ANALYSIS, "Total analysis time")
+    try:
+        return _last_seconds(log, _ELAPSED, "Total elapsed time")
+    except ValueError as error:
+        if "no 'Total elapsed time' line" in str(error):
+            return seconds
+        raise
 
 
 def command_seconds(log):

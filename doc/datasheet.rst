@@ -448,17 +448,23 @@ share under 40 mV is given by corner in section 7.1 and is 0.062 (5 of 80) at
 
 The model (``model/column.sv``, one instance a column in ``model/sram16x16.sv``)
 takes a die's figures from block runs at the same corner and condition and
-decides each access in Icarus. Its figures are a read current for each cell
-and stored value (I0 pulling BL, I1 pulling BLB, 512 a die), the extracted
-bitline capacitances, the amplifier's offset V_os, push V_push and noise
-sigma_n, and the timing of the control block. For an evaluation with the
-active rows A, it computes
+decides each access in Icarus. Every block it takes figures from is cut out of
+the extracted column of the run, with its own devices and wire capacitance:
+the sense amplifier, the output latch and inverter, each row's cell with its
+read devices, and the cell whose trip level the nominal deck measures. Its
+figures are a read current for each cell and stored value (I0 pulling BL, I1
+pulling BLB, 512 a die), the extracted bitline capacitances, the amplifier's
+offset V_os, push V_push and noise sigma_n, the split V_parity that the drawn
+column's mirrored even and odd rows give a mismatch-free column, and the
+timing of the control block. For an evaluation with the active rows A, it
+computes
 
 ::
 
   dI    = sum over rows of A holding 1 of I1 - sum over rows of A holding 0 of I0
   t_lin = 2 C_BL (VDD - V_trip) / sum over A of the active currents
   dV0   = dI t_lin / C_BL + (VDD - V_trip) (C_BL - C_BLB) / C_BL + V_push
+          + V_parity (E1 - E0), E1 and E0 the active even rows holding 1 and 0
   dV    = dV0 exp((t_SE - t_lin) / tau_c), clipped to the latch's swing
   q     = 1 where dV - V_os + sigma_n n > 0, n a standard normal draw
 
@@ -471,11 +477,14 @@ V_read that a nominal read reaches at sae, the access time from wordline to q
 
 with q changing t_WL + t_acc after the rising edge of clk.
 
-The block runs are the model bench's decks (``benches/model.py``): a nominal
-deck for t_WL, t_SE, V_trip, t_lin, C_eff and the contention gain that sets
-tau_c, a timing deck for tau_SA and t_0, a noise deck for sigma_n (an estimate
-from ``.noise``, as the amplifier is clocked), an offsets deck of 64 schematic
-amplifiers for V_os and V_push, and four cell decks of 256 read devices each.
+The block runs are the model bench's decks (``benches/model.py`` and the deck
+files beside it): a nominal deck for t_WL, t_SE, V_trip, t_lin, C_eff, the
+contention gain that sets tau_c and the row-parity split, a balance deck for
+the mismatch-free amplifier's own balance point at the read common mode, a
+timing deck for tau_SA and t_0 about that point, a noise deck for sigma_n (an
+estimate from ``.noise``, as the amplifier is clocked), an offsets deck of 64
+drawn amplifiers for V_os and V_push, and four cell decks of 256 drawn read
+paths each.
 The model dies are drawn from those blocks. The bench runs at every corner on
 two mismatch samples, and each run also simulates six extracted columns of
 its own as transistors, whose decisions and far-row access the model repeats

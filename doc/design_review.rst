@@ -171,11 +171,14 @@ with its run.
    * - R12
      - The second circuit fault aims at a model figure through a block that
        the model bench simulates.
-     - [[fault]] ``tests/faults/sense_inverter_length.patch``, which must fail
-       model_access.
-     - Built. The sae inverter's NMOS drawn at l=1.5 in the schematic sense
-       amplifier raises the timing deck's t_0 at tt from 275 to 689 ps at
-       1.8 V, 27 C, while the compared columns are the drawn layout.
+     - [[fault]] ``tests/faults/shield_lane_on_sae.patch`` on the layout
+       script, which must fail model_ber (R20 below).
+     - Replaced. The first fault, the sae inverter's NMOS drawn at l=1.5 in
+       the schematic sense amplifier, failed model_access only because the
+       model then took its amplifier from a schematic that the compared drawn
+       columns did not share. The model now takes every block from the
+       extracted column (R20), so that fault no longer reaches the product
+       and was removed.
    * - R13
      - The drawn column holds BL and BLB as one mirrored pair and the latch
        pairs as cross-quads. ``signoff/column.toml`` holds the row
@@ -274,7 +277,7 @@ Once the model, the datasheet and the two-core work had landed, the model,
 its bench, the datasheet and the drawn sense path were reviewed again, and a
 second measurement took the drawn amplifier apart against the schematic one.
 The table gives each finding's fix in the design and the run that covers it.
-R19, R20 and R23 are not built yet.
+R23 is built in part.
 
 .. list-table::
    :header-rows: 1
@@ -289,14 +292,32 @@ R19, R20 and R23 are not built yet.
        drawn column; an own stretch row on the extracted column's sense-path
        offset at every corner.
      - The offset search on the extracted column with floating bitlines at
-       the PUF and the read common mode.
-     - Not built yet.
+       the PUF and the read common mode (``benches/drawn_offset.sp``), rows
+       drawn_offset_puf_sigma and drawn_offset_read_sigma, 30 dies at every
+       corner; cap_symmetry, LVS and DRC in ``signoff run
+       signoff/column.toml``.
+     - Built. vdd shield lanes run beside both latch-node lanes, sae runs on
+       metal3 over sae_b on the centre line, and the isolation devices keep
+       their size (note on the sense shield). sae to each latch node fell
+       from 2.38 and 2.33 fF to 0.44 and 0.43 fF. Figures: trial runs of drawn_offset on 30
+       dies gave PUF-level and read-level sigmas of 6.75 and 7.34 mV at tt,
+       7.95 and 7.32 at ss, 7.36 and 7.20 at ff, 7.61 and 7.33 at sf and 7.93
+       and 7.34 at fs, against 12.24 and 8.03 mV at tt before the shield
+       (note on the sense shield); the CI run's figures are in the
+       datasheet, section 6.3.
    * - R20
      - The model's cells and amplifiers taken from the extracted column, each
        die's own, with the row parity of the drawn column as a term of dV0;
        a planted fault in the drawn product that reaches a model figure.
-     - model_ber, model_agreement and hd_frac on the drawn blocks.
-     - Not built yet.
+     - model_ber, model_access, hamming_between and model_agreement on the
+       drawn blocks; the planted fault ``tests/faults/shield_lane_on_sae.patch``
+       must fail model_ber.
+     - Built, except the parity classes named in the list of open items.
+       In trial runs at tt the model on the drawn blocks gave a worst BER
+       of 0.0239 and 0.0216 and an agreement of 0.977 and 0.778 (note on
+       the model bench, section 5). The planted fault, the right shield lane
+       tied to sae, raised the worst BER at ss to 0.222 and 0.239 (note on
+       slips tried as a model fault).
    * - R21
      - array and array_puf hold the step over every edge that ends a write or
        a read (wen fall, wordline fall, sae, precharge release and restart):
@@ -326,8 +347,13 @@ R19, R20 and R23 are not built yet.
      - The compared decisions also run with sae moved by plus and minus
        0.1 ns, and the share that changes sign printed.
      - Figure on the die deck beside flips_transistor and flips_model.
-     - Not built yet. A measurement made for R24 shows the same sensitivity
-       (below).
+     - Partly built. The die deck reads every compared decision's split
+       0.1 ns before and after sae on the same waveform, and the model bench
+       prints the share of resolved decisions whose split changes sign there
+       (``sae_shift_share_*``). That is not a run with sae moved, and the
+       model does not follow each fired cell's trip; both stay in the list
+       of open items. In the trial runs at tt none of 19 to 24 resolved decisions changed sign there. A measurement made for R24 shows the
+       sensitivity to the row drivers' own draws (below).
    * - R24
      - column_read, column_puf and the model's decks drive each wordline
        from the new cell ``wl_gate`` (row gate and driver stage, the last part

@@ -5,28 +5,40 @@ Note: model bench and its run time
 1 Design
 ========
 
-The model bench (``benches/model.py``) runs at every process corner on the two
-mismatch samples of the model rows. It simulates blocks in decks of its own,
-each held through its conditions in one ngspice session by ``alter`` on
-sources, controlled-source gains and ``option temp``, and then runs the
-real-number model (``model/column.sv``) in Icarus. The five conditions are the
-reference (1.8 V, 27 C) and the four supply and temperature corners.
+The model bench (``benches/model.py`` with its decks in ``model_nominal.py``,
+``model_sense.py``, ``model_cells.py`` and ``model_dies.py``, in the order of
+architecture section 6) runs at every process corner on the two mismatch
+samples of the model rows. It simulates blocks in decks of its own, each held
+through its conditions in one ngspice session by ``alter`` on sources,
+controlled-source gains and ``option temp``, and then runs the real-number
+model (``model/column.sv``), whose equations it holds alone, in Icarus. The
+five conditions are the reference (1.8 V, 27 C) and the four supply and
+temperature corners.
+
+Every block that the model takes its figures from is cut out of the extracted
+column of the run (``bitline/extracted.py``, written to
+``drawn_blocks.spice`` in the run folder): ``sense_drawn`` holds the sense
+amplifier's devices with the wire capacitance of every net it owns (parallel
+capacitors merged), ``stage_drawn`` the output latch and inverter,
+``read_path<row>`` a row's cell with its read devices and wiring, and
+``cell_drawn`` the trip cell of the nominal deck. The decks below hold these
+blocks in place of the schematic ones that they held before (section 5).
 
 The following table lists the decks of one run.
 
 ==================  ==================================================  ===========  ==================================================
 deck                holds                                               conditions   gives
 ==================  ==================================================  ===========  ==================================================
-nominal             control, five row gates, three extracted columns,   all five     t_WL, t_SE of an evaluation and a read,
-                    a capacitance column and a cell, no mismatch                     V_trip, t_lin, C_eff, G, the PUF common
-                                                                                     mode, the read split and its common mode
-timing              16 schematic sense amplifiers with the drawn        all five     tau_SA, t_0 at the read common mode,
-                    column's wiring, eight of them into the column's                 sense output to q for a 1 and a 0
-                    output stage and the q load, no mismatch
-noise               one schematic sense amplifier, bitlines biased      all five     sigma_n and the bitline kT/C (estimate)
+nominal             control, five row gates, five extracted columns,    all five     t_WL, t_SE of an evaluation and a read,
+                    a capacitance column and a drawn cell, no                        V_trip, t_lin, C_eff, G, the PUF common
+                    mismatch                                                         mode, the read split and its common mode,
+                                                                                     the row-parity split
+timing              16 drawn sense amplifiers, eight of them into the   all five     tau_SA, t_0 at the read common mode,
+                    drawn output stage and the q load, no mismatch                   sense output to q for a 1 and a 0
+noise               one drawn sense amplifier, bitlines biased          all five     sigma_n and the bitline kT/C (estimate)
                     through 100 kohm
-offsets             64 schematic sense amplifiers (four model dies)     all five     offsets at the PUF common mode, pushes
-cells0 to cells3    256 cells' read devices a model die                 all five     512 read currents a die
+offsets             64 drawn sense amplifiers (four model dies)         all five     offsets at the PUF common mode, pushes
+cells0 to cells3    each row's drawn read path, 256 cells a model die   all five     512 read currents a die
 dies                six extracted compared columns, control, 16 row     two          their read currents, their decisions and
                     gates                                                            BL - BLB at sae, the far row's read access
 compared_offsets    the same six columns at the head of the netlist     two          their offsets and pushes, and a check of the die
@@ -223,6 +235,20 @@ attempt below was run by hand at tt, sample 1, in a run folder of a trial
    the die deck 164.0 and 187.0 s against 228.1 and 323.5 s. The whole
    command took 910 CPU-s against 1,149 s.
 
+6. The model on the drawn column (section 5). Its blocks are cut out of the
+   extracted column; merging each net pair's parallel wire capacitors cut
+   the amplifier's 331 capacitors to 83. A balance deck (33 to 47 CPU-s)
+   and offset searches over +-256 mV in nine steps in place of +-64 mV in
+   seven (the note on slips tried as a model fault) were added. Trial runs
+   of ``signoff sim signoff/bitline.toml model --corner tt`` on the working
+   tree of 2026-12-25, both samples at once beside other runs: 527 and
+   548 CPU-s a sample with the first cut of the drawn-block model (seven
+   steps, no balance deck, four runs on the machine), and 750 and 785 CPU-s
+   with the present bench (six to eight runs on the machine, so the
+   seconds are high); the offsets deck took 152 to 160 s and then 257 to
+   268 s. The clean-clone CI run gives the figures that count (README,
+   section 4).
+
 4 Row gates and access at the q pin
 ===================================
 
@@ -285,3 +311,78 @@ halving the step limits of the new nominal deck moved G by up to 7%. The
 changes of the BER and of the agreement are of the size that these two effects
 give.
 
+5 The model of the drawn column
+===============================
+
+The model's blocks were schematic while the compared transistors were the
+drawn column (design review, R20). Every block is now cut out of the run's
+own extracted column by ``bitline/extracted.py``: the devices of the block
+with every wire capacitor of the nets it owns, the nets it shares with the
+rest of the column made ports, and parallel capacitors merged. The sense
+amplifier (``sense_drawn``, ports bl, blb, sae, saq, saqb) and the output
+stage (``stage_drawn``) replace the schematic amplifier and the copied
+output latch in the timing, noise and offsets decks, each row's cell with
+its read devices and wiring (``read_path<row>``) replaces the schematic cell
+in the cell decks, and the nominal deck's trip cell is the drawn one. The
+amplifier no longer carries the lumped wire and bitline capacitances that
+the schematic one was given. The output load of the amplifier in the
+offsets and timing decks is still the schematic column's latch input
+devices.
+
+The row parity of the drawn column enters dV0 as V_parity (E1 - E0). The
+nominal deck holds two more mismatch-free extracted columns on the gain
+challenge's rows (4, 5, 10 and 11): one with both 1s on the even rows and
+one with both on the odd rows, beside the column with one of each. The
+model bench prints the three splits at sae (``parity_split_even_mv``,
+``parity_split_mixed_mv``, ``parity_split_odd_mv``) and V_parity, the
+difference of the two outer ones referred to t_lin by the gain. In the trial
+runs at tt the three splits were 2.183, 2.289 and 2.183 mV, so V_parity is
+0 to the printed digits: on these rows, with every cell at the mid-level
+trip point at sae, the mirrored rows split the column alike. The classes
+with one, three or four active even rows are not measured (list of open
+items).
+
+The timing deck splits its bitlines about the mismatch-free drawn
+amplifier's own balance point, found first by a balance deck (note on the
+timing deck and the drawn amplifier's own offset); at tt the point is
+1 mV (``v_balance_mv``).
+
+The die deck also reads each compared decision's split 0.1 ns before and
+after sae on the same waveform, and the bench prints the share of resolved
+decisions whose split changes sign there (``sae_shift_share_*``). In the
+trial runs at tt it was 0 of 24 resolved decisions at 1.8 V, 27 C and 0 of
+19 and 21 at 1.62 V, 0 C. This is not a rerun with sae moved (design
+review, R23, in the list of open items).
+
+Trial runs on the working tree of 2026-12-25 (``signoff sim
+signoff/bitline.toml model --corner C``, both samples) gave the figures
+below. The ss, ff and sf runs still searched offsets over +-64 mV in seven
+steps, and the ff and sf runs also had the timing deck without the balance
+point; at tt, seven, eight and nine steps gave the same figures.
+
+=====================  ==============  ==============  ==============  ==============
+figure                 tt              ss              ff              sf
+=====================  ==============  ==============  ==============  ==============
+ber, worst condition   0.0239, 0.0216  0.0241, 0.0236  0.0145, 0.0144  0.0228, 0.0202
+access_error_pct (q)   3.91, 4.65      4.37, 5.14      3.45, 3.83      4.35, 5.01
+hamming_between        0.486, 0.502    0.487, 0.502    0.486, 0.501    0.485, 0.500
+agreement              0.977, 0.778    0.886, 0.800    0.854, 0.750    0.872, 0.771
+=====================  ==============  ==============  ==============  ==============
+
+At tt, sample 1, the timing deck on the drawn amplifier gave tau_SA =
+39.2 ps and t_0 = 349 ps (39.9 and 275 ps on the schematic amplifier with
+the drawn wiring), the noise deck sigma_n = 0.63 mV (estimate from
+``.noise``), and the compared columns' pushes had a standard deviation of
+15.4 mV.
+
+The first of the three fresh attempts on model_agreement is this rebuilt
+model: at tt it repeats 0.977 and 0.778 of the resolved decisions against
+0.886 and 0.778 for the schematic blocks on the same compared dies. The
+misses of sample 2 are on column 4, which the transistors decide for 1 in
+all four challenges with +879 to +949 mV at sae, while its offset is
+-1.5 mV and its push -6.2 mV, and the model gives -900 mV in two of them. A
+hand run of that die deck (the run folder's ``dies.sp`` with every wordline
+saved, ``.spiceinit`` as in tool note 2.16) found the active rows' wordlines
+reaching 50% within 4.1 ps of each other in every challenge, about 3 mV of
+split at t_lin, so the row gates' timing does not explain those misses. The
+second and third fresh attempts are not made yet.

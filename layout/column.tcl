@@ -241,16 +241,18 @@ for {set row 0} {$row < 16} {incr row} {
 # offsets below, one net on each side, and metal1 strips join each terminal to
 # its lane.
 #
-# The latch node lanes must have the same net beside them on both sides, so
-# sae takes both lanes next to them and sae_b runs on the centre line. The
-# centre lane carries vdd only down to the head switch; below it vdd runs on
-# metal3 over sae_b and comes back to metal2 beside the output gates.
+# The latch node lanes must have the same net beside them on both sides, and
+# no sense enable may run next to them. vdd takes both lanes inside the latch
+# node lanes as a shield, from the write inverters down to the output gates,
+# and feeds the head switch and the output stages on the way. sae_b runs on
+# the centre line, and sae on metal3 above it. The centre lane carries vdd
+# only down to the write inverters.
 
 set lane_bl     2.125   ;# bl and blb, then saqb and saq
 set lane_vss    1.725
 set lane_ht     1.325   ;# head, then tail, then held and heldb
 set lane_sense  0.805   ;# sense_bl and sense_blb, then vdd, then q
-set lane_sae    0.43    ;# sae on both sides
+set lane_shield 0.43    ;# vdd on both sides, then sae on the left
 
 proc strip {y x1 x2} { hwire metal1 $y $x1 $x2 0.29 }
 proc lane {x y1 y2 {width 0.20}} { vwire metal2 $x $y1 $y2 $width }
@@ -401,7 +403,8 @@ foreach side {-1 1} {
 }
 set y_sae [expr {$y_isop - 0.53}]
 line $y_sae
-foreach side {-1 1} { via1 [expr {$side * $lane_sae}] $y_sae }
+via1 0.0 $y_sae
+via2 0.0 $y_sae
 
 # ---- Sense amplifier: head switch, two halves -------------------------------------
 set y_head [expr {$y_isop - 1.55}]
@@ -412,8 +415,7 @@ foreach side {-1 1} {
     mcon  [expr {$side * 0.885}] [expr {$y_head + 0.25}]
 }
 strip [expr {$y_head + 0.25}] -2.05 2.05
-via1 0.0 [expr {$y_head + 0.25}]
-via2 0.0 [expr {$y_head + 0.25}]
+foreach side {-1 1} { via1 [expr {$side * $lane_shield}] [expr {$y_head + 0.25}] }
 strip [expr {$y_head - 0.25}] [expr {-$lane_ht}] $lane_ht
 foreach side {-1 1} {
     ntap [expr {$side * 2.05}] [expr {$y_head + 0.25}]
@@ -472,7 +474,6 @@ strip [expr {$y_tail - 0.25}] -2.05 2.05
 strip [expr {$y_tail + 0.25}] [expr {-$lane_ht}] $lane_ht
 set y_sae_t [expr {$y_tail + 0.775}]
 hwire locali $y_sae_t -1.105 1.105 0.17
-foreach side {-1 1} { stack [expr {$side * $lane_sae}] $y_sae_t }
 
 # ---- Sense amplifier: isolation NMOS ----------------------------------------------
 set y_ison [expr {$y_tail - 1.55}]
@@ -541,9 +542,11 @@ foreach side {-1 1} {
 strip [expr {$y_ogp + 0.25}] -2.07 2.07
 strip [expr {$y_ogp + 1.2}] -1.85 1.85
 via1 0.0 [expr {$y_ogp + 1.2}]
+# The shield vias sit 0.03 um inward of their lanes to keep metal2 spacing
+# from the sense lane vias beside them.
 foreach side {-1 1} {
     via1 [expr {$side * $lane_sense}] [expr {$y_ogp + 0.25}]
-    via2 [expr {$side * $lane_sense}] [expr {$y_ogp + 0.25}]
+    via1 [expr {$side * ($lane_shield - 0.03)}] [expr {$y_ogp + 0.25}]
 }
 
 # ---- Output latch: PMOS -------------------------------------------------------------
@@ -588,9 +591,16 @@ strip [expr {$y_inp - 0.75}] -0.88 0.0
 via1  0.0 [expr {$y_inp - 0.75}]
 stack 0.88 [expr {$y_inp - 0.3}]
 via1  $lane_sense [expr {$y_inp - 0.3}]
-mcon  -1.1 [expr {$y_inp + 1.16}]
-strip [expr {$y_inp + 1.16}] -1.1 [expr {-$lane_sae}]
-via1  [expr {-$lane_sae}] [expr {$y_inp + 1.16}]
+set y_sae_in [expr {$y_inp + 1.16}]
+mcon  -1.1 $y_sae_in
+strip $y_sae_in -1.1 0.0
+via1  [expr {-$lane_shield}] $y_sae_in
+
+# The tail gates take sae on local interconnect down the centre line, under
+# sae_b, to this input strip. Every metal2 track beside the tail is taken,
+# and a via there would put sae next to a latch node lane.
+vwire locali 0.0 $y_sae_t $y_sae_in 0.17
+mcon  0.0 $y_sae_in
 mcon  1.1 [expr {$y_inp + 0.82}]
 strip [expr {$y_inp + 0.82}] 1.1 $lane_ht
 via1  $lane_ht [expr {$y_inp + 0.82}]
@@ -616,8 +626,8 @@ via1  $lane_vss [expr {$y_inn - 0.15}]
 ptap  2.05 [expr {$y_inn - 0.15}]
 mcon  2.05 [expr {$y_inn - 0.15}]
 mcon  -1.1 [expr {$y_inn - 0.695}]
-strip [expr {$y_inn - 0.695}] -1.1 [expr {-$lane_sae}]
-via1  [expr {-$lane_sae}] [expr {$y_inn - 0.695}]
+strip [expr {$y_inn - 0.695}] -1.1 [expr {-$lane_shield}]
+via1  [expr {-$lane_shield}] [expr {$y_inn - 0.695}]
 mcon  1.1 [expr {$y_inn - 0.6}]
 strip [expr {$y_inn - 0.6}] 1.1 $lane_ht
 via1  $lane_ht [expr {$y_inn - 0.6}]
@@ -660,18 +670,23 @@ foreach side {-1 1} {
     lane [expr {$side * $lane_ht}]    [expr {$y_lnb - 0.76}] [expr {$y_tail + 0.25}]
     lane [expr {$side * $lane_ht}]    [expr {$y_ltp_g + 0.46}] [expr {$y_ltn - 0.5}]
 }
-lane 0.0 0.0 [expr {$y_head + 0.25}] 0.26
+lane 0.0 0.0 [expr {$y_wp - 0.3}] 0.26
 lane 0.0 $y_saeb_h [expr {$y_inn - 0.25}] 0.14
 
-# sae lanes at minimum width, 0.29 um from sae_b, which switches the other way.
-# The right lane ends with the latch node lanes it shields; the left one goes
-# on to the sae_b inverter.
-lane [expr {-$lane_sae}] $y_sae [expr {$y_inn - 0.695}] 0.14
-lane $lane_sae $y_sae [expr {$y_ogp + 0.74}] 0.14
+# vdd shields at minimum width, from the write inverters' supply strip to the
+# output gates' supply strip, past both ends of the latch node lanes
+foreach side {-1 1} {
+    via1 [expr {$side * $lane_shield}] [expr {$y_wp - 0.3}]
+    lane [expr {$side * $lane_shield}] [expr {$y_wp - 0.3}] [expr {$y_ogp + 0.25}] 0.14
+}
 
-# vdd past the sense amplifier
-rect metal3 -0.15 [expr {$y_ogp + 0.1}] 0.15 [expr {$y_head + 0.25}]
-hwire metal3 [expr {$y_ogp + 0.25}] [expr {-$lane_sense}] $lane_sense 0.3
+# sae on metal3 over sae_b, down to the left lane below the output gates
+set y_sae_down [expr {$y_ogp - 0.3}]
+rect  metal3 -0.15 [expr {$y_sae_down - 0.2}] 0.15 $y_sae
+hwire metal3 $y_sae_down [expr {-$lane_shield + 0.02}] -0.05 0.4
+via2  [expr {-$lane_shield + 0.02}] $y_sae_down
+lane  [expr {-$lane_shield}] $y_sae_down [expr {$y_inn - 0.695}] 0.14
+
 lane $lane_sense [expr {$y_inp - 0.3}] [expr {$y_inn + 0.25}]
 
 # ---- Ports and probe labels ------------------------------------------------------

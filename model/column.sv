@@ -34,6 +34,8 @@ module column #(
   real v_swing;              // largest contention split the latch sees
   real v_read;               // split a nominal read reaches at sae
   real t_q_one, t_q_zero;    // sense output to q pin, q rising and falling
+  real v_parity;             // nominal split at t_lin for each even row holding 1 over one holding 0
+  logic parity_read;
 
   logic stored [16];
   integer noise_state;
@@ -47,14 +49,18 @@ module column #(
   // ---- Contention ----------------------------------------------------------------
   // dI  = sum over rows holding 1 of I1 - sum over rows holding 0 of I0
   // t_lin = 2 C_BL (VDD - V_trip) / sum of the active currents
-  // dV0 = dI t_lin / C_BL + (VDD - V_trip) dC / C_BL + V_push
+  // dV0 = dI t_lin / C_BL + (VDD - V_trip) dC / C_BL + V_push + V_parity (E1 - E0)
   // dV  = dV0 exp((t_SE - t_lin) / tau_c), clipped to the swing
+  // E1 and E0 count the active even rows holding 1 and 0.
   function automatic real split_at_sae(input logic [15:0] rows);
     real d_i, i_total, t_lin, dv0, dv;
+    int parity;
     d_i = 0.0;
     i_total = 0.0;
+    parity = 0;
     for (int r = 0; r < 16; r++) begin
       if (rows[r]) begin
+        if (r % 2 == 0) parity += stored[r] ? 1 : -1;
         if (stored[r]) begin
           d_i += i_one[r];
           i_total += i_one[r];
@@ -66,7 +72,7 @@ module column #(
     end
     if (i_total <= 0.0) return 0.0;
     t_lin = 2.0 * c_bl * (vdd - v_trip) / i_total;
-    dv0 = d_i * t_lin / c_bl + (vdd - v_trip) * (c_bl - c_blb) / c_bl + v_push;
+    dv0 = d_i * t_lin / c_bl + (vdd - v_trip) * (c_bl - c_blb) / c_bl + v_push + v_parity * parity;
     dv = (t_se > t_lin) ? dv0 * $exp((t_se - t_lin) / tau_c) : dv0;
     return clip(dv);
   endfunction
@@ -182,6 +188,10 @@ module column #(
         else if (name == "v_read")    v_read = value;
         else if (name == "t_q_one")   t_q_one = value;
         else if (name == "t_q_zero")  t_q_zero = value;
+        else if (name == "v_parity") begin
+          v_parity = value;
+          parity_read = 1'b1;
+        end
         else $fatal(1, "model: unknown figure %s in %s", name, path);
       end
     end
@@ -189,7 +199,7 @@ module column #(
     if (!column_read || cells_read != 16)
       $fatal(1, "model: column %0d incomplete in %s", INDEX, path);
     if (vdd <= 0.0 || tau_c <= 0.0 || v_swing <= 0.0 || v_read <= 0.0 || t_se <= 0.0 ||
-        t_q_one <= 0.0 || t_q_zero <= 0.0)
+        t_q_one <= 0.0 || t_q_zero <= 0.0 || !parity_read)
       $fatal(1, "model: condition figures missing in %s", path);
   endtask
 
@@ -199,6 +209,7 @@ module column #(
     noise_state = INDEX + 1;
     for (int r = 0; r < 16; r++) stored[r] = 1'b0;
     vdd = 0.0; tau_c = 0.0; v_swing = 0.0; v_read = 0.0; t_se = 0.0; t_q_one = 0.0; t_q_zero = 0.0;
+    v_parity = 0.0; parity_read = 1'b0;
     if (!$value$plusargs("model_params=%s", path))
       $fatal(1, "model: +model_params=FILE is required");
     load(path);

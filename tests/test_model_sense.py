@@ -13,6 +13,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 import model_sense as ms   # noqa: E402
 
 CONDITIONS = (("ref", 1.8, 27), ("v162_t0", 1.62, 0))
+BALANCE = {"ref": 0.0031, "v162_t0": -0.0124}   # mismatch-free amplifier, volts
 
 
 # ---- Offsets and pushes ---------------------------------------------------------
@@ -227,19 +228,16 @@ def test_timing_garbled_value_fails():
 
 def sense_run():
     return SimpleNamespace(netlist=Path("cells.spice"), kit_cells=Path("kit.spice"),
-                           nominal_header=Path("header.spice"), c_bl=15e-15, c_blb=15e-15,
-                           sense_wiring={"sense_bl": 9e-15, "sense_blb": 9e-15, "sae_b": 3e-15,
-                                         "q": 2e-15, "qb": 2e-15, "held": 4e-15, "heldb": 4.4e-15,
-                                         "setm": 0.35e-15, "resm": 0.35e-15, "pin": 0.72e-15})
+                           nominal_header=Path("header.spice"), blocks=Path("drawn_blocks.spice"))
 
 
 def test_timing_deck_refuses_a_small_read_split():
     run = sense_run()
     read_cm = {name: vdd - 0.3 for name, vdd, _ in CONDITIONS}
-    lines = ms.timing_deck(run, CONDITIONS, read_cm, {name: SWING for name, _, _ in CONDITIONS})
+    lines = ms.timing_deck(run, CONDITIONS, read_cm, {name: SWING for name, _, _ in CONDITIONS}, BALANCE)
     assert lines[0].startswith("* ") and lines[1].startswith(".include")
     with pytest.raises(ValueError, match="too small"):
-        ms.timing_deck(run, CONDITIONS, read_cm, {"ref": SWING, "v162_t0": 0.03})
+        ms.timing_deck(run, CONDITIONS, read_cm, {"ref": SWING, "v162_t0": 0.03}, BALANCE)
 
 
 # ---- Sense output to q pin -------------------------------------------------------
@@ -289,19 +287,71 @@ def test_pin_delay_copies_that_disagree_fail():
         ms.read_pin_delays(records, CONDITIONS)
 
 
-def test_output_stage_is_the_columns_latch_and_inverter():
-    lines = ms.output_stage(sense_run())
-    devices = {line.split()[0]: line.split()[1:5] for line in lines if line.startswith("XM")}
-    assert set(devices) == set(ms.STAGE_DEVICES)
-    assert devices["XMQP"] == ["q", "heldb", "vdd", "vdd"]
-    assert devices["XMSN1"] == ["heldb", "saq", "vss", "vss"]
-    assert devices["XMRN1"] == ["held", "saqb", "vss", "vss"]
-    assert "Cwpin q 0 7.2e-16" in lines and "Cwheldb heldb 0 4.4e-15" in lines
+def test_amplifier_is_the_drawn_block_with_its_load():
+    lines = ms.amplifier(sense_run(), 3, "sae0", "large", sign=-1)
+    assert lines[0].split() == ["Xamp3", "bl3", "blb3", "sae0", "q3", "qb3", "vdd", "0", "sense_drawn"]
+    assert lines[1].split()[-1] == "output_load"
+    assert "Ebl3    src_bl3  cm large 0 -0.5" in lines
+    pin = ms.amplifier(sense_run(), 4, "sae0", "large", pin=True)
+    assert pin[1].split() == ["Xout4", "q4", "qb4", "pin4", "vdd", "0", "stage_drawn"]
+
+
+def test_timing_deck_includes_the_drawn_blocks():
+    lines = ms.timing_deck(sense_run(), CONDITIONS, {name: vdd - 0.3 for name, vdd, _ in CONDITIONS},
+                           {name: SWING for name, _, _ in CONDITIONS}, BALANCE)
+    assert ".include drawn_blocks.spice" in lines
+
+
+def test_timing_deck_splits_about_each_conditions_balance_point():
+    lines = ms.timing_deck(sense_run(), CONDITIONS, {name: vdd - 0.3 for name, vdd, _ in CONDITIONS},
+                           {name: SWING for name, _, _ in CONDITIONS}, BALANCE)
+    assert "Ecmp cmp cm bal 0 0.5" in lines and "Ecmn cmn cm bal 0 -0.5" in lines
+    assert "alter vbal = 0.0031" in lines and "alter vbal = -0.0124" in lines
+    assert "Ebl0    src_bl0  cmp large 0 0.5" in lines
+    assert "Eblb1   src_blb1 cmn large 0 0.5" in lines
+
+
+def test_balance_known_answer():
+    records = {(name, "v_balance"): str(value) for name, value in BALANCE.items()}
+    assert ms.read_balance(records, CONDITIONS) == pytest.approx(BALANCE, rel=1e-9)
+
+
+@pytest.mark.parametrize("value", ["3mV", float("nan"), None])
+def test_balance_garbled_value_fails(value):
+    records = {(name, "v_balance"): str(v) for name, v in BALANCE.items()}
+    records[("v162_t0", "v_balance")] = value
+    with pytest.raises(ValueError):
+        ms.read_balance(records, CONDITIONS)
+
+
+def test_balance_missing_condition_fails():
+    records = {(name, "v_balance"): str(v) for name, v in BALANCE.items() if name != "ref"}
+    with pytest.raises(ValueError, match="missing"):
+        ms.read_balance(records, CONDITIONS)
+
+
+@pytest.mark.parametrize("sign", [1, -1])
+def test_balance_at_the_edge_of_the_search_fails(sign):
+    records = {(name, "v_balance"): str(v) for name, v in BALANCE.items()}
+    records[("v162_t0", "v_balance")] = str(sign * ms.BALANCE_RANGE_V * (1 - 0.5 ** ms.BALANCE_STEPS))
+    with pytest.raises(ValueError, match="edge"):
+        ms.read_balance(records, CONDITIONS)
+
+
+def test_balance_deck_bisects_the_timing_decks_amplifiers_at_the_read_common_mode():
+    lines = ms.balance_deck(sense_run(), CONDITIONS, {name: vdd - 0.3 for name, vdd, _ in CONDITIONS})
+    assert sum(line.startswith("Xamp") for line in lines) == 16
+    assert sum(line.startswith("Xout") for line in lines) == 8
+    assert sum(line.startswith("Xsae") for line in lines) == 1
+    assert lines.count(f"repeat {ms.BALANCE_STEPS}") == len(CONDITIONS)
+    assert ("  let split = split + step * (1 - 2 * (v(xamp0.xsense_sense_bl)[last] gt "
+            "v(xamp0.xsense_sense_blb)[last]))") in lines
+    assert 'echo "@ v162_t0 v_balance = $&split"' in lines
 
 
 def test_timing_deck_starts_each_latch_against_its_read():
     lines = ms.timing_deck(sense_run(), CONDITIONS, {name: vdd - 0.3 for name, vdd, _ in CONDITIONS},
-                           {name: SWING for name, _, _ in CONDITIONS})
+                           {name: SWING for name, _, _ in CONDITIONS}, BALANCE)
     assert ".ic v(xout8.held)=0" in lines and ".ic v(xout9.heldb)=0" in lines
     assert "meas tran t_sense8 when v(q8)=0.9 rise=1" in lines
     assert "meas tran t_pin8 when v(pin8)=0.9 rise=1" in lines

@@ -9,24 +9,25 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
 
-import model   # noqa: E402
+import model_common   # noqa: E402
+import model_run   # noqa: E402
 
 
 def test_accumulator_level_known_answer():
-    assert model.accumulator_level([]) == "0n 0"
-    assert model.accumulator_level([(30, 61), (90, None)]) == \
+    assert model_common.accumulator_level([]) == "0n 0"
+    assert model_common.accumulator_level([(30, 61), (90, None)]) == \
         "0n 0 30n 0 30.1n {vdd} 61n {vdd} 61.1n 0 90n 0 90.1n {vdd}"
 
 
 @pytest.mark.parametrize("spans", [[(30, 30.05)], [(30, 61), (60, None)], [(0.0, None)]])
 def test_accumulator_level_out_of_order_fails(spans):
     with pytest.raises(ValueError):
-        model.accumulator_level(spans)
+        model_common.accumulator_level(spans)
 
 
 def test_periphery_drives_every_row_from_a_gate():
-    accumulators = {4: model.accumulator_level([(30, None)]), 15: model.accumulator_level([])}
-    lines = model.periphery(["xa", "xb"], accumulators, columns_first=True)
+    accumulators = {4: model_common.accumulator_level([(30, None)]), 15: model_common.accumulator_level([])}
+    lines = model_common.periphery(["xa", "xb"], accumulators, columns_first=True)
     text = "\n".join(lines)
     assert "wl_driver" not in text and "acc_load" not in text and "acc_rstb" not in text
     assert "Xrow4  sel4  acc4  eval rdwr wlen wl4  vdd 0 wl_gate" in lines
@@ -53,7 +54,7 @@ def die_figures():
 
 def test_model_adds_the_output_stage_by_edge(tmp_path):
     params = DIE.read_text().splitlines()
-    _, _, access = model.run_model(SimpleNamespace(dir=tmp_path), params, [CHALLENGE], 1, "pin")
+    _, _, access = model_run.run_model(SimpleNamespace(dir=tmp_path), params, [CHALLENGE], 1, "pin")
     figures = die_figures()
     assert figures["t_q_one"] < 0.8 * figures["t_q_zero"]
     for case, delay in (("one", figures["t_q_one"]), ("zero", figures["t_q_zero"])):
@@ -64,4 +65,4 @@ def test_model_adds_the_output_stage_by_edge(tmp_path):
 def test_model_without_a_pin_delay_fails(tmp_path):
     params = [line for line in DIE.read_text().splitlines() if not line.startswith("t_q_zero")]
     with pytest.raises(SystemExit):
-        model.run_model(SimpleNamespace(dir=tmp_path), params, [CHALLENGE], 1, "pin")
+        model_run.run_model(SimpleNamespace(dir=tmp_path), params, [CHALLENGE], 1, "pin")

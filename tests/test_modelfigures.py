@@ -175,3 +175,38 @@ def test_flips():
     assert mf.flips([[1, 1, 0]], [[1, 0, 1]]) == 2
     with pytest.raises(ValueError):
         mf.flips([[1, 0]], [[1, 0, 1]])
+
+
+# ---- Sign of the split around sae ----------------------------------------------
+def test_sae_shift_share_known_answer():
+    # four resolved decisions, one turning before sae and one after; the
+    # unresolved one turns too but is not judged
+    split = [0.30, -0.25, 0.90, -0.80, 0.01]
+    early = [-0.05, -0.20, 0.85, -0.70, -0.01]
+    late = [0.50, -0.40, 0.95, 0.10, 0.02]
+    share, judged = mf.sae_shift_share(split, early, late)
+    assert judged == 4
+    assert share == pytest.approx(0.5)
+
+
+def test_sae_shift_share_swapped_early_and_late_gives_the_same_share():
+    split = [0.30, -0.25, 0.90, -0.80]
+    early = [-0.05, -0.20, 0.85, -0.70]
+    late = [0.50, -0.40, 0.95, -0.90]
+    assert mf.sae_shift_share(split, early, late) == mf.sae_shift_share(split, late, early)
+    assert mf.sae_shift_share(split, early, late)[0] == pytest.approx(0.25)
+
+
+def test_sae_shift_share_no_change_is_zero():
+    assert mf.sae_shift_share([0.3, -0.3], [0.2, -0.1], [0.5, -0.6]) == (0.0, 2)
+
+
+@pytest.mark.parametrize("bad", [[0.3, float("nan")], [0.3], []])
+def test_sae_shift_share_garbled_input_fails(bad):
+    with pytest.raises(ValueError):
+        mf.sae_shift_share([0.3, -0.3], bad, [0.3, -0.3])
+
+
+def test_sae_shift_share_none_resolved_fails():
+    with pytest.raises(ValueError, match="resolved"):
+        mf.sae_shift_share([0.01, -0.02], [0.01, 0.02], [0.01, -0.02])

@@ -46,6 +46,26 @@ def test_last_analysis_time_wins(tmp_path):
     assert analysis_seconds(log) == 12.25
 
 
+def test_elapsed_time_of_a_bisection_deck_wins(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 0.18\nTotal elapsed time (seconds) = 8.162 \n")
+    assert analysis_seconds(log) == 8.162
+
+
+def test_garbled_elapsed_time_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total analysis time (seconds) = 0.18\nTotal elapsed time (seconds) = 8,162\n")
+    with pytest.raises(ValueError, match="garbled"):
+        analysis_seconds(log)
+
+
+def test_elapsed_time_without_analysis_time_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Total elapsed time (seconds) = 8.162\n")
+    with pytest.raises(ValueError, match="no 'Total analysis time'"):
+        analysis_seconds(log)
+
+
 def test_missing_time_fails(tmp_path):
     make_run(tmp_path, "array", "tt", 0, 0, 1, line="no time here\n")
     with pytest.raises(ValueError, match="no 'Total analysis time'"):
