@@ -352,7 +352,14 @@ R23 is built in part.
        prints the share of resolved decisions whose split changes sign there
        (``sae_shift_share_*``). That is not a run with sae moved, and the
        model does not follow each fired cell's trip; both stay in the list
-       of open items. In the trial runs at tt none of 19 to 24 resolved decisions changed sign there. A measurement made for R24 shows the
+       of open items. In the trial runs at tt none of 19 to 24 resolved
+       decisions changed sign there. A hand run of the die deck at tt shows
+       why: the contention is decided 0.2 to 0.35 ns after the wordline,
+       when every fired cell's nodes meet near 0.65 V and the linear phase's
+       split is erased, about 0.8 ns before sae; 8 of 24 decisions ended
+       with the other sign than at t_lin (note on the model bench, section
+       5). So the fired cells' trip is not small, and the model does not
+       follow it yet. A measurement made for R24 shows the
        sensitivity to the row drivers' own draws (below).
    * - R24
      - column_read, column_puf and the model's decks drive each wordline

@@ -386,3 +386,29 @@ saved, ``.spiceinit`` as in tool note 2.16) found the active rows' wordlines
 reaching 50% within 4.1 ps of each other in every challenge, about 3 mV of
 split at t_lin, so the row gates' timing does not explain those misses. The
 second and third fresh attempts are not made yet.
+
+A second hand run of the same die deck (tt, sample 2, run folder of
+``signoff sim signoff/bitline.toml model --corner tt`` on 292249c,
+2026-12-25; 1.8 V, 27 C only, every fired cell's two nodes saved) shows
+where the decisions are made. The linear phase ends as the model has it:
+about 0.16 ns after the wordline the bitlines cross V_trip with splits of
+-65 to +107 mV, and the model's dV0 has the same sign as that split in 18
+of the 24 decisions. The bitlines then fall on to 0.45 to 0.50 V, and
+between 0.2 and 0.35 ns after the wordline every fired cell's high node
+falls from 1.8 V to 0.6 to 0.8 V while its low node rises to meet it: the
+four cells and the bitline pair become one latch near its balance point,
+and the linear phase's split is erased. In 15 of the 24 decisions the split
+passes within 5 mV of zero after t_lin, and 8 of the 24 end with the other
+sign. Column 4 of that die is an example: in challenges 1 and 3 its split
+was -63.6 and -42.3 mV at t_lin, -2.9 and -3.1 mV 0.16 ns later, and +871
+and +924 mV at sae, and at sae all four fired cells held 1. The decision
+therefore follows the mismatch of the fired cells' own inverters at that
+balance point, which dV0 leaves out (design review, R16 and R23), and not
+the read currents and amplifier push of the linear phase. Sums of each
+fired cell's differential current with the bitlines held at 0.65, 0.55 and
+0.45 V through 1 kohm (the die deck's pins, its own cells in their fill
+states) repeated 16, 18 and 17 of the 24 transistor decisions, no better
+than the model's 18. A model that follows the fired cells' trip through
+that phase is the next attempt on model_agreement; it is not built yet.
+The same run explains why the sae shift figure is 0: sae comes about
+0.8 ns after the decision, so moving it by 0.1 ns reads the same side.
