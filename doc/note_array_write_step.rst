@@ -85,3 +85,13 @@ of the design, section 13.
   extracted column's, so the sign-off decks' windows missed 58 edges in a
   schematic run at sf. ``make schematic`` and ``make crossings`` take decks
   whose windows open earlier.
+- The vdd shield lanes and sae on metal3 (note on the sense shield) took
+  coupling off sae and brought it up 29 to 41 ps earlier in a read, while
+  the windows still stood where the pulse_edges record of the column
+  without the shield placed them. The clean-clone CI run of 034be05 on
+  2026-12-25 failed checkerboard at sf: in 14 of its 32 reads the window
+  opened 48 ps before sae, and the 68 ps step before the window reached
+  2 ps into the 50 ps that the step check covers. pulse_edges was rerun on
+  the shielded column (records, section 12) and the windows moved with it.
+  Any change to the drawn column or the control block must rerun
+  ``make pulse_edges`` before the array decks are trusted.

@@ -408,7 +408,17 @@ the read currents and amplifier push of the linear phase. Sums of each
 fired cell's differential current with the bitlines held at 0.65, 0.55 and
 0.45 V through 1 kohm (the die deck's pins, its own cells in their fill
 states) repeated 16, 18 and 17 of the 24 transistor decisions, no better
-than the model's 18. A model that follows the fired cells' trip through
-that phase is the next attempt on model_agreement; it is not built yet.
+than the model's 18. A third hand run held both bitlines of every
+compared column stiffly (1 S pins in place of 1 mS) at 0.65, 0.55, 0.50 and
+0.45 V, once from the cells' fill states and once from their inverses, with
+each wordline high for 0.25 ns: 90, 87, 81 and 55 of the 90 cells read ended
+on the side they started from, so down to the level that the bitlines reach
+the cells are still latches, and a trip current per cell is not defined
+there. Summed over each challenge's fired cells, the held cells' current
+into the pair and the difference of their two nodes (from their fill
+states, rows 0 to 14) repeated 13 to 16 of the 24 transistor decisions,
+about what a coin gives. A model that follows the fired cells' trip through that phase needs
+their dynamics, not a figure held at one level; it is the next attempt on
+model_agreement and is not built yet.
 The same run explains why the sae shift figure is 0: sae comes about
 0.8 ns after the decision, so moving it by 0.1 ns reads the same side.

@@ -516,11 +516,16 @@ writes at the coarse step). column_puf gave 1.000 of its evaluations at
 
 ``make pulse_edges`` runs the pulse_edges bench (whole macro, a write of row
 15, a read of row 0, a write of row 0 and a read of row 15, every step at
-5 ps) at the five corners. It was run on 2026-12-25 on the design of commit
-46d2784, whose control block is that of every sign-off run since the first
-cut, as ``signoff sim signoff/bitline.toml pulse_edges --corner
-tt,ss,ff,sf,fs -j 5 --out /tmp/runs/edges`` (extracted column, control,
-row_decoder and wl_driver on their schematics, no mismatch). The table gives
+5 ps) at the five corners. It was first run on 2026-12-25 on the design of
+commit 46d2784, whose control block is that of every sign-off run since the
+first cut, and run again on 2026-12-25 on commit 034be05, whose drawn column
+has the vdd shield lanes and sae on metal3 (note on the sense shield), as
+``make pulse_edges JOBS=3`` (extracted column, control, row_decoder and
+wl_driver on their schematics, no mismatch). The second run moved only the
+read's sae rise, 29 to 41 ps earlier than on the column without the shield
+(1.508, 2.319, 1.158, 1.982 and 1.848 ns at tt, ss, ff, sf and fs); every
+other edge came out within 1 ps of the first run. The table gives the
+second run. The table gives
 each edge in ns after the clk pin's 50% rise, which itself comes 0.156 ns
 (ff) to 0.245 ns (ss) after the nominal edge. These are the figures of
 ``PULSE_EDGES_NS`` in ``benches/make_benches.py``, from which the step
@@ -530,11 +535,11 @@ windows of array and array_puf are placed.
 corner  write:     wordline   precharge  precharge  read:      wordline   precharge  precharge
         wen fall   fall       release    restart    sae rise   fall       release    restart
 ======  =========  =========  =========  =========  =========  =========  =========  =========
-tt      2.803      2.996      0.296      3.215      1.508      1.615      0.296      3.213
-ss      4.228      4.512      0.435      4.796      2.319      2.485      0.434      4.792
-ff      2.147      2.294      0.234      2.471      1.158      1.230      0.234      2.469
-sf      3.815      4.064      0.356      4.429      1.982      2.115      0.355      4.426
-fs      3.385      3.607      0.363      3.827      1.848      1.979      0.363      3.824
+tt      2.803      2.996      0.296      3.215      1.476      1.615      0.296      3.213
+ss      4.228      4.512      0.435      4.796      2.278      2.485      0.434      4.792
+ff      2.147      2.294      0.234      2.471      1.129      1.230      0.234      2.469
+sf      3.815      4.064      0.356      4.429      1.943      2.115      0.355      4.426
+fs      3.385      3.607      0.363      3.827      1.815      1.979      0.363      3.824
 ======  =========  =========  =========  =========  =========  =========  =========  =========
 
 wen falls 0.19 to 0.28 ns before the wordline in every write, so the
