@@ -148,27 +148,28 @@ steps of up to 100 ps, and halving them moved them by up to
 quantity                               tt      ss      ff      sf      fs
 =====================================  ======  ======  ======  ======  ======
 clk 50% to wordline 50% (ns)           0.419   0.654   0.318   0.500   0.531
-wordline 50% to sae 50%, read of       1.161   1.781   0.874   1.541   1.418
+wordline 50% to sae 50%, read of       1.123   1.741   0.845   1.503   1.386
 row 15, whole macro (ns)
-wordline 50% to sae 50%, evaluation,   1.218   1.918   0.912   1.653   1.516
+wordline 50% to sae 50%, evaluation,   1.216   1.915   0.910   1.651   1.514
 worst of 20 dies (ns)
-wordline 50% to saq 50%, read of       1.502   2.326   1.113   1.960   1.850
+wordline 50% to saq 50%, read of       1.418   2.205   1.058   1.868   1.748
 row 15, worst column (ns)
-wordline 50% to q 50%, read of row     1.858   2.912   1.374   2.377   2.301
+wordline 50% to q 50%, read of row     1.787   2.800   1.313   2.297   2.216
 15, worst column (ns)
-clk 50% to q 50%, read of row 15,      2.234   3.473   1.661   2.830   2.762
+clk 50% to q 50%, read of row 15,      2.164   3.360   1.600   2.750   2.676
 worst column (ns)
 end of the pulse after clk (ns)        3.255   4.887   2.492   4.468   3.892
 =====================================  ======  ======  ======  ======  ======
 
 The access time of the specification is taken from wordline 50% to q 50% at
-the pin for the far row in column_read: 2.852 ns at ss, 1.62 V and 0 C and
-2.794 ns at 85 C (CI run, extracted column) against 5 ns. The sense amplifier's own output saq switches
-0.58 ns earlier (2.269 ns), and the output latch and inverter take the rest, a
+the pin for the far row in column_read: 2.836 ns at ss, 1.62 V and 0 C and
+2.779 ns at 85 C (CI run, extracted column) against 5 ns. The sense amplifier's own output saq switches
+0.58 ns earlier (2.252 ns), and the output latch and inverter take the rest, a
 falling q more than a rising one. The access hardly moves with temperature,
 because sae is timed by the control block's delay chain and not by the
 bitline. Figure 1 gives it over the whole temperature range at ss (record R2,
-taken at saq before the access moved to the pin).
+taken at saq before the access moved to the pin, on the column without the
+shield).
 
 .. figure:: access_temperature.png
 
@@ -278,16 +279,16 @@ function_tt,            0 bits        extracted  0                              
 checkerboard                          schematic  0         0         0         0 (a)     0
 puf_eval_tt, puf_eval   0 faults      extracted  0         0         0         0         0         met
                                       schematic  0         0         0         0         0
-access_time, far row,   at most 5 ns  extracted            2.852                                   2.15 ns
-wordline to q at the                                       / 2.794
+access_time, far row,   at most 5 ns  extracted            2.836                                   2.16 ns
+wordline to q at the                                       / 2.779
 pin, ss 1.62 V,                       schematic            2.358
 0 C / 85 C                                                 / 2.346
 puf_differential,       at least      extracted  1.000     0.900     1.000     1.000     1.000     0.388
 share of evaluations    0.5125        schematic  1.000     1.000     1.000     1.000     1.000
 with 40 mV or more
-sense_enable_delay,     at most 3 ns  extracted  1.218     1.918     0.912     1.653     1.516     1.08 ns
+sense_enable_delay,     at most 3 ns  extracted  1.216     1.915     0.910     1.651     1.514     1.09 ns
 worst of 20 dies                      schematic  1.226     1.955     0.917     1.681     1.523
-read_power, 50 MHz      at most       extracted  0.3955                                            0.0045 mW
+read_power, 50 MHz      at most       extracted  0.3752                                            0.0248 mW
 back-to-back reads      0.4 mW        schematic  0.2263
 ======================  ============  =========  ========  ========  ========  ========  ========  ==========
 
@@ -299,12 +300,13 @@ of record R1, made before the row gates and the step windows, and the
 schematic access time is from ``make schematic``'s column_read of
 2026-12-25, taken at q like the extracted one.
 
-The median |BL - BLB| at sae that puf_differential stands for is 944 mV at
-tt, 696 mV at ss, 1180 mV at ff, 902 mV at sf and 738 mV at fs on the
+The median |BL - BLB| at sae that puf_differential stands for is 938 mV at
+tt, 689 mV at ss, 1175 mV at ff, 894 mV at sf and 739 mV at fs on the
 extracted column, and 787 to 1264 mV on the schematic column (record R1). The drawn
 wiring adds about 15 fF to each bitline and about 13 fF to sae in every
-column, which is why the extracted column reads about 0.2 ns slower and
-draws 0.17 mW more in back-to-back reads than the schematic one.
+column, which is why the extracted column's access at q is 0.48 ns longer
+at ss, 0 C, and why it draws about 0.15 mW more in back-to-back reads than
+the schematic one.
 
 The logic rows are met as follows (CI run): the sequencer's self-checking
 testbench with no failure (sequencer_bench), 66 cycles a run against at most
@@ -341,19 +343,38 @@ at fs, 180.4 mV and 178.8 mV above their limits.
 6.3 Sense amplifier
 -------------------
 
-The sense amplifier's input offset, found by a search on the schematic sense
-block with 100 mismatch samples a corner (CI run), has a standard deviation
-of 6.68 mV at tt, 6.52 mV at ss, 6.85 mV at ff, 6.64 mV at sf and 6.67 mV at
-fs, against the stretch goal of 10 mV. On the drawn column the model bench
-finds offsets about 2.3 times larger (section 8).
+The product's sense path is the drawn column's. Its input offset is found by
+a bisection on the extracted column with floating bitlines
+(``benches/drawn_offset.sp``, 30 dies a corner, own stretch rows
+drawn_offset_puf_sigma and drawn_offset_read_sigma) at the PUF common mode,
+where a contention leaves the bitlines, and at the read common mode. The
+schematic sense block alone, searched at the read common mode with 100
+mismatch samples a corner (row sense_offset_sigma), is given beside it. The
+table gives the standard deviations in mV (CI run; extracted layout for the
+drawn column, schematic for the block), against the stretch goal of 10 mV.
+
+=================================  ======  ======  ======  ======  ======
+offset sigma (mV)                  tt      ss      ff      sf      fs
+=================================  ======  ======  ======  ======  ======
+drawn column, PUF common mode      6.75    7.95    7.36    7.61    7.93
+drawn column, read common mode     7.34    7.32    7.20    7.33    7.34
+schematic sense block, read        6.68    6.52    6.85    6.64    6.67
+=================================  ======  ======  ======  ======  ======
+
+vdd shield lanes run beside both latch-node lanes of the drawn amplifier,
+and sae runs on metal3 over sae_b, so that the sae edge no longer kicks the
+latch nodes through 2.4 fF of wiring. Before the shield the drawn column
+gave 12.24 mV at the PUF common mode and 8.03 mV at the read common mode
+at tt (trial run of drawn_offset, note on the sense shield).
 
 6.4 Power
 ---------
 
-Back-to-back reads at 50 MHz at tt, 1.8 V and 27 C draw 0.3955 mW from the
+Back-to-back reads at 50 MHz at tt, 1.8 V and 27 C draw 0.3752 mW from the
 macro's own supply (CI run, array bench, extracted columns), against the
 specification's 0.4 mW. With every step limit halved and reltol at 1e-4 the
-same run gives 0.3935 mW (records, section 13). The same reads draw 0.477 mW at ss with 1.98 V and
+run gave 0.3935 mW against 0.3955 mW for its own deck on the column without
+the shield (records, section 13). The same reads draw 0.477 mW at ss with 1.98 V and
 0 C (record on the crossings in the records of the design, section 5,
 2026-12-23).
 
@@ -383,11 +404,11 @@ corner, each with four unbiased four-row challenges, on the extracted column.
 ======  ===========  ==================  ==============  ============
 corner  evaluations  median |BL - BLB|   under 40 mV     share of 1s
 ======  ===========  ==================  ==============  ============
-tt      80           944 mV              0 (0.000)       0.375
-ss      80           696 mV              8 (0.100)       0.350
-ff      80           1180 mV             0 (0.000)       0.412
-sf      80           902 mV              0 (0.000)       0.375
-fs      80           738 mV              0 (0.000)       0.375
+tt      80           938 mV              0 (0.000)       0.375
+ss      80           689 mV              8 (0.100)       0.350
+ff      80           1175 mV             0 (0.000)       0.412
+sf      80           894 mV              0 (0.000)       0.375
+fs      80           739 mV              0 (0.000)       0.375
 ======  ===========  ==================  ==============  ============
 
 These are other dies than those of Figure 2, which shows the distribution in
@@ -411,37 +432,40 @@ the same conditions, compared with the same dies at 1.8 V and 27 C.
 ================  ==========================  ==========================================
 condition         model, range of 10 runs     transistors, tt (errors / judged)
 ================  ==========================  ==========================================
-1.62 V, 0 C       0.0098 to 0.0287            0.013 (1 / 75)
-1.98 V, 0 C       0.0045 to 0.0152            0.025 (2 / 80)
-1.62 V, 85 C      0.0062 to 0.0234            0.050 (4 / 80)
-1.98 V, 85 C      0.0074 to 0.0218            0.013 (1 / 80)
+1.62 V, 0 C       0.0107 to 0.0241            0.013 (1 / 75)
+1.98 V, 0 C       0.0026 to 0.0124            0.025 (2 / 80)
+1.62 V, 85 C      0.0085 to 0.0231            0.050 (4 / 80)
+1.98 V, 85 C      0.0084 to 0.0162            0.013 (1 / 80)
 ================  ==========================  ==========================================
 
 Every figure meets the specification's 0.10. The transistor figures rest on
 75 to 80 judged responses a condition, so one error moves them by about
 0.013, and at 1.62 V and 85 C the transistors' 0.050 (4 of 80) lies above the
-model's range. Section 8 gives the likely reason.
+model's range. The model dies now carry the drawn column's blocks, and
+section 8 gives what the model still leaves out.
 
 7.3 Uniqueness and unresolved share
 -----------------------------------
 
 The mean fractional Hamming distance between the responses of different
-model dies to the same challenges is 0.501 to 0.509 over the ten runs (model, CI run), against the
-stretch band of 0.45 to 0.55. The share of the model's evaluations at
-1.8 V and 27 C that stay under 40 mV is from 0.0001 (ff) to 0.26 (ss) of the model dies' evaluations, by corner. On the transistors the
+model dies to the same challenges is 0.485 to 0.502 over the ten runs (model, CI run), against the
+stretch band of 0.45 to 0.55. The share of the model dies' evaluations that
+stay under 40 mV at each corner's own supply and temperature is from 0.0003
+(ff, 1.98 V, 85 C) to 0.234 (ss, 1.62 V, 0 C) (model, CI run). On the transistors the
 share under 40 mV is given by corner in section 7.1 and is 0.062 (5 of 80) at
 1.62 V and 0 C at tt (record R3).
 
 .. figure:: puf_differential.png
 
    Figure 2. BL - BLB at sae over every column_puf evaluation (20 dies, four
-   challenges each) by corner.
+   challenges each) by corner (CI run of c1d96ef, column without the
+   shield).
 
 .. figure:: puf_ber.png
 
    Figure 3. Response bit error rate against 1.8 V and 27 C for each supply and
-   temperature condition, from the model (CI run) and from the transistors
-   (record R3).
+   temperature condition, from the model with schematic blocks (CI run of
+   c1d96ef) and from the transistors (record R3).
 
 8 Column model
 ==============
@@ -499,48 +523,38 @@ The following table gives the model's rows in the CI run.
 ===================  ==============  =====================================  =====================
 row                  limit           figure                                 status
 ===================  ==============  =====================================  =====================
-model_ber            at most 0.10    0.0287 (ss model sample 2)                  met
-model_access         at most 15%     11.92% (fs model sample 2, at q)          met
-hamming_between      0.45 to 0.55    0.501 to 0.509                                   met (stretch)
-model_agreement      at least 0.8    0.729 to 0.886                                not met (own row)
+model_ber            at most 0.10    0.0241 (ss model sample 1)             met
+model_access         at most 15%     5.83% (fs model sample 2, at q)        met
+hamming_between      0.45 to 0.55    0.485 to 0.502                         met (stretch)
+model_agreement      at least 0.8    0.729 to 0.977                         not met (own row)
 ===================  ==============  =====================================  =====================
 
 model_agreement is the project's own row. It counts the share of the
 transistor decisions (|BL - BLB| of 40 mV or more at sae) that the model
-repeats, 44 to 48 a run in the CI run. The misses lie on columns whose amplifier
-pushes the contention before sae by more than the model's V_push holds, and
-three attempts are recorded in the note on the model bench. On the same dies
-the drawn column's amplifier offsets are about 2.3 times those of the
-schematic sense block (standard deviation 14.6 mV against 6.3 mV) and its
-pushes 2 to 2.6 times, while the model dies carry schematic amplifiers, so
-the model's bit error rate very likely understates that of the drawn macro.
-The planted longer sense inverter (``tests/faults/sense_inverter_length.patch``,
-schematic) fails model_access in the CI run's faults check.
+repeats, 43 to 48 a run in the CI run. The model on the drawn column's
+blocks is the first of three fresh attempts on it. A hand run of the die
+deck (note on the model bench, section 5) shows that the contention is not
+decided at the end of the linear phase that dV0 describes: 0.2 to 0.35 ns
+after the wordline the bitlines bottom out near 0.45 V, every fired cell's
+two nodes meet near 0.65 V, the linear phase's split is erased, and 8 of 24
+decisions ended with the other sign than at t_lin. The fired cells' own trip
+decides there, and the model does not follow it yet. The die deck also reads
+each decision's split 0.1 ns before and after sae, and none of the resolved
+decisions changed sign there in the CI run, since sae comes about 0.8 ns
+after the decision.
 
-9 Layout
-========
-
-The column is drawn by ``layout/column.tcl`` from the kit's device generators:
-sixteen cells on a mirrored pitch, then precharge, write driver, sense
-amplifier and output latch on the same pitch. BL and BLB run as one mirrored
-pair on metal2 from the top cell to the sense amplifier's isolation, and both
-latch pairs are cross-quads. ``make layout`` writes the GDS and refuses it on
-any Magic DRC error. The row decoder, the wl_drivers and the control block
-are not drawn, so the macro's area is not given.
-
-The following table gives the drawn column's figures from ``signoff run
-signoff/column.toml`` in the CI run (section 12, extracted layout).
-
-====================================  ===============  =========================================
-check                                 limit            figure
-====================================  ===============  =========================================
-DRC, kit's KLayout deck and Magic     no violation     no violation
-LVS against ``cells/column.spice``    match            137 devices and 23 ports match
-area                                                   450.5 um2 (4.82 um wide)
-wiring capacitance                                     181.2 fF
-cap_symmetry (own row)                at most 1%       0.062% (C(BL) 15.34 fF, C(BLB) 15.33 fF)
-cap_coupling (own row)                at most 1%       0.544% (latch pair)
-access_time_drawn                     at most 5 ns     2.270 ns at ss, 0 C
+The planted fault ``tests/faults/shield_lane_on_sae.patch`` ties the right
+shield lane of the drawn amplifier to sae, a slip that passes DRC and LVS.
+The model sees it through the amplifier cut out of the extracted column, and
+in the CI run's faults check the eight of its ten reruns that finished gave
+model_ber 0.111 to 0.239 at tt, ss and sf, and 0.077 and 0.080 at ff,
+against 0.014 to 0.024 without it. The check's 60-minute time-out ended the
+last two reruns, so the faults check failed in that run (section 12).
+wiring capacitance                                     182.3 fF
+cap_symmetry (own row)                at most 1%       0.166% (C(sense_bl) 8.92, C(sense_blb) 8.94 fF;
+                                                       C(BL) 15.34 fF, C(BLB) 15.33 fF)
+cap_coupling (own row)                at most 1%       0.667%
+access_time_drawn                     at most 5 ns     2.839 ns at ss, 0 C (at q)
 ====================================  ===============  =========================================
 
 cap_symmetry compares C(BL) with C(BLB) and C(sense_bl) with C(sense_blb), and
@@ -564,21 +578,31 @@ eased for any of them.
 =======================  ==========================================================
 item                     reason and best figure
 =======================  ==========================================================
-model_agreement          own row, at least 0.8: the model repeats 0.729 to 0.886 of
-                         the resolved transistor decisions (CI run). Three
-                         attempts are recorded in the note on the model bench.
+model_agreement          own row, at least 0.8: the model repeats 0.729 to 0.977 of
+                         the resolved transistor decisions (CI run). This is the
+                         first of three fresh attempts on the model of the drawn
+                         column; a hand run shows the contention decided by the
+                         fired cells' trip after the linear phase (section 8).
 access_time_drawn        the sign-off tool judges this row of the drawn column
                          only where every block of its bench is drawn, and the
                          read bench also holds control and wl_gate, which the
                          specification leaves on their schematics. The same
                          figure on the extracted column gates as access_time
-                         (2.852 ns at ss, 0 C, section 6.1), so the item is kept
+                         (2.836 ns at ss, 0 C, section 6.1), so the item is kept
                          open as a fault of the tool.
-run-time budgets         the whole sign-off takes 359.7 CPU-minutes of decks
-                         against 180 and CI 91 minutes against 45 on this
+run-time budgets         the whole sign-off takes at least 464 CPU-minutes of decks
+                         against 180 and CI 122 minutes against 45 on this
                          8-core machine; array, array_puf and the model bench
                          miss their lines. The budget table and the attempts
                          are in the note on simulation time, section 7.
+faults check, planted    the fault reruns the model bench's ten runs two at a time
+model fault              and ran past the check's 60-minute time-out in the CI run
+                         (section 8); the eight reruns that finished caught it.
+sae shift, parity        parts of the model not built yet: the compared decisions
+classes                  are not rerun with sae moved by 0.1 ns (the split is read
+                         0.1 ns before and after sae instead), and the row-parity
+                         split is measured for three of the classes of four-row
+                         challenge only.
 =======================  ==========================================================
 
 11 Records outside CI
@@ -587,7 +611,11 @@ run-time budgets         the whole sign-off takes 359.7 CPU-minutes of decks
 The following runs outside CI give figures of this datasheet. Each is a make
 target, and its results and commands are kept in the records of the design
 (sections named below). R1 to R5 were run on 2026-12-24 on commit 6bd9007,
-whose circuits, benches and model are those of the CI run.
+before the vdd shields of the drawn sense path (note on the sense shield)
+and the model on the drawn column, so their extracted figures describe the
+column without the shield; the schematic column and the blocks on their
+schematics are those of the CI run. They were not rerun on the shielded
+column.
 
 ====  ==========================  ==================================================  =====================
 run   make target                 what it holds                                       records, section
@@ -611,22 +639,22 @@ section 5) stand as recorded there.
 12 Sources of the figures
 ========================
 
-The figures of sections 5.1, 6.1, 6.4, 7.1, 7.2 (model), 7.3, 8 and 10 that
-are not marked as a record come from one run of ``.ci/run`` on a clean clone
-of commit 2ce9f52 on 2026-12-25 on this machine (8 cores, up to six
-sign-off runs at once, 5,452 s, exit 0). Both configurations
-ended SIGNOFF OPEN: the macro with model_agreement the only failing row, the
-drawn column with the ``tool:`` item alone, and every planted fault failed
-its row. In that run the extracted column stands in every bench that holds
-it, while control, wl_driver, wl_gate, row_decoder and the cell and sense
-block benches stay on their schematics. The sign-off tool labels every figure
-of a bench that still holds schematic blocks "on the schematic", also where
-its column is the extracted one.
+The figures of sections 5.1, 5.3, 6.1 to 6.4, 7.1, 7.2 (model), 7.3, 8, 9
+and 10 that are not marked as a record come from one run of ``.ci/run`` on
+a clean clone of commit 1f604d1 on 2026-12-25 on this machine (8 cores, up
+to six sign-off runs at once, 7,334 s, exit 1). The drawn column ended SIGNOFF OPEN with the ``tool:`` item alone, and its planted via stack failed cap_symmetry. The macro ended SIGNOFF FAIL: its spec check was OPEN with model_agreement the only failing row, but its faults check failed, because the planted model fault's ten model reruns, run two at a time, had not finished when the check's 60-minute time-out ended them; the eight that finished raised model_ber to 0.111 to 0.239 at tt, ss and sf (0.077 and 0.080 at ff), and the other two planted faults failed their rows. That item of the faults
+check now stands in the list of open items. In that
+run the extracted column stands in every bench that holds it, while
+control, wl_driver, wl_gate, row_decoder and the cell and sense block
+benches stay on their schematics. The sign-off tool labels every figure of
+a bench that still holds schematic blocks "on the schematic", also where its
+column is the extracted one.
 
-The other figures (sections 6.2, 6.3, 9, the plots and the records R1 to R5)
-are those of the clean-clone CI run of c1d96ef on 2026-12-24 and the records
-named beside them, made before the row gates, the step windows and the access
-at q. Cell margins, the sense block's offset and the drawn column's checks
-do not depend on those changes. column_puf's 20 dies of that run are other
-dies than today's, since column_puf's column now heads its netlist, so
-Figures 2 and 3 and record R3 describe those earlier dies.
+The plots and the records R1 to R5 are older. Figure 2 is column_puf's
+distribution in the clean-clone CI run of c1d96ef on 2026-12-24, whose
+column_puf dies are other dies than today's (column_puf's column now heads
+its netlist) and whose column had no shield, so Figure 2, Figure 3's
+transistor points and record R3 describe those earlier dies. Figure 3's
+model points are from the CI run of c1d96ef too, on the model with
+schematic blocks. Figure 1 is record R2 (column without the shield, access
+at saq). Figure 4 is drawn by ``make layout`` on the present script.

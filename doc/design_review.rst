@@ -299,12 +299,15 @@ R23 is built in part.
      - Built. vdd shield lanes run beside both latch-node lanes, sae runs on
        metal3 over sae_b on the centre line, and the isolation devices keep
        their size (note on the sense shield). sae to each latch node fell
-       from 2.38 and 2.33 fF to 0.44 and 0.43 fF. Figures: trial runs of drawn_offset on 30
-       dies gave PUF-level and read-level sigmas of 6.75 and 7.34 mV at tt,
-       7.95 and 7.32 at ss, 7.36 and 7.20 at ff, 7.61 and 7.33 at sf and 7.93
-       and 7.34 at fs, against 12.24 and 8.03 mV at tt before the shield
-       (note on the sense shield); the CI run's figures are in the
-       datasheet, section 6.3.
+       from 2.38 and 2.33 fF to 0.44 and 0.43 fF. In the clean-clone CI
+       run that the datasheet names (section 12), drawn_offset on 30 dies
+       gave PUF-level and read-level sigmas of 6.75 and 7.34 mV at tt,
+       7.95 and 7.32 at ss, 7.36 and 7.20 at ff, 7.61 and 7.33 at sf and
+       7.93 and 7.34 at fs (extracted layout), against 12.24 and 8.03 mV at
+       tt before the shield (trial run, note on the sense shield). The
+       shield also brought sae 29 to 41 ps earlier in a read, and the
+       array decks' step windows were moved with it (note on array writes
+       at the coarse step, section 4).
    * - R20
      - The model's cells and amplifiers taken from the extracted column, each
        die's own, with the row parity of the drawn column as a term of dV0;
@@ -313,11 +316,14 @@ R23 is built in part.
        drawn blocks; the planted fault ``tests/faults/shield_lane_on_sae.patch``
        must fail model_ber.
      - Built, except the parity classes named in the list of open items.
-       In trial runs at tt the model on the drawn blocks gave a worst BER
-       of 0.0239 and 0.0216 and an agreement of 0.977 and 0.778 (note on
-       the model bench, section 5). The planted fault, the right shield lane
-       tied to sae, raised the worst BER at ss to 0.222 and 0.239 (note on
-       slips tried as a model fault).
+       In the CI run that the datasheet names, the model on the drawn
+       blocks gave a worst BER of 0.0144 to 0.0241, model_access 3.45 to
+       5.83%, hamming_between 0.485 to 0.502 and an agreement of 0.729 to
+       0.977 over its ten runs (datasheet, section 8). The planted fault,
+       the right shield lane tied to sae, gave model_ber 0.111 to 0.239
+       at tt, ss and sf in the eight of its ten reruns that finished; the
+       faults check's 60-minute time-out ended the last two, so that check
+       failed in the run (note on slips tried as a model fault).
    * - R21
      - array and array_puf hold the step over every edge that ends a write or
        a read (wen fall, wordline fall, sae, precharge release and restart):
@@ -352,8 +358,8 @@ R23 is built in part.
        prints the share of resolved decisions whose split changes sign there
        (``sae_shift_share_*``). That is not a run with sae moved, and the
        model does not follow each fired cell's trip; both stay in the list
-       of open items. In the trial runs at tt none of 19 to 24 resolved
-       decisions changed sign there. A hand run of the die deck at tt shows
+       of open items. In the CI run that the datasheet names none of the
+       21 to 24 resolved decisions of any condition changed sign there. A hand run of the die deck at tt shows
        why: the contention is decided 0.2 to 0.35 ns after the wordline,
        when every fired cell's nodes meet near 0.65 V and the linear phase's
        split is erased, about 0.8 ns before sae; 8 of 24 decisions ended

@@ -93,5 +93,10 @@ of the design, section 13.
   opened 48 ps before sae, and the 68 ps step before the window reached
   2 ps into the 50 ps that the step check covers. pulse_edges was rerun on
   the shielded column (records, section 12) and the windows moved with it.
-  Any change to the drawn column or the control block must rerun
-  ``make pulse_edges`` before the array decks are trusted.
+  Moving the sae windows moved the array's figures of the two runs
+  (034be05 and 1f604d1, same dies): read power at tt from 0.3767 to
+  0.3752 mW, wordline to q by 3.4 to 25.0 ps (fs the most) and wordline
+  to sae by up to 6.5 ps, within the 37 ps that halving every step moved
+  the access at q in the records (section 13); no word read changed. Any
+  change to the drawn column or the control block must rerun ``make
+  pulse_edges`` before the array decks are trusted.

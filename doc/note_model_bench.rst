@@ -417,7 +417,12 @@ the cells are still latches, and a trip current per cell is not defined
 there. Summed over each challenge's fired cells, the held cells' current
 into the pair and the difference of their two nodes (from their fill
 states, rows 0 to 14) repeated 13 to 16 of the 24 transistor decisions,
-about what a coin gives. A model that follows the fired cells' trip through that phase needs
+about what a coin gives. A fourth hand run fired each cell alone while both
+bitlines' mean was forced along the contention's mean trajectory (from the
+second run) and their difference floated: a lone cell split its pair by
+620 to 900 mV, so the cells' contributions are far from small and do not
+add, and the sums of the lone splits over each challenge's cells, less the
+pair's own split without a cell, repeated 11 of the 24. A model that follows the fired cells' trip through that phase needs
 their dynamics, not a figure held at one level; it is the next attempt on
 model_agreement and is not built yet.
 The same run explains why the sae shift figure is 0: sae comes about

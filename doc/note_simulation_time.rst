@@ -337,32 +337,41 @@ review finding R23 describes, and column_puf's dies are new dies.
 The table gives each bench's line of the budget, its runs with the planted
 faults that rerun it, and its CPU time in the clean-clone CI run named below.
 
-The lines add up to the budget of 180 CPU-minutes. The model's line is what
-the other benches' lines leave, about 2.9 CPU-minutes a run, near the four
-column_puf samples of the first cut that architecture section 4 gives it.
-Each figure is the ngspice analysis time of the bench's runs, or the CPU time
-that a command bench prints, in the clean-clone CI run of 2ce9f52 on
-2026-12-25 (8 cores, nothing else running, up to six sign-off runs at once).
+The lines add up to the budget of 180 CPU-minutes. drawn_offset, new with
+the drawn sense path, takes 5 of the 57 minutes that the model's line had,
+so the model keeps 52, what the other benches' lines leave. Each figure is
+the ngspice analysis time of the bench's runs, the elapsed time of the
+decks that search by bisection (sense_offset and drawn_offset, which print
+it; ngspice's analysis time there covers one transient of the search, 0.17
+of 1.9 s in a sense_offset run, so the tables before this one gave
+sense_offset 0.7 minutes), or the CPU time that a
+command bench prints, in the clean-clone CI run of 1f604d1 on 2026-12-25
+(8 cores, up to six sign-off runs at once; the planted faults rerun at two
+at once).
 
 ==============  =====================================  ======  ==========  ========
 bench           runs                                   line    CI run      status
 ==============  =====================================  ======  ==========  ========
-array           5 corners                              45      96.5        missed
-array_puf       5 corners                              30      64.3        missed
-column_puf      5 corners x 20 dies                    35      33.0        met
-column_read     2, and 2 for the slow sense tap        0.5     0.3         met
-cell_margins    5 corners x 200 samples                7       5.9         met
-sense_offset    5 corners x 100 samples                1       0.7         met
-sequencer       1, and 1 for the swapped bits          0.5     0.2         met
-sequencer_flow  1                                      4       2.1         met
-model           10, and 10 for the longer inverter     57      156.8       missed
-all                                                    180     359.7       missed
+array           5 corners                              45      82.2        missed
+array_puf       5 corners                              30      59.6        missed
+column_puf      5 corners x 20 dies                    35      32.2        met
+column_read     2, and 2 for the slow sense tap        0.5     0.4     met
+cell_margins    5 corners x 200 samples                7       6.8         met
+sense_offset    5 corners x 100 samples                1       14.9        missed
+drawn_offset    5 corners x 30 dies                    5       20.3        missed
+sequencer       1, and 1 for the swapped bits          0.5     0.2    met
+sequencer_flow  1                                      4       2.7         met
+model           10, and 10 for the shield lane on sae  52      at least 244.5    missed
+all                                                    180     at least 464     missed
 ==============  =====================================  ======  ==========  ========
 
-The whole ``.ci/run`` took 91 minutes against 45. array and array_puf
-cost twice their runs before the step windows, which the convergence of
-every write and read edge needs, and the model bench is three times its line
-before it is rebuilt on the drawn column. Every bench's slowest run stayed
-under a third of its time-out (array 1,245 s and array_puf 817 s against
-90 minutes, model 541 s against 60). The budget stands in the
-list of open items with these figures.
+The whole ``.ci/run`` took 122 minutes against 45. array and array_puf
+cost about twice their runs before the step windows, which the convergence
+of every write and read edge needs. The model bench on the drawn column
+costs 629 to 876 CPU-s a run (its balance deck, the offset searches over
++-256 mV and the compared columns' own offset deck), about four times the
+171 s a run that its line gives, and its planted fault reruns all ten runs
+two at a time. The two offset benches count their bisections' elapsed time.
+Every bench's slowest run stayed under a third of its time-out (array
+1,063 s and array_puf 793 s against 90 minutes, model 876 s against 60).
+The budget stands in the list of open items with these figures.

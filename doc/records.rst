@@ -599,9 +599,11 @@ for array_puf's windows at ff; that run was stopped once array_puf at ff had
 failed its step check, where an evaluation's precharge release lay 10 ps
 before the sense window and its step reached 53 ps. array_puf at ff was then
 run on the present deck, chosen and halved (``build/records/array_chosen_ff``,
-``build/records/array_halved_ff_runs``). The clean-clone CI run of 2ce9f52,
-which the datasheet names, printed the same figures as these chosen runs to
-the last digit, array_puf at ff included.
+``build/records/array_halved_ff_runs``). The clean-clone CI run of 2ce9f52
+printed the same figures as these chosen runs to the last digit, array_puf
+at ff included. The halved runs were not repeated on the shielded column,
+whose windows moved with its earlier sae (section 12); the CI run that the
+datasheet now names is of that column.
 
 The read wordline fall, the latest edge of the delay chain's sense tap, moved
 by up to 50 ps between the two runs, because the chain runs at steps of up to

@@ -62,24 +62,25 @@ PUF and timing figures.
 |---|---|---|---|
 | function_tt, checkerboard | 0 bits | 0 bits | every corner |
 | puf_eval_tt, puf_eval | 0 faults | 0 faults | every corner |
-| access_time (wordline to q at the pin) | at most 5 ns | 2.852 ns (2.269 ns at saq) | ss, 1.62 V, 0 C |
+| access_time (wordline to q at the pin) | at most 5 ns | 2.836 ns (2.252 ns at saq) | ss, 1.62 V, 0 C |
 | read_snm (mean - 4 sigma, 200 samples) | at least 50 mV | 230.4 mV | sf, schematic cell |
 | write_trip (mean - 4 sigma, 200 samples) | at least 200 mV | 378.8 mV | fs, schematic cell |
 | puf_differential (share at 40 mV or more) | at least 0.5125 | 0.900 | ss, 20 dies |
-| sense_enable_delay | at most 3 ns | 1.918 ns | ss, die 10 |
-| read_power | at most 0.4 mW | 0.3955 mW | tt |
-| model_ber | at most 0.10 | 0.0287 | ss model sample 2 |
-| model_access (at q) | at most 15% | 11.92% | fs model sample 2 |
+| sense_enable_delay | at most 3 ns | 1.915 ns | ss, worst of 20 dies |
+| read_power | at most 0.4 mW | 0.3752 mW | tt |
+| model_ber | at most 0.10 | 0.0241 | ss model sample 1 |
+| model_access (at q) | at most 15% | 5.83% | fs model sample 2 |
 | sequencer_bench, sequencer_cycles, sequencer_reset | 0, at most 72, 0 | 0, 66 cycles, 0 | |
 | flow_setup_slack, flow_hold_slack, flow_route_violations | at least 0, 0, at most 0 | 5.403 ns, 0.101 ns, 0 | slow and fast Liberty |
 | sense_offset_sigma (stretch) | at most 10 mV | 6.85 mV | ff, schematic sense block |
-| hamming_between (stretch) | 0.45 to 0.55 | 0.501 to 0.509 | model |
-| model_agreement (own row) | at least 0.8 | 0.729 to 0.886 | fs sample 2 (open item) |
-| cap_symmetry, cap_coupling (own rows, drawn column) | at most 1% | 0.062%, 0.544% | extracted column |
+| hamming_between (stretch) | 0.45 to 0.55 | 0.485 to 0.502 | model |
+| drawn_offset_puf_sigma, drawn_offset_read_sigma (own stretch rows) | at most 10 mV | 7.95 mV, 7.34 mV | ss and tt, 30 dies of the extracted column |
+| model_agreement (own row) | at least 0.8 | 0.729 to 0.977 | fs sample 2 (open item) |
+| cap_symmetry, cap_coupling (own rows, drawn column) | at most 1% | 0.166%, 0.667% | extracted column |
 
-The three planted faults of the macro (slow sense tap, swapped challenge bits, longer sense inverter) and
-the via stack of the column each failed their row in the same run. clk 50% to q 50% in the whole-macro
-bench is 2.234 ns at tt and 3.473 ns at ss (datasheet, section 5.1).
+The planted slow sense tap, swapped challenge bits and the column's via stack each failed their row in the same run. The shield lane tied to sae raised model_ber to 0.111 to 0.239 at tt, ss and sf in the eight of its ten reruns that finished, but the faults check's 60-minute time-out ended the other two, so that check failed and the macro's sign-off ended SIGNOFF FAIL (section 4). That item now stands in
+the list of open items, with the model run's cost as its cause. clk 50% to q 50% in the whole-macro
+bench is 2.164 ns at tt and 3.360 ns at ss (datasheet, section 5.1).
 
 ## 4 Benches and run time
 
@@ -108,33 +109,40 @@ also prints the figure at the sense amplifier's output saq (`t_access_saq_ns`), 
 50% to q 50% (`t_clk_q_ns`) at every corner.
 
 The table gives the runs of each bench in the sign-off with its CPU time, slowest run and wall time in
-the clean-clone CI run of commit 2ce9f52 on 2026-12-25 on 8 cores with nothing else running (up to six
+the clean-clone CI run of commit 1f604d1 on 2026-12-25 on 8 cores with nothing else running (up to six
 runs at once), its line of the budget of 180 CPU-minutes (note on simulation time, section 7.5), and one
-run at tt of the deck of commit 2f9bd4a and of the present deck, side by side on one machine.
+run at tt of the deck of commit 2f9bd4a and of the present deck, side by side on one machine. CPU time is
+the ngspice analysis time of each run, or its elapsed time for the decks that search by bisection
+(sense_offset, drawn_offset), or the CPU time that a command bench prints (model, sequencer,
+sequencer_flow); the planted
+faults' reruns are counted apart.
 
 | bench | runs | CPU time | slowest run | wall | line | tt, 2f9bd4a / now | `minutes` |
 |---|---|---|---|---|---|---|---|
-| array | 5 corners | 96.5 min | 1,245 s | 1,995 s | 45 min | 566 / 1,072 s | 90 |
-| array_puf | 5 corners | 64.3 min | 817 s | 828 s | 30 min | 590 / 802 s (a) | 90 |
-| column_read | 2, plus 2 for the planted fault | 0.3 min | 7.2 s | 14 s | 0.5 min | 2.5 / 3.6 s | 30 |
-| cell_margins | 5 corners x 200 samples | 5.9 min | 0.7 s | 606 s | 7 min | unchanged | 30 |
-| column_puf | 5 corners x 20 samples | 33.0 min | 29 s | 700 s | 35 min | 45.4 / 18.3 s a die (a) | 30 |
-| sense_offset | 5 corners x 100 samples | 0.7 min | 0.1 s | 330 s | 1 min | unchanged | 30 |
-| model | 5 corners x 2 samples, plus 10 for the planted fault | 156.8 min | 541 s | 974 s | 57 min | 1,149 / 910 s (b) | 60 |
-| sequencer | 1, plus 1 for the planted fault | 0.2 min | 5.3 s | 5 s | 0.5 min | unchanged | 30 |
-| sequencer_flow | 1 | 2.1 min | 125 s | 92 s | 4 min | unchanged | 30 |
+| array | 5 corners | 82.2 min | 1,063 s | 1,773 s | 45 min | 566 / 1,072 s | 90 |
+| array_puf | 5 corners | 59.6 min | 793 s | 806 s | 30 min | 590 / 802 s (a) | 90 |
+| column_read | 2, plus 2 for the planted fault | 0.2 min, fault 0.2 min | 4.8 s | 11 s | 0.5 min | 2.5 / 3.6 s | 30 |
+| cell_margins | 5 corners x 200 samples | 6.8 min | 0.7 s | 579 s | 7 min | unchanged | 30 |
+| column_puf | 5 corners x 20 samples | 32.2 min | 29 s | 567 s | 35 min | 45.4 / 18.3 s a die (a) | 30 |
+| sense_offset | 5 corners x 100 samples | 14.9 min | 2.8 s | 466 s | 1 min | unchanged (b) | 30 |
+| drawn_offset | 5 corners x 30 dies | 20.3 min | 16 s | 392 s | 5 min | new | 30 |
+| model | 5 corners x 2 samples, plus 10 for the planted fault | 135.7 min, fault at least 108.8 min | 876 s | 1,628 s | 52 min | 1,149 / 910 s (c) | 60 |
+| sequencer | 1, plus 1 for the planted fault | 0.1 min | 6.9 s | 7 s | 0.5 min | unchanged | 30 |
+| sequencer_flow | 1 | 2.7 min | 163 s | 119 s | 4 min | unchanged | 30 |
 | row_path, pin_timing, pulse_edges | none in the sign-off (records) | | | | | | |
 
-(a) With 50 ps sense windows; every deck has 35 ps since. (b) Both samples of tt at once, whole command,
-when the mismatch-free decks were still shared by the samples.
+(a) With 50 ps sense windows; every deck has 35 ps since. (b) Earlier tables gave sense_offset 0.7 min, its
+analysis time alone; its bisection's elapsed time is counted since. (c) Both samples of tt at once, whole
+command, on the model with schematic blocks; a run of the model on the drawn column took 629 to 876 CPU-s in
+the CI run.
 
-The decks of the sign-off took 359.7 CPU-minutes, faults included, against the budget of 180, and
-the whole CI run 91 minutes against 45; it exited 0 with both configurations SIGNOFF OPEN.
+The decks of the sign-off took at least 464 CPU-minutes, faults included, against the budget of 180, and
+the whole CI run 122 minutes against 45; it exited 1 with the drawn column SIGNOFF OPEN and the macro SIGNOFF FAIL (its planted model fault's reruns ran past the faults check's 60-minute time-out).
 The step windows that every write and read edge of the whole-macro benches needs doubled array's run,
-the rows without flip-flops made column_puf 2.5 times faster, and the model bench is three times its
-line until it is rebuilt on the drawn column, so the budget stands in the list of open items. The
-clean-clone CI run of 2f9bd4a took about 300 CPU-minutes and 4,292 s on this machine. Its two-core run
-was not repeated.
+the rows without flip-flops made column_puf 2.5 times faster, and the model bench on the drawn column
+with its planted fault is about five times its line, so the budget stands in the list of open items.
+The clean-clone CI run of 2f9bd4a took about 300 CPU-minutes and 4,292 s on this machine. Its two-core
+run was not repeated.
 
 The one-column benches carry for the 15 columns they leave out the drawn column's wire and the gate
 capacitance on sae, pchb, wen and every wordline (sums in `benches/make_benches.py`, note on the side loads).
