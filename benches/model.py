@@ -13,6 +13,7 @@ its supply and temperature conditions. Figures go to stdout as
 import os
 import sys
 import time
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -56,49 +57,63 @@ def main():
     judged_conditions = ["ref", other]
 
     # ---- Block runs -------------------------------------------------------------
+    # After the nominal deck, three chains of decks that share nothing run side
+    # by side, each ngspice run on one thread: the sense decks, the cell decks
+    # with the die deck, and the compared columns' offsets.
     nominal = nominal_figures(run.ngspice("nominal", nominal_deck(run, list(GAIN_CHALLENGE))))
     v_cm = {name: nominal[name]["v_cm"] for name, _, _ in CONDITIONS}
-    try:
-        read_cm = {k: v["read_cm"] for k, v in nominal.items()}
-        balance = model_sense.read_balance(
-            run.ngspice("balance", model_sense.balance_deck(run, CONDITIONS, read_cm)), CONDITIONS)
-        timing_records = run.ngspice("timing", model_sense.timing_deck(
-            run, CONDITIONS, read_cm, {k: v["v_read"] for k, v in nominal.items()}, balance))
-        timing = model_sense.read_timing(timing_records, CONDITIONS)
-        pin = model_sense.read_pin_delays(timing_records, CONDITIONS)
-        noise = model_sense.read_noise(run.ngspice("noise", model_sense.noise_deck(run, CONDITIONS, v_cm)),
-                                       CONDITIONS)
-        amplifiers = DIES * COLUMNS
-        drives = {}
-        for name, vdd, _ in CONDITIONS:
-            n = nominal[name]
-            drives[name] = model_sense.push_drive(n["c_eff"], vdd, n["v_trip"], n["t_lin"], n["v_cm"],
-                                                  n["t_se"], n["tau_c"])
-            drives[name]["c_extra"] = n["c_eff"] - (run.c_bl + run.c_blb) / 2
-            if drives[name]["c_extra"] <= 0:
-                fail(f"{name}: C_eff {n['c_eff']:.4g} F is below the extracted wire")
-        records = run.ngspice("offsets", model_sense.offsets_deck(run, CONDITIONS, v_cm, amplifiers, drives))
-        offsets = model_sense.read_offsets(records, CONDITIONS, amplifiers)
-        pushes = model_sense.read_pushes(records, CONDITIONS, range(amplifiers))
-    except ValueError as error:
-        fail(f"sense decks: {error}")
-    cells = {}
-    for die in range(DIES):
-        text = run.ngspice(f"cells{die}", cells_deck(run, nominal, die), records=False)
-        cells.update(cells_records(text, die))
+    amplifiers = DIES * COLUMNS
+    drives = {}
+    for name, vdd, _ in CONDITIONS:
+        n = nominal[name]
+        drives[name] = model_sense.push_drive(n["c_eff"], vdd, n["v_trip"], n["t_lin"], n["v_cm"],
+                                              n["t_se"], n["tau_c"])
+        drives[name]["c_extra"] = n["c_eff"] - (run.c_bl + run.c_blb) / 2
+        if drives[name]["c_extra"] <= 0:
+            fail(f"{name}: C_eff {n['c_eff']:.4g} F is below the extracted wire")
     deck_conditions = [(name, vdd, temp, nominal[name]["v_mid"], nominal[name]["v_cm"])
                        for name, vdd, temp in CONDITIONS if name in judged_conditions]
     dies_lines, fills = dies_deck(run, compared, deck_conditions, reads_at=run.own)
-    dies = run.ngspice("dies", dies_lines)
+
+    def sense_chain():
+        try:
+            read_cm = {k: v["read_cm"] for k, v in nominal.items()}
+            balance = model_sense.read_balance(
+                run.ngspice("balance", model_sense.balance_deck(run, CONDITIONS, read_cm)), CONDITIONS)
+            timing_records = run.ngspice("timing", model_sense.timing_deck(
+                run, CONDITIONS, read_cm, {k: v["v_read"] for k, v in nominal.items()}, balance))
+            timing = model_sense.read_timing(timing_records, CONDITIONS)
+            pin = model_sense.read_pin_delays(timing_records, CONDITIONS)
+            noise = model_sense.read_noise(run.ngspice("noise", model_sense.noise_deck(run, CONDITIONS, v_cm)),
+                                           CONDITIONS)
+            records = run.ngspice("offsets", model_sense.offsets_deck(run, CONDITIONS, v_cm, amplifiers, drives))
+            offsets = model_sense.read_offsets(records, CONDITIONS, amplifiers)
+            pushes = model_sense.read_pushes(records, CONDITIONS, range(amplifiers))
+        except ValueError as error:
+            fail(f"sense decks: {error}")
+        return balance, timing, pin, noise, offsets, pushes
+
+    def cells_and_dies():
+        cells = {}
+        for die in range(DIES):
+            text = run.ngspice(f"cells{die}", cells_deck(run, nominal, die), records=False)
+            cells.update(cells_records(text, die))
+        return cells, run.ngspice("dies", dies_lines)
+
+    def compared_deck():
+        return run.ngspice("compared_offsets", offsets_deck(run, deck_conditions, fills, drives))
+
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        chains = [pool.submit(sense_chain), pool.submit(cells_and_dies), pool.submit(compared_deck)]
+        (balance, timing, pin, noise, offsets, pushes), (cells, dies), compared_records = \
+            [chain.result() for chain in chains]
     try:
         for case, bit in (("one", 1), ("zero", 0)):
             mf.check_read_switches([get(dies, run.own, f"q_before_{case}", d) for d in range(COMPARED)],
                                    [get(dies, run.own, f"q_after_{case}", d) for d in range(COMPARED)], bit)
     except ValueError as error:
         fail(f"dies.sp, read of {case}: {error}")
-    own_offsets, own_pushes, same_die = compared_offsets(
-        run.ngspice("compared_offsets", offsets_deck(run, deck_conditions, fills, drives)),
-        dies, deck_conditions, fills)
+    own_offsets, own_pushes, same_die = compared_offsets(compared_records, dies, deck_conditions, fills)
 
     # ---- Model dies over the five conditions ------------------------------------
     responses, splits = {}, {}

@@ -113,13 +113,19 @@ class Run:
         return parse_records(stdout, name) if records else stdout
 
     def _simulate(self, name, deck):
-        before = os.times()
-        # notes on stderr would otherwise land inside the echoed figure lines
-        result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.dir,
-                                stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
-        after = os.times()
-        self.cpu[name] = after.children_user - before.children_user + after.children_system - before.children_system
-        return result.stdout, result.stderr, result.returncode
+        # Decks run side by side (model.py), so each child's own CPU time is
+        # taken from wait4 rather than from the process's children totals.
+        # Notes on stderr would otherwise land inside the echoed figure lines.
+        out, err = self.dir / f"{name}.stdout", self.dir / f"{name}.stderr"
+        with open(out, "w") as stdout, open(err, "w") as stderr:
+            child = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.dir, stdout=stdout, stderr=stderr)
+            _, status, usage = os.wait4(child.pid, 0)
+            child.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
+        texts = out.read_text(), err.read_text()
+        out.unlink()
+        err.unlink()
+        return texts[0], texts[1], child.returncode
 
 
 def kit_subcircuits(names):

@@ -375,3 +375,13 @@ two at a time. The two offset benches count their bisections' elapsed time.
 Every bench's slowest run stayed under a third of its time-out (array
 1,063 s and array_puf 793 s against 90 minutes, model 876 s against 60).
 The budget stands in the list of open items with these figures.
+
+The planted model fault's reruns, two at a time, ran past the faults check's
+60-minute time-out in that run, which failed the macro's sign-off. After
+that run the model bench runs its decks in three chains side by side once
+the nominal deck is done (the sense decks; the cell decks and the die deck;
+the compared columns' offsets), each ngspice run on one thread: a trial at
+tt on 2026-12-25 gave the same figures to the last digit in 408 and 454 s of
+wall time a run, against 629 to 723 s in the CI run, at about the same CPU
+time, so that the planted fault's ten reruns, two at a time, fit inside the
+faults check's 60 minutes. That change has not been through a CI run.

@@ -78,8 +78,8 @@ PUF and timing figures.
 | model_agreement (own row) | at least 0.8 | 0.729 to 0.977 | fs sample 2 (open item) |
 | cap_symmetry, cap_coupling (own rows, drawn column) | at most 1% | 0.166%, 0.667% | extracted column |
 
-The planted slow sense tap, swapped challenge bits and the column's via stack each failed their row in the same run. The shield lane tied to sae raised model_ber to 0.111 to 0.239 at tt, ss and sf in the eight of its ten reruns that finished, but the faults check's 60-minute time-out ended the other two, so that check failed and the macro's sign-off ended SIGNOFF FAIL (section 4). That item now stands in
-the list of open items, with the model run's cost as its cause. clk 50% to q 50% in the whole-macro
+The planted slow sense tap, swapped challenge bits and the column's via stack each failed their row in the same run. The shield lane tied to sae raised model_ber to 0.111 to 0.239 at tt, ss and sf in the eight of its ten reruns that finished, but the faults check's 60-minute time-out ended the other two, so that check failed and the macro's sign-off ended SIGNOFF FAIL (section 4).
+After that run the model bench runs its decks in three chains side by side once the nominal deck is done (the sense decks; the cell decks and the die deck; the compared columns' offsets), each ngspice run on one thread: a trial at tt on 2026-12-25 gave the same figures to the last digit in 408 and 454 s of wall time a run, against 629 to 723 s in the CI run, at about the same CPU time, so that the planted fault's ten reruns, two at a time, fit inside the faults check's 60 minutes. That change has not been through a CI run. clk 50% to q 50% in the whole-macro
 bench is 2.164 ns at tt and 3.360 ns at ss (datasheet, section 5.1).
 
 ## 4 Benches and run time
