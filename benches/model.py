@@ -66,8 +66,11 @@ def main():
     drives = {}
     for name, vdd, _ in CONDITIONS:
         n = nominal[name]
-        drives[name] = model_sense.push_drive(n["c_eff"], vdd, n["v_trip"], n["t_lin"], n["v_cm"],
-                                              n["t_se"], n["tau_c"])
+        try:
+            drives[name] = model_sense.push_drive(n["c_eff"], vdd, n["v_trip"], n["t_lin"], n["v_cm"],
+                                                  n["t_se"], n["tau_c"])
+        except ValueError as error:
+            fail(f"sense decks: {error}")
         drives[name]["c_extra"] = n["c_eff"] - (run.c_bl + run.c_blb) / 2
         if drives[name]["c_extra"] <= 0:
             fail(f"{name}: C_eff {n['c_eff']:.4g} F is below the extracted wire")
