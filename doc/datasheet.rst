@@ -213,7 +213,20 @@ acc_load    setup    0.073   0.088   0.033   0.090   0.073   0.2 ns
 ==========  =======  ======  ======  ======  ======  ======  =========
 
 The address figures are the worse of a0 (first predecoder) and a3 (second
-predecoder), each moved alone; a1, a2, eval and acc_rstb were not searched.
+predecoder), each moved alone in a read, where the wordline falls with sae.
+a1, a2, eval and acc_rstb were not searched. In a write the addressed
+wordline stays up until the end of the pulse (section 5.1), so the address
+must be held until then. In a run of the whole macro with the extracted
+column, an address changed 1.9 ns after clk in a write raised the newly
+addressed row's wordline under the write drivers, and that row was written
+as well, at ss and at fs.
+
+In a load cycle the accumulator samples the decoded address at the rising
+edge of clk, so the 0.2 ns address setup does not hold there. In a run of
+the row path (schematic decoder and wl_drivers), an address changed 0.2 ns
+before clk marked the old row instead of the new one at ss, fs and sf. In a
+load cycle the address must therefore change on the falling edge.
+
 acc_load also gates the accumulators' clock, so it must not rise while clk is
 high, where it would give the accumulators a rising edge of their own. In
 normal use every input changes on the falling edge, which leaves 10 ns of
@@ -278,7 +291,8 @@ row                     limit         column     tt        ss        ff        s
 function_tt,            0 bits        extracted  0                                                 met
 checkerboard                          schematic  0         0         0         0 (a)     0
 puf_eval_tt, puf_eval   0 faults      extracted  0         0         0         0         0         met
-                                      schematic  0         0         0         0         0
+(one challenge of a                   schematic  0         0         0         0         0
+die without mismatch)
 access_time, far row,   at most 5 ns  extracted            2.836                                   2.16 ns
 wordline to q at the                                       / 2.779
 pin, ss 1.62 V,                       schematic            2.358
@@ -393,7 +407,11 @@ by logic or precharge within the first cycle.
 A response bit is the sign of the column's contention as the sense
 amplifier resolves it. An evaluation counts as resolved where |BL - BLB| at
 sae is 40 mV or more, and only resolved evaluations are judged for bit
-errors on the transistors.
+errors on the transistors. At ss, on mismatch dies, a few evaluations with
+40 mV or more at sae resolved against its sign, on the schematic and on the
+extracted column, because the latch nodes can keep the split of the first
+part of the contention. The 40 mV screen therefore does not mark every bit
+that the latch decides otherwise.
 
 7.1 Responses on the transistors
 --------------------------------

@@ -25,7 +25,10 @@ schematic or the extracted column.
      - column_puf prints the latch-node difference and both levels at sae;
        the array bench counts as a PUF fault any output against the sign of
        BL-BLB where it is 100 mV or more (rows puf_eval_tt, puf_eval).
-     - Built and run at every corner in the sign-off run.
+     - Built and run at every corner in the sign-off run, on one challenge
+       of a die without mismatch. At ss, on mismatch dies, a few evaluations
+       of 40 mV or more resolved against the sign at sae, because the latch
+       nodes kept the contention's early split (datasheet, section 7).
    * - R2
      - Every access is a self-timed pulse from the rising edge of clk
        (``cells/control.spice``), and precharge restarts at its end. In

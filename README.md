@@ -61,7 +61,7 @@ PUF and timing figures.
 | row | limit | worst figure | where |
 |---|---|---|---|
 | function_tt, checkerboard | 0 bits | 0 bits | every corner |
-| puf_eval_tt, puf_eval | 0 faults | 0 faults | every corner |
+| puf_eval_tt, puf_eval | 0 faults | 0 faults | every corner, one challenge of a die without mismatch |
 | access_time (wordline to q at the pin) | at most 5 ns | 2.836 ns (2.252 ns at saq) | ss, 1.62 V, 0 C |
 | read_snm (mean - 4 sigma, 200 samples) | at least 50 mV | 230.4 mV | sf, schematic cell |
 | write_trip (mean - 4 sigma, 200 samples) | at least 200 mV | 378.8 mV | fs, schematic cell |
