@@ -216,16 +216,17 @@ The address figures are the worse of a0 (first predecoder) and a3 (second
 predecoder), each moved alone in a read, where the wordline falls with sae.
 a1, a2, eval and acc_rstb were not searched. In a write the addressed
 wordline stays up until the end of the pulse (section 5.1), so the address
-must be held until then. In a run of the whole macro with the extracted
-column, an address changed 1.9 ns after clk in a write raised the newly
-addressed row's wordline under the write drivers, and that row was written
-as well, at ss and at fs.
+must be held until then. In runs of the whole macro outside CI (extracted
+column, not kept among the records), an address changed 1.9 ns after clk in
+a write raised the newly addressed row's wordline under the write drivers,
+and that row was written as well, at ss and at fs.
 
 In a load cycle the accumulator samples the decoded address at the rising
-edge of clk, so the 0.2 ns address setup does not hold there. In a run of
-the row path (schematic decoder and wl_drivers), an address changed 0.2 ns
-before clk marked the old row instead of the new one at ss, fs and sf. In a
-load cycle the address must therefore change on the falling edge.
+edge of clk, so the 0.2 ns address setup does not hold there. In runs of the
+row path outside CI (schematic decoder and wl_drivers, not kept among the
+records), an address changed 0.2 ns before clk marked the old row instead of
+the new one at ss, fs and sf. In a load cycle the address must therefore
+change on the falling edge.
 
 acc_load also gates the accumulators' clock, so it must not rise while clk is
 high, where it would give the accumulators a rising edge of their own. In
@@ -404,14 +405,15 @@ by logic or precharge within the first cycle.
 7 PUF figures
 =============
 
-A response bit is the sign of the column's contention as the sense
-amplifier resolves it. An evaluation counts as resolved where |BL - BLB| at
-sae is 40 mV or more, and only resolved evaluations are judged for bit
-errors on the transistors. At ss, on mismatch dies, a few evaluations with
-40 mV or more at sae resolved against its sign, on the schematic and on the
-extracted column, because the latch nodes can keep the split of the first
-part of the contention. The 40 mV screen therefore does not mark every bit
-that the latch decides otherwise.
+A response bit is the sign of the column's contention as the sense amplifier
+resolves it. An evaluation counts as resolved where |BL - BLB| at sae is
+40 mV or more, and only resolved evaluations are judged for bit errors on
+the transistors. In runs of the whole macro outside CI at ss, on mismatch dies
+(not kept among the records), a few evaluations with 40 mV or more at sae
+resolved against its sign, on the schematic and on the extracted column,
+because the latch nodes can keep the split of the first part of the
+contention. The 40 mV screen therefore does not mark every bit that the
+latch decides otherwise.
 
 7.1 Responses on the transistors
 --------------------------------
